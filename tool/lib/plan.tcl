@@ -1,0 +1,178 @@
+namespace eval ::retina::plan {
+    # smallest drawn size of each device the plan may use, in um
+    variable models {
+        sky130_fd_pr__nfet_01v8     {type n wmin 0.42 lmin 0.15}
+        sky130_fd_pr__nfet_01v8_lvt {type n wmin 0.42 lmin 0.15}
+        sky130_fd_pr__pfet_01v8     {type p wmin 0.42 lmin 0.15}
+        sky130_fd_pr__pfet_01v8_lvt {type p wmin 0.42 lmin 0.35}
+    }
+    variable plan_keys {cell kit ports nets devices}
+    variable device_keys {leaf role model w l nf d g s b}
+    variable terminals {d g s b}
+}
+
+proc ::retina::plan::fail {where message} {
+    return -code error -errorcode {RETINA PLAN} "$where: $message"
+}
+
+proc ::retina::plan::is_number {value} {
+    expr {[string is double -strict $value] && $value == $value}
+}
+
+# The plan is data: a Tcl dict with comment lines, never evaluated.
+proc ::retina::plan::parse {text where} {
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*#} $line]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        fail $where "not a dict of keys and values"
+    }
+    return $body
+}
+
+proc ::retina::plan::kit_root {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {RETINA PLAN} "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) $kit]
+}
+
+proc ::retina::plan::check {plan where} {
+    variable models
+    variable plan_keys
+    variable device_keys
+    variable terminals
+
+    foreach key [dict keys $plan] {
+        if {$key ni $plan_keys} {
+            fail $where "unknown key '$key' (allowed: $plan_keys)"
+        }
+    }
+    foreach key $plan_keys {
+        if {![dict exists $plan $key]} {
+            fail $where "missing key '$key'"
+        }
+    }
+    set cell [dict get $plan cell]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        fail $where "key cell: '$cell' is not a cell name"
+    }
+    set where "$where: cell $cell"
+
+    set kit [dict get $plan kit]
+    set root [kit_root $kit]
+    if {![file isdirectory [file join $root libs.tech magic]]} {
+        fail $where "key kit: '$kit' is not a process kit under $::env(PDK_ROOT)"
+    }
+
+    set known {}
+    foreach key {ports nets} {
+        set names [dict get $plan $key]
+        if {[catch {llength $names}] || [llength $names] == 0} {
+            fail $where "key $key: expected a list of net names"
+        }
+        foreach net $names {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                fail $where "key $key: '$net' is not a net name"
+            }
+            if {$net in $known} {
+                fail $where "key $key: net '$net' is named twice"
+            }
+            lappend known $net
+        }
+    }
+
+    set devices [dict get $plan devices]
+    if {[catch {dict size $devices} count] || $count == 0} {
+        fail $where "key devices: expected a dict of device names and their entries"
+    }
+    set used {}
+    dict for {name device} $devices {
+        set at "$where: device $name"
+        if {[catch {dict size $device}]} {
+            fail $at "entry is not a dict of keys and values"
+        }
+        foreach key [dict keys $device] {
+            if {$key ni $device_keys} {
+                fail $at "unknown key '$key' (allowed: $device_keys)"
+            }
+        }
+        foreach key $device_keys {
+            if {$key eq "nf"} continue
+            if {![dict exists $device $key]} {
+                fail $at "missing key '$key'"
+            }
+        }
+        set model [dict get $device model]
+        if {![dict exists $models $model]} {
+            fail $at "key model: '$model' is not one of [dict keys $models]"
+        }
+        foreach key {w l} {
+            set value [dict get $device $key]
+            set least [dict get $models $model ${key}min]
+            if {![is_number $value]} {
+                fail $at "key $key: '$value' is not a number"
+            }
+            if {$value < $least} {
+                fail $at "key $key: $value is below the kit's $least um for $model"
+            }
+        }
+        if {[dict exists $device nf]} {
+            set nf [dict get $device nf]
+            if {![string is integer -strict $nf] || $nf < 1} {
+                fail $at "key nf: '$nf' is not a whole number of at least 1"
+            }
+            # the leaves draw one finger a device so far
+            if {$nf != 1} {
+                fail $at "key nf: $nf fingers, but the leaf cells draw single-finger devices only"
+            }
+        }
+        foreach key $terminals {
+            set net [dict get $device $key]
+            if {$net ni $known} {
+                fail $at "key $key: net '$net' is neither a port nor a net of the plan"
+            }
+            lappend used $net
+        }
+    }
+    foreach net $known {
+        if {$net ni $used} {
+            fail $where "net '$net' reaches no device"
+        }
+    }
+    return $plan
+}
+
+proc ::retina::plan::read {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {RETINA PLAN} "$path: cannot read the cell plan"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set plan [parse $text $path]
+    check $plan $path
+    dict for {name device} [dict get $plan devices] {
+        if {![dict exists $device nf]} {
+            dict set plan devices $name nf 1
+        }
+    }
+    return $plan
+}
+
+# devices of one leaf, in plan order
+proc ::retina::plan::leaf_devices {plan leaf} {
+    set found {}
+    dict for {name device} [dict get $plan devices] {
+        if {[dict get $device leaf] eq $leaf} {
+            dict set found $name $device
+        }
+    }
+    if {[dict size $found] == 0} {
+        return -code error -errorcode {RETINA PLAN} \
+            "cell [dict get $plan cell]: no device of leaf '$leaf'"
+    }
+    return $found
+}
