@@ -12,7 +12,7 @@ LEFS := $(addprefix build/lef/,$(addsuffix .lef,$(BLOCKS)))
 TOOL := tool/retina tool/lib/plan.tcl tool/lib/netlist.tcl
 LEAVES := $(wildcard layout/leaf/*.tcl)
 
-.PHONY: all netlists layouts test tests signoff clean
+.PHONY: all netlists layouts test tests signoff sims clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -36,11 +36,18 @@ test: tests signoff
 tests:
 	tclsh tests/all.tcl
 
+# A verdict other than PASS or OPEN, or no verdict at all, fails the target.
 signoff: all
+	@mkdir -p build/log
 	@status=0; for block in $(BLOCKS); do \
-		signoff run signoff/$$block.toml | tee build/log/signoff-$$block.txt; \
-		tail -n 1 build/log/signoff-$$block.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+		signoff run signoff/$$block.toml 2>&1 | tee build/log/signoff-$$block.txt; \
+		tail -n 1 build/log/signoff-$$block.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; exit $$status
+
+# benches that no row judges, printed for the design notes
+sims: all
+	signoff sim signoff/ota.toml step
+	signoff sim signoff/ota.toml dc --samples 0
 
 clean:
 	rm -rf build

@@ -29,11 +29,20 @@ proc ::retina::netlist::text {plan source} {
 # writes through a temporary file so that an error leaves nothing behind
 proc ::retina::netlist::write {plan source path} {
     set body [text $plan $source]
+    if {[file isdirectory $path]} {
+        return -code error -errorcode {RETINA NETLIST} "$path: is a folder, not a netlist file"
+    }
     file mkdir [file dirname $path]
     set temporary $path.partial
-    set channel [open $temporary w]
-    puts -nonewline $channel $body
-    close $channel
-    file rename -force $temporary $path
+    if {[catch {
+        set channel [open $temporary w]
+        puts -nonewline $channel $body
+        close $channel
+        file rename -force $temporary $path
+    } message options]} {
+        catch {close $channel}
+        file delete -force $temporary
+        return -options $options $message
+    }
     return $path
 }

@@ -26,10 +26,34 @@ proc ::retina::plan::parse {text where} {
         if {[regexp {^\s*#} $line]} continue
         append body $line \n
     }
+    if {[string trim $body] eq ""} {
+        fail $where "the plan is empty"
+    }
     if {[catch {dict size $body}]} {
-        fail $where "not a dict of keys and values"
+        fail $where [garbled $body]
     }
     return $body
+}
+
+# Names the cell and the first top-level key whose value does not close.
+proc ::retina::plan::garbled {body} {
+    set cell unknown
+    regexp -line {^\s*cell\s+(\S+)\s*$} $body -> cell
+    set starts [regexp -all -indices -inline -line {^[A-Za-z_]\w*} $body]
+    set key ""
+    foreach span $starts next [lrange $starts 1 end] {
+        set from [lindex $span 0]
+        set to [expr {$next eq "" ? [string length $body] : [lindex $next 0]}]
+        set entry [string range $body $from [expr {$to - 1}]]
+        if {![info complete $entry] || [catch {llength $entry} count] || $count != 2} {
+            set key [string range $body {*}$span]
+            break
+        }
+    }
+    if {$key eq ""} {
+        return "cell $cell: not a dict of keys and values"
+    }
+    return "cell $cell: key $key: its value is not one closed list"
 }
 
 proc ::retina::plan::kit_root {kit} {
@@ -147,7 +171,8 @@ proc ::retina::plan::check {plan where} {
 
 proc ::retina::plan::read {path} {
     if {![file readable $path]} {
-        return -code error -errorcode {RETINA PLAN} "$path: cannot read the cell plan"
+        set cell [file rootname [file tail $path]]
+        return -code error -errorcode {RETINA PLAN} "$path: cell $cell: cannot read the cell plan"
     }
     set channel [open $path r]
     set text [::read $channel]

@@ -1,0 +1,1 @@
+# a plan with comments only

@@ -1,0 +1,150 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join $::root tool lib plan.tcl]
+
+set cases [file join $::root tests cases]
+set pair [file join $cases plan_pair.tcl]
+
+proc case_text {} {
+    set channel [open [file join $::root tests cases plan_pair.tcl]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes the pair case with one edit and reads it back.
+proc read_edited {name from to} {
+    set text [case_text]
+    if {[string first $from $text] < 0} {
+        error "test setup: '$from' is not in the pair case"
+    }
+    set path [makeFile [string map [list $from $to] $text] $name.tcl]
+    ::retina::plan::read $path
+}
+
+# GOOD PLANS
+
+test plan-good-1 {the pair case reads, nf defaults to 1} -body {
+    set plan [::retina::plan::read $pair]
+    list [dict get $plan cell] [dict get $plan devices MN nf] [dict get $plan devices MP w]
+} -result {pairtest 1 2.5}
+
+test plan-good-2 {the ota plan reads with twelve devices} -body {
+    dict size [dict get [::retina::plan::read [file join $::root plan ota.tcl]] devices]
+} -result 12
+
+test plan-good-3 {leaf_devices picks one leaf in plan order} -body {
+    dict keys [::retina::plan::leaf_devices [::retina::plan::read [file join $::root plan ota.tcl]] mirror]
+} -result {MN1B MN1T MN2B MN2T}
+
+# MISSING, EMPTY AND GARBLED PLANS
+
+test plan-missing-1 {a missing file fails naming the file and the cell} -body {
+    ::retina::plan::read [file join $cases no_such_plan.tcl]
+} -returnCodes error -match glob -result {*no_such_plan.tcl: cell no_such_plan: cannot read the cell plan}
+
+test plan-empty-1 {a plan with comments only fails} -body {
+    ::retina::plan::read [file join $cases plan_empty.tcl]
+} -returnCodes error -match glob -result {*plan_empty.tcl: the plan is empty}
+
+test plan-garbled-1 {an unclosed brace names the cell and the key} -body {
+    ::retina::plan::read [file join $cases plan_garbled.tcl]
+} -returnCodes error -match glob -result {*cell pairtest: key devices: its value is not one closed list}
+
+test plan-garbled-2 {a device entry that is no dict names the device} -body {
+    read_edited garbled2 "MN \{leaf mirror   role bottom" "MN \{leaf mirror   role"
+} -returnCodes error -match glob -result {*cell pairtest: device MN: entry is not a dict*}
+
+# KIT
+
+test plan-kit-1 {the made-up kit nokit fails} -body {
+    ::retina::plan::read [file join $cases plan_nokit.tcl]
+} -returnCodes error -match glob -result {*cell pairtest: key kit: 'nokit' is not a process kit*}
+
+test plan-kit-2 {an unset PDK_ROOT fails} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::retina::plan::read $pair
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+# KEYS
+
+test plan-key-1 {a missing top-level key is named} -body {
+    read_edited key1 "nets {MID}" ""
+} -returnCodes error -match glob -result {*missing key 'nets'}
+
+test plan-key-2 {an unknown top-level key is named} -body {
+    read_edited key2 "nets {MID}" "nets {MID}\nsupply 1.8"
+} -returnCodes error -match glob -result {*unknown key 'supply'*}
+
+test plan-key-3 {a device without l is named with the key} -body {
+    read_edited key3 {w 0.42 l 1.25} {w 0.42}
+} -returnCodes error -match glob -result {*cell pairtest: device MN: missing key 'l'}
+
+test plan-key-4 {an unknown device key is named} -body {
+    read_edited key4 {w 0.42 l 1.25} {w 0.42 l 1.25 mult 2}
+} -returnCodes error -match glob -result {*cell pairtest: device MN: unknown key 'mult'*}
+
+test plan-key-5 {a model outside the list fails} -body {
+    read_edited key5 sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_g5v0d10v5
+} -returnCodes error -match glob -result {*device MN: key model: 'sky130_fd_pr__nfet_g5v0d10v5' is not one of*}
+
+# NUMBERS AND LIMITS
+
+test plan-number-1 {a width that is not a number fails} -body {
+    read_edited number1 {w 0.42 l 1.25} {w 0.42u l 1.25}
+} -returnCodes error -match glob -result {*device MN: key w: '0.42u' is not a number}
+
+test plan-number-2 {a NaN length fails} -body {
+    read_edited number2 {w 0.42 l 1.25} {w 0.42 l NaN}
+} -returnCodes error -match glob -result {*device MN: key l: 'NaN' is not a number}
+
+test plan-limit-1 {nfet width at the kit's least passes} -body {
+    dict get [read_edited limit1 {w 0.42 l 1.25} {w 0.42 l 1.25}] devices MN w
+} -result 0.42
+
+test plan-limit-2 {nfet width just under the kit's least fails} -body {
+    read_edited limit2 {w 0.42 l 1.25} {w 0.415 l 1.25}
+} -returnCodes error -match glob -result {*device MN: key w: 0.415 is below the kit's 0.42 um*}
+
+test plan-limit-3 {lvt length at the kit's least passes} -body {
+    dict get [read_edited limit3 {w 2.5 l 0.35} {w 2.5 l 0.35}] devices MP l
+} -result 0.35
+
+test plan-limit-4 {lvt length just under the kit's least fails} -body {
+    read_edited limit4 {w 2.5 l 0.35} {w 2.5 l 0.345}
+} -returnCodes error -match glob -result {*device MP: key l: 0.345 is below the kit's 0.35 um*}
+
+test plan-limit-5 {a regular nfet takes the shorter 0.15 um length} -body {
+    dict get [read_edited limit5 {w 0.42 l 1.25} {w 0.42 l 0.15}] devices MN l
+} -result 0.15
+
+test plan-limit-6 {two fingers fail until the leaves draw them} -body {
+    read_edited limit6 {l 0.35 nf 1} {l 0.35 nf 2}
+} -returnCodes error -match glob -result {*device MP: key nf: 2 fingers*}
+
+test plan-limit-7 {zero fingers fail} -body {
+    read_edited limit7 {l 0.35 nf 1} {l 0.35 nf 0}
+} -returnCodes error -match glob -result {*device MP: key nf: '0' is not a whole number*}
+
+# NETS
+
+test plan-net-1 {a terminal on an undeclared net fails} -body {
+    read_edited net1 {d OUT g IN} {d OUTX g IN}
+} -returnCodes error -match glob -result {*device MN: key d: net 'OUTX' is neither a port nor a net*}
+
+test plan-net-2 {a declared net that reaches no device fails} -body {
+    read_edited net2 "nets {MID}" "nets {MID SPARE}"
+} -returnCodes error -match glob -result {*cell pairtest: net 'SPARE' reaches no device}
+
+test plan-net-3 {a net named twice fails} -body {
+    read_edited net3 "nets {MID}" "nets {MID OUT}"
+} -returnCodes error -match glob -result {*key nets: net 'OUT' is named twice}
+
+test plan-net-4 {a cell name with a space fails} -body {
+    read_edited net4 "cell pairtest" "cell {pair test}"
+} -returnCodes error -match glob -result {*key cell: 'pair test' is not a cell name}
+
