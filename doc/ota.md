@@ -1,0 +1,64 @@
+# ota
+
+The ota is the transconductance amplifier of the pixel's low-pass filter, where it runs as a unity follower driving the MiM array. It is a five-transistor amplifier in topology: a low-threshold p-type input pair, an n-type mirror load, and a p-type tail fed by a diode-connected master from the bias-current pin. Every device of the five is drawn split-length, so the cell holds twelve transistors.
+
+In a plain five-transistor follower the mirror's diode drain sits one Vgs above ground while the output sits at the input common mode, so the two branches see drain voltages up to 0.9 V apart and the offset reaches several millivolts. We split each input device into a chain of two long devices with a short, wide device on top (gates joined), and each mirror device into a long device below a short one. The short devices take up the difference in drain voltage, and the long devices that set the currents see nearly equal drains. The offset then stays below 0.6 mV from 0.4 to 1.0 V at every corner. The long input chain also raises the pair's source-gate voltage, which keeps the output-side input device saturated at 85 C, where the 4 pA setting would otherwise leave it with about 4 UT.
+
+## Ports
+
+| port | kind | use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground; VSS is also the substrate |
+| IBIAS | bias current | tail bias, drawn out of the pin to VSS (4 to 150 pA) |
+| INP, INN | analog in | non-inverting and inverting inputs |
+| OUT | analog out | output current; in the filter OUT is tied to INN |
+
+## Devices
+
+Sizes come from plan/ota.tcl, which the netlist writer and the layout both read.
+
+| device | model | W/L (um) | drain, gate, source |
+|---|---|---|---|
+| MB | pfet_01v8 | 1/8 | IBIAS, IBIAS, VDD |
+| MT | pfet_01v8 | 1/8 | TAIL, IBIAS, VDD |
+| MP1A, MP1S | pfet_01v8_lvt | 2/20 each | chain TAIL to SP1, gate INP |
+| MP1D | pfet_01v8_lvt | 4/1 | X, INP, SP1 |
+| MP2A, MP2S | pfet_01v8_lvt | 2/20 each | chain TAIL to SP2, gate INN |
+| MP2D | pfet_01v8_lvt | 4/1 | OUT, INN, SP2 |
+| MN1B, MN2B | nfet_01v8 | 2/20 | MN1 or MN2, X, VSS |
+| MN1T | nfet_01v8 | 4/1 | X, X, MN1 |
+| MN2T | nfet_01v8 | 4/1 | OUT, X, MN2 |
+
+All pfet wells are tied to VDD. The layout is 95.3 by 19.1 um (1823 um2), with a guard ring around every device. It is not yet tiled on a pitch, and its area is well over what the pixel's budget allows for the filter's devices, so the tiler issue must shrink it.
+
+## Benches
+
+Every bench is an ngspice deck that signoff runs on the extracted netlist at the five locked corners. The bias settings are 4 pA, 74 pA and 150 pA, the low end, the 1 ms point at tt and the high end of the filter's planned range.
+
+| bench | deck | what it prints |
+|---|---|---|
+| ac | benches/ota_ac.sp | open-loop gain at 0.1 Hz and gm at each bias setting; a 1e20 H choke closes the loop at dc only |
+| dc | benches/ota_dc.sp | follower offset at the row's common mode, tail ratio and tail headroom, at 74 pA |
+| noise | benches/ota_noise.sp | input-referred noise from 0.1 Hz to 1 kHz at 74 pA |
+| step | benches/ota_step.sp | 10 to 90% rise of a 20 mV step into the follower with 1 pF, and the overshoot (no row uses it, so only `make sims` runs it) |
+
+gm is the short-circuit transconductance, read as the current into 1 F on OUT. The tail ratio is the supply current, less the pin current and less the supply current with the bias off, over the pin current.
+
+## Results
+
+From `signoff run signoff/ota.toml` on the extracted netlist (run on 2026-12-20, verdict SIGNOFF OPEN with gm_error pending).
+
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| dc_gain | at least 40 dB | 62.7, 65.5, 65.7 dB | 42.4 dB | hot, 4 pA |
+| offset | at most 2 mV | 0.07, 0.22, 0.35 mV | 0.54 mV | hot, 1.0 V |
+| offset_mc | 3 sigma at most 10 mV | 5.57 mV (sigma 1.86 mV, mean -0.39 mV) | signoff judges 5.18 mV | tt, 0.7 V, 40 samples |
+| input_noise | at most 1000 uV | 274 uV | 314 uV | hot |
+| gm_error | at most 25% | not judged | | waits for the sizing tool's prediction |
+
+gm at 4, 74 and 150 pA is 0.058, 0.95 and 1.83 nS at tt. At hot it is 0.025, 0.85 and 1.66 nS. The 4 pA value at hot is half the schematic's 0.049 nS, because drain junction leakage carries part of each branch current (see the review table, R2). The follower step at 74 pA with 1 pF rises in 2.38 ms at tt (from `make sims`).
+
+## Hand and second-simulation checks
+
+- gm at 74 pA (0.95 nS at tt, schematic) agrees with a two-point dc measurement of the output current within 5%, and with kappa I / (2 UT) for kappa 0.7 (1.00 nS) within 30% (tests/bench.test).
+- The tail ratio at hot and 1.0 V agrees with the tail device's own drain current within 1% (tests/bench.test).
