@@ -135,6 +135,7 @@ proc build_ota {plan_path build} {
     lassign [box values] x1 y1 x2 y2
     puts "$cell: [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um"
     file mkdir [file join $build gds] [file join $build lef]
+    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef]
     gds write [file join $build gds $cell.gds]
     lef write [file join $build lef $cell.lef]
     foreach path [list [file join $build gds $cell.gds] [file join $build lef $cell.lef]] {
