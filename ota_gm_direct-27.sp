@@ -1,29 +1,0 @@
-ota transconductance from two dc points, second method for the gain bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.option gmin=1e-15
-.param vdd=1.8 
-.include /work/main/build/cells/ota.spice
-* OUT is held at the follower's level and INP moves by 1 mV about it; the
-* change of the current into the held output is gm.
-
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibias ibias vss 74p
-vinput inp vss 0.6995
-vminus inn vss 0.7
-vhold out vss 0.7
-
-xdut vdd vss ibias inp inn out ota
-
-.control
-set noaskquit
-op
-let low = i(vhold)
-set low = $&low
-alter vinput dc = 0.7005
-op
-let gm_ns = abs(i(vhold) - $low) / 1e-3 * 1e9
-echo "gm_ns = $&gm_ns"
-.endc
-.end

@@ -1,23 +1,0 @@
-ota tail current read from the tail device, second method for the offset bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 85
-.option gmin=1e-15
-.param vdd=1.8 common_mode=1.0
-.include /work/main/build/cells/ota.spice
-* The schematic netlist keeps device names, so the tail's drain current is
-* read directly and divided by the pin current.
-
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibias ibias vss 74p
-vinput inp vss {common_mode}
-
-xdut vdd vss ibias inp out out ota
-
-.control
-set noaskquit
-op
-let tail_ratio = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[id]) / 74e-12
-echo "tail_ratio = $&tail_ratio"
-.endc
-.end
