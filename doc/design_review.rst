@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed before any design work, and the findings R1 to R10 are
-kept here with what the project does about each. A finding is closed only by a
-test or a sign-off run that would fail without the fix. Where the block it
+The design review of the plan, made before any design work, found R1 to R10,
+which are kept here with what the project does about each. A finding is closed
+only by a test or a sign-off run that would fail without the fix. Where the block it
 concerns is not built yet, the row names the issue that will cover it.
 
 Findings of the first review
@@ -147,8 +147,14 @@ junctions leak a large part of each 2 pA branch current. A probe run of the
 offset bench at 4 pA (the bench itself runs at 74 pA) gave -50 to -56 mV of
 offset at hot and below 0.6 mV at tt and cold. The offset row names no bias,
 and the ota judges it at the 1 ms setting like the noise row, so this does not
-fail a row. It is the R2 effect in the ota itself, and the low-pass filter
-issue must choose the lowest bias and the junction sizes with it in view.
+fail a row. It is the R2 effect in the ota itself. A probe of the extracted
+netlist at hot and 4 pA showed why: every p+ diffusion of the input chains
+takes current from the well at VDD, so the branch currents grow along each
+chain (0.83 pA at the tail end of the INP chain, 1.45 pA at its drain) and the
+two sides no longer match. With the junction areas removed from the same
+netlist the offset was -4.2 mV. The low-pass filter issue must choose the
+lowest bias with this in view, and the tiler issue can halve the internal
+junctions by drawing each chain on one shared diffusion.
 
 Cases of the second review
 --------------------------
