@@ -33,7 +33,7 @@ build/gds/%.gds build/lef/%.lef: plan/%.tcl layout/%.tcl $(LEAVES) tool/lib/plan
 
 test: tests signoff
 
-tests:
+tests: netlists
 	tclsh tests/all.tcl
 
 # A verdict other than PASS or OPEN, or no verdict at all, fails the target.

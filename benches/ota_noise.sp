@@ -14,8 +14,6 @@ chold inn vss 1
 set noaskquit
 noise v(out) vinput dec 20 0.1 1k
 let input_uv = inoise_total * 1e6
-let output_uv = onoise_total * 1e6
 echo "input_uv = $&input_uv"
-echo "output_uv = $&output_uv"
 .endc
 .end

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, from the repository root:
     make          # every netlist and layout from source, into build/
     make test     # our own tests, then `signoff run` on every block
 
-`.ci/run` does the same with the packages it needs, and prints the open items at the end.
+`.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table).
 
 The build needs Magic, ngspice, netgen, KLayout, tclsh and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block. The last line of that run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
