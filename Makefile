@@ -1,30 +1,55 @@
 # cayenne-retina build and test
 
 SHELL := /bin/bash
+MAKEFLAGS += --jobs=$(shell nproc)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCKS := ota
+SPEC := spec/ab_pixel.spec
+LIMITS := signoff/ab_pair.limits.toml
+DATABASE := build/sizing/ab_pixel.tcl
 
-PLANS := $(addprefix plan/,$(addsuffix .tcl,$(BLOCKS)))
+TOOL := tool/retina $(wildcard tool/lib/*.tcl)
+TEMPLATES := $(addprefix plan/,$(addsuffix .tcl,$(BLOCKS)))
+PLANS := $(addprefix build/plans/,$(addsuffix .tcl,$(BLOCKS)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 LEFS := $(addprefix build/lef/,$(addsuffix .lef,$(BLOCKS)))
-TOOL := tool/retina tool/lib/plan.tcl tool/lib/netlist.tcl
 LEAVES := $(wildcard layout/leaf/*.tcl)
 
-.PHONY: all netlists layouts test tests signoff sims clean
+# the spec's corners and the slow-and-cold crossing, from the locked limits
+CORNERS := $(shell tclsh tool/retina corners $(SPEC) $(LIMITS))
+ifeq ($(strip $(CORNERS)),)
+$(error retina corners printed no corner; see tclsh tool/retina corners $(SPEC) $(LIMITS))
+endif
+DEVICES := $(addprefix build/devices/,$(addsuffix .tcl,$(CORNERS)))
+
+.PHONY: all devices sizing plans netlists layouts test tests theory signoff sims clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
 
+devices: $(DEVICES)
+sizing: $(DATABASE)
+plans: $(PLANS)
 netlists: $(NETLISTS)
 layouts: $(GDS) $(LEFS)
 
-build/cells/%.spice: plan/%.tcl $(TOOL)
+# one ngspice run and one run folder for each corner
+build/devices/%.tcl: $(TOOL) $(LIMITS) $(TEMPLATES)
+	tclsh tool/retina characterise $* $(LIMITS) build/devices $(TEMPLATES)
+
+$(DATABASE): $(SPEC) $(LIMITS) $(DEVICES) $(TOOL)
+	tclsh tool/retina size $(SPEC) $(LIMITS) build/devices $@
+
+build/plans/%.tcl: plan/%.tcl $(DATABASE) $(TOOL)
+	tclsh tool/retina plan $< $(DATABASE) $@
+
+build/cells/%.spice: build/plans/%.tcl $(TOOL)
 	tclsh tool/retina netlist $< $@
 
 # Magic writes the GDS and the LEF in one run
-build/gds/%.gds build/lef/%.lef: plan/%.tcl layout/%.tcl $(LEAVES) tool/lib/plan.tcl
+build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl $(LEAVES) tool/lib/plan.tcl
 	@mkdir -p build/gds build/lef build/log
 	RETINA_PLAN=$< RETINA_BUILD=build $(MAGIC) layout/$*.tcl > build/log/magic-$*.log 2>&1 \
 		|| { tail -n 30 build/log/magic-$*.log; exit 1; }
@@ -35,6 +60,9 @@ test: tests signoff
 
 tests: netlists
 	tclsh tests/all.tcl
+
+theory:
+	tclsh tool/retina theory
 
 # A verdict other than PASS or OPEN, or no verdict at all, fails the target.
 signoff: all

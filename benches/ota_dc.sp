@@ -2,7 +2,9 @@ ota follower offset at one input common mode
 * Unity follower at the 1 ms setting: OUT drives INN, so the offset is
 * v(out) - v(inp) and both mirror branches see the pixel's own levels.
 
-.param ibias = 74p
+.include $ROOT/build/sizing/ab_pixel.sp
+
+.param ibias = {ibtau_nominal}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

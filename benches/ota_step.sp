@@ -2,9 +2,11 @@ ota follower step response at the 1 ms setting
 * A 20 mV step into the follower with a 1 pF bench load. With gm near 1 nS
 * the 10 to 90% rise is about 2.2 C / gm, 2.2 ms.
 
+.include $ROOT/build/sizing/ab_pixel.sp
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibias ibias vss 74p
+ibias ibias vss {ibtau_nominal}
 vstep inp vss pulse(0.69 0.71 1m 1u 1u 1 2)
 
 xdut vdd vss ibias inp out out ota

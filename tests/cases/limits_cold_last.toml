@@ -1,0 +1,38 @@
+# the corners of limits_cold_first.toml in reverse order
+
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "hot"
+process = "tt"
+vdd = 1.8
+temp = 85
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_high"
+process = "ss"
+vdd = 1.7
+temp = -20
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_low"
+process = "ss"
+vdd = 1.62
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "cold"
+process = "tt"
+vdd = 1.8
+temp = -40

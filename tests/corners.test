@@ -1,0 +1,161 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join $::root tool lib corners.tcl]
+
+set cases [file join $::root tests cases]
+set locked [file join $::root signoff ab_pair.limits.toml]
+set cold_first [file join $cases limits_cold_first.toml]
+set cold_last [file join $cases limits_cold_last.toml]
+
+# Writes the cold-first case with one edit and reads it back.
+proc read_edited {name from to} {
+    set channel [open [file join $::root tests cases limits_cold_first.toml]]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "test setup: '$from' is not in the cold-first case"
+    }
+    ::retina::corners::read [makeFile [string map [list $from $to] $text] $name.toml]
+}
+
+# the ss_low corner of the cold-first case, as written there
+set ss_low "name = \"ss_low\"\nprocess = \"ss\"\nvdd = 1.62\ntemp = 27\nres = \"high\"\ncap = \"high\""
+
+# LOCKED LIMITS
+
+test corners-locked-1 {the locked limits give five corners in file order} -body {
+    dict keys [::retina::corners::read $locked]
+} -result {tt ss ff hot cold}
+
+test corners-locked-2 {ss is at 1.62 V with high res and cap} -body {
+    dict get [::retina::corners::read $locked] ss
+} -result {process ss vdd 1.62 temp 27 res high cap high}
+
+test corners-locked-3 {a corner without passives takes typ} -body {
+    dict get [::retina::corners::read $locked] cold
+} -result {process tt vdd 1.8 temp -40 res typ cap typ}
+
+test corners-locked-4 {every locked corner has the five keys} -body {
+    lsort -unique [lmap {name corner} [::retina::corners::read $locked] {dict keys $corner}]
+} -result {{process vdd temp res cap}}
+
+# SLOW-AND-COLD CROSSING
+
+test corners-crossing-1 {the locked crossing is ss at 1.62 V and -40 C} -body {
+    ::retina::corners::crossing [::retina::corners::read $locked]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+test corners-crossing-2 {cold first, lower ss first} -body {
+    ::retina::corners::crossing [::retina::corners::read $cold_first]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+test corners-crossing-3 {cold last, lower ss last} -body {
+    ::retina::corners::crossing [::retina::corners::read $cold_last]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+test corners-crossing-4 {the two cases hold the corners in opposite order} -body {
+    list [dict keys [::retina::corners::read $cold_first]] [dict keys [::retina::corners::read $cold_last]]
+} -result {{cold ss_low ss_high tt hot} {hot tt ss_high ss_low cold}}
+
+test corners-crossing-5 {no ss corner fails} -body {
+    ::retina::corners::crossing [dict remove [::retina::corners::read $locked] ss]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {no corner has process ss, so the slow-and-cold crossing cannot be built (corners: tt ff hot cold)}
+
+test corners-crossing-6 {two ss corners at the lowest vdd with other passives fail} -body {
+    ::retina::corners::crossing [read_edited limits_tie "vdd = 1.7\n" "vdd = 1.62\n"]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {ss corners ss_high ss_low share the lowest vdd 1.62 but differ in res and cap, so the slow-and-cold crossing is ambiguous}
+
+test corners-crossing-7 {two ss corners at the lowest vdd with equal passives agree} -body {
+    ::retina::corners::crossing [read_edited limits_twin "vdd = 1.7\ntemp = -20\nres = \"low\"\ncap = \"low\"" "vdd = 1.62\ntemp = -20\nres = \"high\"\ncap = \"high\""]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+# MISSING AND GARBLED FILES
+
+test corners-missing-1 {a missing file fails naming the file} -body {
+    ::retina::corners::read [file join $cases no_such_limits.toml]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*no_such_limits.toml: cannot read the limits file}
+
+test corners-garbled-1 {garbled TOML fails with python's last line} -body {
+    ::retina::corners::read [file join $cases limits_garbled.toml]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_garbled.toml: python3 cannot convert the TOML (tomllib.TOMLDecodeError: Illegal character*line 7*)}
+
+test corners-garbled-2 {an inf supply that JSON cannot carry fails} -body {
+    read_edited limits_inf "vdd = 1.62\n" "vdd = inf\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_inf.toml: the JSON from python3 does not parse*}
+
+test corners-garbled-3 {python3 that cannot be run fails naming the file} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [makeDirectory no_tools]
+} -body {
+    ::retina::corners::read $locked
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result "$locked: python3 cannot convert the TOML (couldn't execute \"python3\"*)"
+
+test corners-garbled-4 {a file without corners fails} -body {
+    ::retina::corners::read [makeFile "kind = \"analog\"\nkit = \"sky130\"\n" limits_nocorner.toml]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_nocorner.toml: no \[\[corner\]\] table}
+
+test corners-garbled-5 {a corner that is not a table fails} -body {
+    ::retina::corners::read [makeFile "corner = \[\"tt\"\]\n" limits_flat.toml]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_flat.toml: corner 1 is not a table}
+
+# KEYS
+
+test corners-key-1 {a corner without vdd fails} -body {
+    read_edited limits_key1 "vdd = 1.62\n" ""
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key1.toml: corner ss_low: missing key vdd}
+
+test corners-key-2 {a corner without name fails with its position} -body {
+    read_edited limits_key2 "name = \"ss_low\"\n" ""
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key2.toml: corner 2: missing key name}
+
+test corners-key-3 {a corner without process fails} -body {
+    read_edited limits_key3 "name = \"ss_low\"\nprocess = \"ss\"\n" "name = \"ss_low\"\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key3.toml: corner ss_low: missing key process}
+
+test corners-key-4 {a corner without temp fails} -body {
+    read_edited limits_key4 "temp = -40\n" ""
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key4.toml: corner cold: missing key temp}
+
+test corners-key-5 {a corner key the tool does not read fails} -body {
+    read_edited limits_key5 "temp = -40\n" "temp = -40\nparams = {vddio = 3.0}\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key5.toml: corner cold: key params is not read by the tool*}
+
+test corners-key-6 {a name defined twice fails} -body {
+    read_edited limits_key6 "name = \"ss_high\"" "name = \"ss_low\""
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_key6.toml: corner ss_low: corner ss_low is defined twice}
+
+# VALUES
+
+test corners-value-1 {a process outside tt ss ff sf fs fails} -body {
+    read_edited limits_value1 "process = \"ss\"\nvdd = 1.62" "process = \"nokit\"\nvdd = 1.62"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value1.toml: corner ss_low: key process: 'nokit' is not one of tt ss ff sf fs}
+
+test corners-value-2 {a vdd that is not a number fails} -body {
+    read_edited limits_value2 "vdd = 1.62\n" "vdd = \"high\"\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value2.toml: corner ss_low: key vdd: 'high' is not a number}
+
+test corners-value-3 {a temp that is not a number fails} -body {
+    read_edited limits_value3 "temp = -40\n" "temp = \"cold\"\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value3.toml: corner cold: key temp: 'cold' is not a number}
+
+test corners-value-4 {res without cap fails} -body {
+    read_edited limits_value4 $ss_low [string map [list "\ncap = \"high\"" ""] $ss_low]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value4.toml: corner ss_low: key res is high but key cap is typ (both typ or both set)}
+
+test corners-value-5 {cap without res fails} -body {
+    read_edited limits_value5 $ss_low [string map [list "\nres = \"high\"" ""] $ss_low]
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value5.toml: corner ss_low: key res is typ but key cap is high (both typ or both set)}
+
+test corners-value-6 {a res level outside typ low high fails} -body {
+    read_edited limits_value6 "res = \"high\"" "res = \"medium\""
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value6.toml: corner ss_low: key res: 'medium' is not one of typ low high}
+
+test corners-value-7 {res and cap written as typ read as typ} -body {
+    dict get [read_edited limits_value7 "temp = 85\n" "temp = 85\nres = \"typ\"\ncap = \"typ\"\n"] hot
+} -result {process tt vdd 1.8 temp 85 res typ cap typ}
+
+test corners-value-8 {res and cap at different set levels are taken} -body {
+    dict get [read_edited limits_value8 "cap = \"high\"" "cap = \"low\""] ss_low
+} -result {process ss vdd 1.62 temp 27 res high cap low}

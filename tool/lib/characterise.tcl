@@ -1,0 +1,391 @@
+namespace eval ::retina::characterise {
+    variable reference_w 2
+    variable reference_l 20
+    variable body_offsets {0 0.4 0.8}
+    variable sweep_start -0.3
+    variable sweep_step 0.005
+    variable sweep_top 1.2
+    variable mim_w 4
+    variable mim_l 4
+    # drain diffusions of the three junction devices: {area perimeter}
+    variable junctions {a {1 6} b {11 6} c {1 26}}
+    # the photoreceptor's amplifier and feedback devices are nfet_01v8_lvt
+    variable always {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt
+        sky130_fd_pr__nfet_01v8_lvt}
+}
+
+proc ::retina::characterise::fail {corner message} {
+    return -code error -errorcode {RETINA CHARACTERISE} "corner $corner: $message"
+}
+
+proc ::retina::characterise::library {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {RETINA CHARACTERISE} "PDK_ROOT is not set"
+    }
+    file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice
+}
+
+# MODEL CARDS
+# The kit's ss and ff sections carry typical passives, so the corner's own
+# resistor and capacitor parameter files are swapped into the FET section.
+proc ::retina::characterise::model_lines {name corner kit} {
+    set path [library $kit]
+    if {![file readable $path]} {
+        fail $name "cannot read the model library $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set process [dict get $corner process]
+    set start [regexp -lineanchor -indices -inline -- "^\\.lib $process\[ \t\]*\$" $text]
+    set end [regexp -lineanchor -indices -inline -- "^\\.endl $process\[ \t\]*\$" $text]
+    if {$start eq "" || $end eq "" || [lindex $end 0 0] < [lindex $start 0 1]} {
+        fail $name "the model library has no section '$process'"
+    }
+    set body [string range $text [expr {[lindex $start 0 1] + 1}] [expr {[lindex $end 0 0] - 1}]]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {($res eq "typ") != ($cap eq "typ")} {
+        fail $name "res $res and cap $cap: the kit moves both together"
+    }
+    set folder [file dirname $path]
+    set lines {}
+    set swapped 0
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            if {$res ne "typ"} {
+                set before $file
+                set file [string map [list res_nom res_$res cap_nom cap_$cap \
+                    res_typical__cap_typical res_${res}__cap_$cap] $file]
+                if {$file ne $before} { incr swapped }
+            }
+            set full [file join $folder $file]
+            if {![file readable $full]} {
+                fail $name "model file $full is missing"
+            }
+            lappend lines ".include $full"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        } elseif {[string match .lib* $line]} {
+            fail $name "section '$process' calls another section, which is not expected"
+        }
+    }
+    if {$res ne "typ" && $swapped < 3} {
+        fail $name "section '$process' names no typical passive files to replace"
+    }
+    return $lines
+}
+
+# DECK
+proc ::retina::characterise::deck {name corner kit models} {
+    variable reference_w
+    variable reference_l
+    variable body_offsets
+    variable sweep_start
+    variable sweep_step
+    variable sweep_top
+    variable mim_w
+    variable mim_l
+    variable junctions
+
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set lines [list "retina characterise: corner $name"]
+    lappend lines {*}[model_lines $name $corner $kit]
+    lappend lines ".option gmin=1e-15" ".temp [dict get $corner temp]"
+    lappend lines "vgate g 0 0" "egate gneg 0 g 0 -1"
+    lappend lines "vdrainn dn 0 $half" "vdrainp dp 0 -$half"
+
+    # gate sweeps at each body offset, current read at the source
+    set sweeps {}
+    set index 0
+    foreach model $models {
+        set type [device_type $name $model]
+        foreach offset $body_offsets {
+            set tag d${index}b[string map {. p} $offset]
+            if {$type eq "n"} {
+                lappend lines "x$tag dn g s$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+                lappend lines "vbulk$tag bulk$tag 0 -$offset"
+            } else {
+                lappend lines "x$tag dp gneg s$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+                lappend lines "vbulk$tag bulk$tag 0 $offset"
+            }
+            lappend lines "vs$tag s$tag 0 0"
+            # twin with drain on source: carries the junction current alone
+            set gate [expr {$type eq "n" ? "g" : "gneg"}]
+            lappend lines "xt$tag t$tag $gate t$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+            lappend lines "vt$tag t$tag 0 0"
+            lappend sweeps "i(vs$tag)" "i(vt$tag)"
+        }
+        incr index
+    }
+
+    # drain junctions at half the supply in reverse, gate and source at zero
+    set prints {}
+    set index 0
+    foreach model $models {
+        set type [device_type $name $model]
+        set drain [expr {$type eq "n" ? $half : -$half}]
+        foreach {key geometry} $junctions {
+            lassign $geometry area perimeter
+            set tag j${index}$key
+            lappend lines "x$tag d$tag 0 s$tag 0 $model w=$reference_w l=$reference_l ad=$area pd=$perimeter as=0 ps=0"
+            lappend lines "vd$tag d$tag 0 $drain" "vs$tag s$tag 0 0"
+            lappend prints "let ${tag}_drain = abs(i(vd$tag))" "let ${tag}_source = abs(i(vs$tag))"
+            lappend prints "echo \"${tag}_drain = \$&${tag}_drain\"" "echo \"${tag}_source = \$&${tag}_source\""
+        }
+        incr index
+    }
+
+    lappend lines "xmim top 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_w l=$mim_l" "vmim top 0 dc 0 ac 1"
+    lappend lines ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    lappend lines "dc vgate $sweep_start $sweep_top $sweep_step" "wrdata sweep.txt [join $sweeps]"
+    lappend lines "op" {*}$prints
+    lappend lines "ac lin 1 1e6 1e6" "let mim_f = abs(imag(i(vmim))) / (2 * pi * 1e6)" \
+        {echo "mim_f = $&mim_f"}
+    lappend lines "echo \"done = 1\"" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::retina::characterise::device_type {corner model} {
+    if {![dict exists $::retina::plan::models $model]} {
+        fail $corner "device '$model' is not one the tool knows: [dict keys $::retina::plan::models]"
+    }
+    dict get $::retina::plan::models $model type
+}
+
+# Models to sweep: the three the pixel always uses, then any other that the
+# plans name, in the order found.
+proc ::retina::characterise::models_of {plans} {
+    variable always
+    set models $always
+    foreach path $plans {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach {- model} [regexp -all -inline {\mmodel\s+(\S+)} $text] {
+            if {![string match @* $model] && $model ni $models} {
+                lappend models $model
+            }
+        }
+    }
+    return $models
+}
+
+# RUN
+proc ::retina::characterise::run {name corner kit models folder} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel [deck $name $corner $kit $models]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    cd $here
+    if {$status} {
+        fail $name "ngspice failed: [string range $message 0 300] (log in $folder/run.log)"
+    }
+}
+
+# Reads the run's log and sweep file; any gap or garble fails with the corner.
+proc ::retina::characterise::collect {name models folder} {
+    variable body_offsets
+    set log [file join $folder run.log]
+    set sweep [file join $folder sweep.txt]
+    foreach path [list $log $sweep] {
+        if {![file readable $path]} {
+            fail $name "ngspice wrote no [file tail $path]"
+        }
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation interrupted|timestep too small} $line]} {
+            fail $name "ngspice: [string trim $line]"
+        }
+    }
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            if {![string is double -strict $value] || $value != $value} {
+                fail $name "ngspice printed '$value' for $key"
+            }
+            dict set values $key $value
+        }
+    }
+    if {![dict exists $values done]} {
+        fail $name "the run log ends before the deck did"
+    }
+
+    set channel [open $sweep]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set columns [expr {1 + 2 * [llength $models] * [llength $body_offsets]}]
+    set header [lindex $rows 0]
+    if {[llength $header] != $columns} {
+        fail $name "sweep.txt has [llength $header] columns, not $columns"
+    }
+    set table {}
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != $columns} {
+            fail $name "sweep.txt: row '$row' has [llength $row] columns, not $columns"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                fail $name "sweep.txt: '$value' is not a number"
+            }
+        }
+        lappend table $row
+    }
+    if {[llength $table] < 20} {
+        fail $name "sweep.txt holds [llength $table] rows"
+    }
+    list $values $table
+}
+
+# FITS
+proc ::retina::characterise::reduce {name corner models values table} {
+    variable reference_w
+    variable reference_l
+    variable body_offsets
+    variable junctions
+    variable mim_w
+    variable mim_l
+
+    set ut [::retina::fit::thermal_voltage [dict get $corner temp]]
+    set squares [expr {double($reference_w) / $reference_l}]
+    set sweep_volts {}
+    foreach row $table { lappend sweep_volts [lindex $row 0] }
+
+    set devices {}
+    set column 1
+    set index 0
+    foreach model $models {
+        set what "corner $name: $model"
+        set curves {}
+        foreach offset $body_offsets {
+            set amps {}
+            set floors {}
+            foreach row $table {
+                set channel [expr {abs([lindex $row $column] - [lindex $row $column+1] / 2.0)}]
+                lappend amps $channel
+                lappend floors [expr {abs([lindex $row $column+1]) / 2.0}]
+            }
+            incr column 2
+            lassign [::retina::fit::usable $sweep_volts $amps $floors] used_volts used_amps
+            dict set curves $offset [list $used_volts $used_amps]
+        }
+        # kappa, I0, the specific current and gm/ID at each body offset. At
+        # a body offset the junction floor may leave too little of the
+        # sweep; the offset is then marked missing, and a lookup there fails.
+        set body {}
+        foreach offset $body_offsets {
+            lassign [dict get $curves $offset] volts amps
+            set at "$what at body $offset V"
+            set status [catch {
+                ::retina::fit::check_sweep $volts $amps $at
+                set ispec [::retina::fit::specific_current $volts $amps $squares $at]
+                lassign [::retina::fit::weak_inversion $volts $amps $squares $ispec $ut $at] kappa i0 points
+                set needed [expr {$offset == 0 ? {0.001 3} : {0.01 3}}]
+                set gm [::retina::fit::gm_table $volts $amps $squares $ispec $at $needed]
+            } message]
+            if {$status && $offset == 0} {
+                fail $name [string map [list "corner $name: " ""] $message]
+            } elseif {$status} {
+                dict set body $offset [dict create missing [string map [list "corner $name: " ""] $message]]
+            } else {
+                dict set body $offset [dict create kappa $kappa i0 $i0 ispec $ispec fit_points $points gm_over_id $gm]
+            }
+        }
+        dict with body 0 {}
+
+        # junction per um2 and per um from the differences of the three devices
+        foreach key [dict keys $junctions] {
+            foreach side {drain source} {
+                if {![dict exists $values j${index}${key}_$side]} {
+                    fail $name "the run log lacks j${index}${key}_$side"
+                }
+            }
+            set junction($key) [expr {[dict get $values j${index}${key}_drain] - [dict get $values j${index}${key}_source]}]
+        }
+        lassign [dict get $junctions a] area_a perimeter_a
+        lassign [dict get $junctions b] area_b
+        lassign [dict get $junctions c] - perimeter_c
+        set per_area [expr {($junction(b) - $junction(a)) / ($area_b - $area_a)}]
+        set per_length [expr {($junction(c) - $junction(a)) / ($perimeter_c - $perimeter_a)}]
+        set zero_gate [dict get $values j${index}a_source]
+
+        set vgs {}
+        foreach offset $body_offsets {
+            if {[dict exists $body $offset missing]} continue
+            set pairs {}
+            lassign [dict get $curves $offset] volts amps
+            foreach v $volts i $amps {
+                lappend pairs $v [expr {$i / $squares}]
+            }
+            dict set vgs $offset $pairs
+        }
+        dict set devices $model [dict create \
+            type [device_type $name $model] w $reference_w l $reference_l \
+            kappa $kappa i0 $i0 ispec $ispec fit_points $fit_points body $body \
+            leak_per_um2 $per_area leak_per_um $per_length leak_bias [expr {[dict get $corner vdd] / 2.0}] \
+            zero_gate $zero_gate zero_gate_per_square [expr {$zero_gate / $squares}] \
+            vgs $vgs]
+        incr index
+    }
+    if {![dict exists $values mim_f]} {
+        fail $name "the run log lacks the MiM unit's capacitance"
+    }
+    set mim [dict get $values mim_f]
+    if {$mim <= 0} {
+        fail $name "the MiM unit reads $mim F"
+    }
+    dict create corner $name process [dict get $corner process] vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] res [dict get $corner res] cap [dict get $corner cap] \
+        ut $ut devices $devices mim [dict create w $mim_w l $mim_l c $mim]
+}
+
+# WRITE
+proc ::retina::characterise::write {data path source} {
+    set lines [list "# written by tool/retina characterise from $source; do not edit"]
+    dict for {key value} $data {
+        if {$key eq "devices"} {
+            lappend lines "devices \{"
+            dict for {model entry} $value {
+                lappend lines "    $model \{"
+                dict for {field item} $entry {
+                    lappend lines "        [list $field $item]"
+                }
+                lappend lines "    \}"
+            }
+            lappend lines "\}"
+        } else {
+            lappend lines [list $key $value]
+        }
+    }
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::retina::characterise::corner {name corners kit plans output folder source} {
+    if {![dict exists $corners $name]} {
+        fail $name "not defined in $source (defined: [dict keys $corners])"
+    }
+    file delete -force $output
+    set corner [dict get $corners $name]
+    set models [models_of $plans]
+    run $name $corner $kit $models $folder
+    lassign [collect $name $models $folder] values table
+    write [reduce $name $corner $models $values $table] $output $source
+}

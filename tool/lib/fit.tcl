@@ -1,0 +1,195 @@
+namespace eval ::retina::fit {
+    # EKV: gm/ID at IC = 1 is 2 / (1 + sqrt(5)) of its weak-inversion value
+    variable ic_one_ratio [expr {2.0 / (1.0 + sqrt(5.0))}]
+    # weak-inversion window for kappa and I0, in inversion coefficient
+    variable window {0.001 0.03}
+    variable ic_grid {0.0001 0.0003 0.001 0.003 0.01 0.03 0.1 0.3 1 3 10}
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+}
+
+proc ::retina::fit::fail {message} {
+    return -code error -errorcode {RETINA FIT} $message
+}
+
+proc ::retina::fit::thermal_voltage {celsius} {
+    variable boltzmann
+    variable charge
+    if {![string is double -strict $celsius] || $celsius < -273.15} {
+        fail "temperature '$celsius' is not a temperature in C"
+    }
+    expr {$boltzmann * ($celsius + 273.15) / $charge}
+}
+
+# Checks a sweep of gate voltage against current: rising voltages, finite
+# currents above zero.
+proc ::retina::fit::check_sweep {volts amps what} {
+    if {[llength $volts] != [llength $amps]} {
+        fail "$what: [llength $volts] voltages against [llength $amps] currents"
+    }
+    if {[llength $volts] < 8} {
+        fail "$what: [llength $volts] points, too few to fit"
+    }
+    set last ""
+    foreach v $volts i $amps {
+        if {![string is double -strict $v] || ![string is double -strict $i] || $i != $i} {
+            fail "$what: '$v $i' is not a pair of numbers"
+        }
+        if {$i <= 0} {
+            fail "$what: current $i at $v V is not above zero"
+        }
+        if {$last ne "" && $v <= $last} {
+            fail "$what: voltages do not rise at $v V"
+        }
+        set last $v
+    }
+}
+
+# The top of a sweep where the channel current stands at least 100 times
+# above the junction floor and keeps rising; returns {volts amps}.
+proc ::retina::fit::usable {volts amps floors} {
+    set start [llength $amps]
+    for {set k [expr {[llength $amps] - 1}]} {$k >= 0} {incr k -1} {
+        set current [lindex $amps $k]
+        if {$current <= 100.0 * [lindex $floors $k]} break
+        if {$k < [llength $amps] - 1 && $current >= [lindex $amps $k+1]} break
+        set start $k
+    }
+    list [lrange $volts $start end] [lrange $amps $start end]
+}
+
+# Local gm/ID at the midpoints of the sweep: pairs of {current gm_over_id}.
+proc ::retina::fit::gm_over_id {volts amps} {
+    set result {}
+    foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
+            i0 [lrange $amps 0 end-1] i1 [lrange $amps 1 end] {
+        lappend result [list [expr {sqrt($i0 * $i1)}] [expr {log($i1 / $i0) / ($v1 - $v0)}]]
+    }
+    return $result
+}
+
+# Specific current per square: the current density where gm/ID has fallen
+# to the EKV ratio of its peak, searched upward from the peak.
+proc ::retina::fit::specific_current {volts amps squares what} {
+    variable ic_one_ratio
+    set points [gm_over_id $volts $amps]
+    set peak 0
+    set peak_index 0
+    set index 0
+    foreach point $points {
+        if {[lindex $point 1] > $peak} {
+            set peak [lindex $point 1]
+            set peak_index $index
+        }
+        incr index
+    }
+    if {$peak <= 0} {
+        fail "$what: gm/ID never rises above zero"
+    }
+    set target [expr {$ic_one_ratio * $peak}]
+    for {set k $peak_index} {$k < [llength $points] - 1} {incr k} {
+        lassign [lindex $points $k] current_a ratio_a
+        lassign [lindex $points [expr {$k + 1}]] current_b ratio_b
+        if {$ratio_a >= $target && $ratio_b < $target} {
+            set fraction [expr {($ratio_a - $target) / ($ratio_a - $ratio_b)}]
+            set current [expr {exp(log($current_a) + $fraction * (log($current_b) - log($current_a)))}]
+            return [expr {$current / $squares}]
+        }
+    }
+    fail "$what: the sweep ends before moderate inversion (gm/ID stays above [format %.3g $target] per V)"
+}
+
+# Least-squares line of ln(current) against voltage over the weak-inversion
+# window; returns {kappa i0_per_square points}.
+proc ::retina::fit::weak_inversion {volts amps squares ispec ut what} {
+    variable window
+    lassign $window low high
+    set xs {}
+    set ys {}
+    foreach v $volts i $amps {
+        set ic [expr {$i / $squares / $ispec}]
+        if {$ic >= $low && $ic <= $high} {
+            lappend xs $v
+            lappend ys [expr {log($i)}]
+        }
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        fail "$what: $count points between IC $low and $high, too few for the weak-inversion fit"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    if {$slope <= 0} {
+        fail "$what: the current does not rise with gate voltage in weak inversion"
+    }
+    list [expr {$ut * $slope}] [expr {exp($intercept) / $squares}] $count
+}
+
+# gm/ID against inversion coefficient on a fixed grid, interpolated in ln IC.
+# Grid points past the ends of the sweep are left out, but the needed range
+# must be there.
+proc ::retina::fit::gm_table {volts amps squares ispec what {needed {0.001 3}}} {
+    variable ic_grid
+    set points {}
+    foreach point [gm_over_id $volts $amps] {
+        lassign $point current ratio
+        lappend points [list [expr {log($current / $squares / $ispec)}] $ratio]
+    }
+    set table {}
+    foreach ic $ic_grid {
+        set x [expr {log($ic)}]
+        set found 0
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            lassign $a xa ya
+            lassign $b xb yb
+            if {($x - $xa) * ($x - $xb) <= 0 && $xa != $xb} {
+                lappend table $ic [expr {$ya + ($x - $xa) / ($xb - $xa) * ($yb - $ya)}]
+                set found 1
+                break
+            }
+        }
+        if {!$found && $ic >= [lindex $needed 0] && $ic <= [lindex $needed 1]} {
+            fail "$what: the sweep does not reach IC $ic"
+        }
+    }
+    return $table
+}
+
+# Value of a rising table {x y x y ...} at x, linear in ln x; never extrapolates.
+proc ::retina::fit::lookup_log {table x what} {
+    if {![string is double -strict $x] || $x <= 0} {
+        fail "$what: '$x' is not a positive number"
+    }
+    set keys [dict keys $table]
+    set lx [expr {log($x)}]
+    foreach a [lrange $keys 0 end-1] b [lrange $keys 1 end] {
+        if {$x >= $a && $x <= $b} {
+            set ya [dict get $table $a]
+            set yb [dict get $table $b]
+            return [expr {$ya + ($lx - log($a)) / (log($b) - log($a)) * ($yb - $ya)}]
+        }
+    }
+    fail "$what: [format %.3g $x] lies outside the table ([lindex $keys 0] to [lindex $keys end])"
+}
+
+# Gate voltage at which the sweep carries a current, linear in ln current.
+proc ::retina::fit::voltage_at {volts amps current what} {
+    if {![string is double -strict $current] || $current <= 0} {
+        fail "$what: '$current' is not a positive current"
+    }
+    set lc [expr {log($current)}]
+    foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
+            i0 [lrange $amps 0 end-1] i1 [lrange $amps 1 end] {
+        if {$current >= $i0 && $current <= $i1} {
+            return [expr {$v0 + ($lc - log($i0)) / (log($i1) - log($i0)) * ($v1 - $v0)}]
+        }
+    }
+    fail "$what: [format %.3g $current] A lies outside the sweep"
+}

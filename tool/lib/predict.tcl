@@ -1,0 +1,91 @@
+namespace eval ::retina::predict {
+    # dc input level of the ota's gain bench
+    variable bench_level 0.7
+    # residual bias of the adaptation element's junctions on Vfb (the offset row)
+    variable vfb_bias 0.01
+    variable element_width 0.42
+    # temporal frequencies of the tuning curve, in units of 1 / tau
+    variable tuning_points {0.25 0.5 1 2 4 8}
+}
+
+proc ::retina::predict::fail {message} {
+    return -code error -errorcode {RETINA PREDICT} $message
+}
+
+# gm of the ota at one pin current, as its gain bench sees it.
+proc ::retina::predict::gm {device ota pin} {
+    variable bench_level
+    dict get [::retina::size::ota_operating $device $ota $pin $bench_level] gm
+}
+
+# tau = C / gm of the follower at its photoreceptor level; with leakage
+# the gm comes from the tail current that remains after node leakage.
+proc ::retina::predict::tau {device ota units pin level} {
+    set c [expr {$units * [::retina::devices::unit_cap $device]}]
+    set operating [::retina::size::ota_operating $device $ota $pin $level]
+    expr {$c / [dict get $operating gm]}
+}
+
+proc ::retina::predict::tau_without_leakage {device ota units pin level} {
+    set clean $device
+    dict for {model entry} [dict get $device devices] {
+        dict set clean devices $model leak_per_um2 0
+        dict set clean devices $model leak_per_um 0
+    }
+    tau $clean $ota $units $pin $level
+}
+
+# tau_a = C_couple UT / (I - I_leak), with the leakage of a minimum p+
+# terminal held at the residual bias.
+proc ::retina::predict::tau_a {device ibadapt} {
+    variable vfb_bias
+    variable element_width
+    set ut [dict get $device ut]
+    lassign [::retina::size::diffusion $element_width] area perimeter
+    set saturated [::retina::devices::leakage $device sky130_fd_pr__pfet_01v8 $area $perimeter]
+    set leak [expr {$saturated * (1.0 - exp(-$vfb_bias / $ut))}]
+    if {$ibadapt <= $leak} {
+        fail "corner [dict get $device corner]: the adaptation current [format %.3g $ibadapt] A does not exceed the leakage on Vfb ([format %.3g $leak] A)"
+    }
+    list [expr {[::retina::devices::unit_cap $device] * $ut / ($ibadapt - $leak)}] $leak
+}
+
+# A.11 tuning at six temporal frequencies, normalised to its peak.
+proc ::retina::predict::tuning {tau tau_a} {
+    variable tuning_points
+    set peak_omega [::retina::theory::peak ab $tau $tau_a]
+    set peak [::retina::theory::tuning ab $peak_omega $tau $tau_a]
+    set curve {}
+    foreach x $tuning_points {
+        set omega [expr {$x / $tau}]
+        lappend curve [format %.4g [expr {$omega / (2 * acos(-1))}]] \
+            [format %.4f [expr {[::retina::theory::tuning ab $omega $tau $tau_a] / $peak}]]
+    }
+    list [expr {$peak_omega / (2 * acos(-1))}] $curve
+}
+
+proc ::retina::predict::corner {device database} {
+    set ota [dict get $database ota]
+    set units [dict get $database filter units]
+    set settings [dict get $database bias ibtau]
+    set photocurrent [dict get $database bias photocurrent]
+    set level [lindex [::retina::size::photoreceptor_level $device $photocurrent] 1]
+
+    set gm {}
+    set tau {}
+    set clean {}
+    foreach pin $settings {
+        lappend gm [gm $device $ota $pin]
+        lappend tau [expr {1e3 * [tau $device $ota $units $pin $level]}]
+        lappend clean [expr {1e3 * [tau_without_leakage $device $ota $units $pin $level]}]
+    }
+    set operating [::retina::size::ota_operating $device $ota [lindex $settings 0] $level]
+    set remaining [expr {abs([dict get $operating tail_current] - [lindex $settings 0]) + abs([dict get $operating leak_out])}]
+    lassign [tau_a $device [dict get $database bias ibadapt]] tau_a leak_vfb
+    set nominal_tau [expr {[lindex $tau 1] * 1e-3}]
+    lassign [tuning $nominal_tau $tau_a] peak_hz curve
+    dict create settings $settings gm $gm tau_ms $tau tau_ms_without_leakage $clean \
+        leak_share_low [expr {$remaining / [lindex $settings 0]}] \
+        tau_a_ms [expr {1e3 * $tau_a}] leak_vfb $leak_vfb \
+        tuning_peak_hz $peak_hz tuning $curve
+}

@@ -1,0 +1,297 @@
+namespace eval ::retina::size {
+    variable lvt sky130_fd_pr__pfet_01v8_lvt
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable nfet sky130_fd_pr__nfet_01v8
+
+    # Pelgrom threshold matching in mV um
+    variable avt {sky130_fd_pr__pfet_01v8_lvt 10.9 sky130_fd_pr__nfet_01v8 5.9}
+    # ota offset 3 sigma is sized to this share of its 10 mV row
+    variable offset_share 0.7
+    variable offset_row_mv 10
+    variable pair_width 2
+    variable segment_lengths {10 15 20 25 30 40}
+
+    # drawn source and drain length of every leaf device
+    variable sd_length 0.29
+    variable unit_side 4
+
+    # photoreceptor and pair operating point
+    variable ibpr 10e-9
+    # low-threshold photoreceptor devices keep Vprout low enough for the
+    # p-type tails at slow and cold
+    variable amplifier {model sky130_fd_pr__nfet_01v8_lvt w 2 l 2}
+    variable feedback {model sky130_fd_pr__nfet_01v8_lvt w 2 l 2}
+    variable half_gate_um2 30
+    variable half_aspect 2
+    variable gate_cap_per_um2 2.45e-15
+    variable halves_on_vfb 8
+
+    # bias range margins: the top of the range is raised and the bottom lowered
+    variable high_margin 1.4
+    variable low_margin 1.1
+    variable high_step 5e-12
+    variable low_step 0.5e-12
+
+    variable leak_share 0.2
+    variable tau_a_margin 1.5
+    variable tau_a_least_ms 3
+}
+
+proc ::retina::size::fail {message} {
+    return -code error -errorcode {RETINA SIZE} $message
+}
+
+proc ::retina::size::grid {value} {
+    expr {round($value / 0.05) * 0.05}
+}
+
+# OTA DEVICES
+# The input chains are sized by Pelgrom so that the offset 3 sigma of the
+# pair and the mirror bottom stays within its share of the row.
+proc ::retina::size::ota_devices {} {
+    variable avt
+    variable offset_share
+    variable offset_row_mv
+    variable pair_width
+    variable segment_lengths
+    variable lvt
+    variable pfet
+    variable nfet
+
+    set target [expr {$offset_share * $offset_row_mv / 3.0}]
+    foreach length $segment_lengths {
+        set pair_area [expr {$pair_width * 2.0 * $length}]
+        set mirror_area [expr {$pair_width * double($length)}]
+        set sigma [expr {sqrt(2.0 * pow([dict get $avt $lvt], 2) / $pair_area
+                              + 2.0 * pow([dict get $avt $nfet], 2) / $mirror_area)}]
+        if {$sigma <= $target} break
+    }
+    if {$sigma > $target} {
+        fail "ota: no segment length up to [lindex $segment_lengths end] um holds the offset 3 sigma within [format %.1f [expr {3 * $target}]] mV"
+    }
+    dict create \
+        pair [dict create model $lvt w $pair_width l $length] \
+        casc [dict create model $lvt w [expr {2 * $pair_width}] l 1] \
+        mirror_bottom [dict create model $nfet w $pair_width l $length] \
+        mirror_top [dict create model $nfet w [expr {2 * $pair_width}] l 1] \
+        master [dict create model $pfet w 1 l 8] \
+        tail [dict create model $pfet w 1 l 8] \
+        offset_3sigma_mv [expr {3 * $sigma}] \
+        offset_target_mv [expr {3 * $target}]
+}
+
+# Width over length of one input chain: two pair segments and a cascode in
+# series behave as one device of the summed squares.
+proc ::retina::size::chain_squares {ota} {
+    set pair [dict get $ota pair]
+    set casc [dict get $ota casc]
+    expr {1.0 / (2.0 * [dict get $pair l] / [dict get $pair w] + double([dict get $casc l]) / [dict get $casc w])}
+}
+
+# Junction area and perimeter of one source or drain.
+proc ::retina::size::diffusion {w} {
+    variable sd_length
+    list [expr {$sd_length * $w}] [expr {2.0 * ($w + $sd_length)}]
+}
+
+# LEVELS
+proc ::retina::size::photoreceptor_level {data photocurrent} {
+    variable ibpr
+    variable amplifier
+    variable feedback
+    set pd [::retina::devices::vgs $data [dict get $amplifier model] $ibpr \
+        [dict get $amplifier w] [dict get $amplifier l] 0]
+    set vsb [expr {min($pd, 0.8)}]
+    set fb [::retina::devices::vgs $data [dict get $feedback model] $photocurrent \
+        [dict get $feedback w] [dict get $feedback l] $vsb]
+    list $pd [expr {$pd + $fb}]
+}
+
+# Tail voltage of a p-type pair whose gate sits at vin, found by fixed-point
+# iteration on the body bias (source to well at VDD).
+proc ::retina::size::tail_voltage {data model current w l vin} {
+    set vdd [dict get $data vdd]
+    set vsb 0.4
+    for {set k 0} {$k < 30} {incr k} {
+        set tail [expr {$vin + [::retina::devices::vgs $data $model $current $w $l $vsb]}]
+        set vsb [expr {min(max($vdd - $tail, 0.0), 0.8)}]
+    }
+    return $tail
+}
+
+proc ::retina::size::headroom_limit {data} {
+    expr {4.0 * [dict get $data ut] + 0.05}
+}
+
+# gm and node leakage of the ota at a pin current and input level.
+proc ::retina::size::ota_operating {data ota pin vin} {
+    set squares [chain_squares $ota]
+    set pair [dict get $ota pair]
+    set master [dict get $ota master]
+    set tail [dict get $ota tail]
+    set casc [dict get $ota casc]
+    set mirror [dict get $ota mirror_top]
+    set bottom [dict get $ota mirror_bottom]
+
+    # master drain junction starves the master, the tail node's feed the pair
+    lassign [diffusion [dict get $master w]] area perimeter
+    set leak_master [::retina::devices::leakage $data [dict get $master model] $area $perimeter]
+    lassign [diffusion [dict get $tail w]] area perimeter
+    set leak_tail [::retina::devices::leakage $data [dict get $tail model] $area $perimeter]
+    lassign [diffusion [dict get $pair w]] area perimeter
+    set leak_tail [expr {$leak_tail + 2 * [::retina::devices::leakage $data [dict get $pair model] $area $perimeter]}]
+    set ratio [expr {([dict get $tail w] / double([dict get $tail l])) / ([dict get $master w] / double([dict get $master l]))}]
+    set current [expr {$ratio * ($pin - $leak_master) + $leak_tail}]
+    if {$current <= 0} {
+        fail "corner [dict get $data corner]: the ota's master leaks more than its [format %.3g $pin] A pin current"
+    }
+
+    # output node: the p+ drain feeds it, the n+ drains draw from it
+    lassign [diffusion [dict get $casc w]] area perimeter
+    set feed [::retina::devices::leakage $data [dict get $casc model] $area $perimeter]
+    lassign [diffusion [dict get $mirror w]] area perimeter
+    set draw [::retina::devices::leakage $data [dict get $mirror model] $area $perimeter]
+    set leak_out [expr {$feed - $draw}]
+
+    set tail_node [tail_voltage $data [dict get $pair model] [expr {$current / 2.0}] 1 [expr {1.0 / $squares}] $vin]
+    set vsb [expr {min(max([dict get $data vdd] - $tail_node, 0.0), 0.8)}]
+    set gm [::retina::devices::gm $data [dict get $pair model] [expr {$current / 2.0}] 1 [expr {1.0 / $squares}] $vsb]
+    dict create tail_current $current gm $gm leak_master $leak_master leak_tail $leak_tail \
+        leak_out $leak_out tail_node $tail_node
+}
+
+# Pin current whose tau is target seconds with capacitance c, by bisection
+# in log current over a fixed count.
+proc ::retina::size::pin_for_tau {data ota c target vin} {
+    set low [expr {log(1e-12)}]
+    set high [expr {log(1e-8)}]
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        set gm [dict get [ota_operating $data $ota [expr {exp($middle)}] $vin] gm]
+        if {$c / $gm > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {exp(($low + $high) / 2.0)}
+}
+
+# DESIGN
+proc ::retina::size::design {spec corners crossing data contrast} {
+    variable unit_side
+    variable half_gate_um2
+    variable half_aspect
+    variable gate_cap_per_um2
+    variable halves_on_vfb
+    variable high_margin
+    variable low_margin
+    variable high_step
+    variable low_step
+    variable lvt
+    variable nfet
+    variable leak_share
+    variable tau_a_margin
+    variable tau_a_least_ms
+    variable sd_length
+
+    foreach name [concat [dict get $spec corners] [dict keys $crossing]] {
+        if {![dict exists $data $name]} {
+            fail "no device data for corner $name"
+        }
+    }
+    set ota [ota_devices]
+    set tt_name [expr {"tt" in [dict get $spec corners] ? "tt" : [lindex [dict get $spec corners] 0]}]
+    set unit_tt [::retina::devices::unit_cap [dict get $data $tt_name]]
+    set filter_units [expr {max(1, round([dict get $spec filter_cap_pf] * 1e-12 / $unit_tt))}]
+    set ratio [dict get $spec cap_ratio]
+
+    set half_w [grid [expr {sqrt($half_gate_um2 * $half_aspect)}]]
+    set half_l [grid [expr {$half_gate_um2 / $half_w}]]
+    set half [dict create model $lvt w $half_w l $half_l]
+    set ibdiff [expr {[dict get $spec output_scale_na] * 1e-9}]
+    set photocurrent [expr {[dict get $spec photocurrent_pa] * 1e-12}]
+    lassign [dict get $spec tau_range_ms] short_ms long_ms
+
+    # BIAS RANGE
+    set needs {}
+    dict for {name device} $data {
+        if {$name ni [dict get $spec corners]} continue
+        set c [expr {$filter_units * [::retina::devices::unit_cap $device]}]
+        set vin [lindex [photoreceptor_level $device $photocurrent] 1]
+        dict set needs $name high [pin_for_tau $device $ota $c [expr {$short_ms * 1e-3}] $vin]
+        dict set needs $name low [pin_for_tau $device $ota $c [expr {$long_ms * 1e-3}] $vin]
+        dict set needs $name nominal [pin_for_tau $device $ota $c [expr {[dict get $spec tau_ms] * 1e-3}] $vin]
+    }
+    set most 0
+    set least 1
+    dict for {name need} $needs {
+        if {[dict get $need high] > $most} {
+            set most [dict get $need high]
+            set most_at $name
+        }
+        if {[dict get $need low] < $least} {
+            set least [dict get $need low]
+            set least_at $name
+        }
+    }
+    set high [expr {ceil($high_margin * $most / $high_step) * $high_step}]
+    set low [expr {floor($least / $low_margin / $low_step) * $low_step}]
+    if {$low <= 0} {
+        fail "the lowest bias rounds to zero ([format %.3g $least] A needed at $least_at)"
+    }
+    set nominal [expr {round([dict get $needs $tt_name nominal] * 1e12) * 1e-12}]
+    if {!($low < $nominal && $nominal < $high)} {
+        fail "the nominal bias [format %.3g $nominal] A lies outside the range [format %.3g $low] to [format %.3g $high] A"
+    }
+    set settings [list $low $nominal $high]
+
+    # HEADROOM, every corner and the crossing, signal at its largest
+    set headroom {}
+    dict for {name device} $data {
+        set ut [dict get $device ut]
+        set limit [headroom_limit $device]
+        lassign [photoreceptor_level $device $photocurrent] pd level
+        set unit [::retina::devices::unit_cap $device]
+        set load [expr {$gate_cap_per_um2 * $halves_on_vfb * $half_w * $half_l}]
+        set gain [expr {($ratio * $unit + $load) / $unit}]
+        set kappa [dict get $device devices [dict get [set ::retina::size::feedback] model] kappa]
+        set swing [expr {$gain * $ut / $kappa * $contrast}]
+        set top [expr {$level + $swing}]
+        set vdd [dict get $device vdd]
+        set ota_tail [tail_voltage $device $lvt [expr {$high / 2.0}] 1 [expr {1.0 / [chain_squares $ota]}] $top]
+        set pair_tail [tail_voltage $device $lvt [expr {$ibdiff / 2.0}] $half_w $half_l $top]
+        dict set headroom $name [dict create vprout $level vpd $pd swing $swing gain $gain \
+            ota_mv [expr {($vdd - $ota_tail) * 1e3}] pair_mv [expr {($vdd - $pair_tail) * 1e3}] \
+            limit_mv [expr {$limit * 1e3}]]
+    }
+    foreach name [lsort [dict keys $headroom]] {
+        set row [dict get $headroom $name]
+        foreach tail {ota pair} {
+            if {[dict get $row ${tail}_mv] < [dict get $row limit_mv]} {
+                fail "corner $name: the $tail tail keeps [format %.1f [dict get $row ${tail}_mv]] mV with the signal at its largest, less than 4 UT + 50 mV = [format %.1f [dict get $row limit_mv]] mV"
+            }
+        }
+    }
+
+    # ADAPTATION: one setting for every corner, tau_a at least the margin over its row
+    set couple_least 1.0
+    dict for {name device} $data {
+        if {$name ni [dict get $spec corners]} continue
+        set value [expr {[::retina::devices::unit_cap $device] * [dict get $device ut]}]
+        set couple_least [expr {min($couple_least, $value)}]
+    }
+    set ibadapt [expr {$couple_least / ($tau_a_margin * $tau_a_least_ms * 1e-3)}]
+
+    dict create \
+        spec_corners [dict get $spec corners] crossings [dict keys $crossing] \
+        contrast $contrast sd_length $sd_length \
+        ota $ota \
+        filter [dict create units $filter_units unit_side $unit_side cap_tt [expr {$filter_units * $unit_tt}]] \
+        photoreceptor [dict create couple_units 1 ground_units $ratio ibpr [set ::retina::size::ibpr] \
+            amplifier [set ::retina::size::amplifier] feedback [set ::retina::size::feedback]] \
+        pair_half $half \
+        bias [dict create ibtau $settings ibtau_needed $needs ibtau_high_at $most_at ibtau_low_at $least_at \
+            ibdiff $ibdiff ibadapt $ibadapt photocurrent $photocurrent] \
+        headroom $headroom
+}
