@@ -1,49 +1,25 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 
-set kit_lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-set netlist [file join $::root build cells ota.spice]
+source [file join $::root tests decks.tcl]
+source [file join $::root tool lib sized.tcl]
+set database [file join $::root build sizing ab_pixel.tcl]
 
-# Runs a deck in plain ngspice on the schematic, with the models, supply and
-# parameters that signoff would give it, and returns its "name = value" lines.
-proc run_deck {deck temp params} {
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
-    set wrapper [list [lindex $lines 0] \
-        ".lib $::kit_lib tt" ".temp $temp" ".option gmin=1e-15" \
-        ".param vdd=1.8 $params" ".include $::netlist" {*}[lrange $lines 1 end]]
-    set path [makeFile [join $wrapper \n] [file rootname [file tail $deck]]-$temp.sp]
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "ngspice failed on $deck: [string range $output end-300 end]"
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict lappend figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc within {value reference fraction} {
-    expr {abs($value - $reference) <= $fraction * abs($reference)}
-}
-
-test bench-gm-1 {the gain bench's gm at 74 pA agrees with a two-point dc gm within 5%} -body {
-    set bench [lindex [dict get [run_deck [file join $::root benches ota_ac.sp] 27 ""] gm_ns] 1]
+test bench-gm-1 {the gm bench at the nominal setting agrees with a two-point dc gm within 5%} -body {
+    set bench [lindex [dict get [run_deck [file join $::root benches ota_gm.sp] 27 ""] gm_ns] 1]
     set direct [dict get [run_deck [file join $::root tests cases ota_gm_direct.sp] 27 ""] gm_ns]
     list [within $bench $direct 0.05] $bench $direct
 } -match glob -result {1 *}
 
-test bench-gm-2 {gm at 74 pA lies within 30% of kappa I / (2 UT) with kappa 0.7} -body {
-    set bench [lindex [dict get [run_deck [file join $::root benches ota_ac.sp] 27 ""] gm_ns] 1]
-    set hand [expr {0.7 * 74e-12 / (2 * 0.025852) * 1e9}]
+test bench-gm-2 {gm at the nominal setting lies within 30% of kappa I / (2 UT) with kappa 0.7} -body {
+    set bench [lindex [dict get [run_deck [file join $::root benches ota_gm.sp] 27 ""] gm_ns] 1]
+    set nominal [lindex [dict get [::retina::sized::load $::database] bias ibtau] 1]
+    set hand [expr {0.7 * $nominal / (2 * 0.025852) * 1e9}]
     list [within $bench $hand 0.3] $bench $hand
 } -match glob -result {1 *}
 
 test bench-gm-3 {the three settings come out in rising order of bias} -body {
-    set values [dict get [run_deck [file join $::root benches ota_ac.sp] 27 ""] gm_ns]
+    set values [dict get [run_deck [file join $::root benches ota_gm.sp] 27 ""] gm_ns]
     expr {[llength $values] == 3 && [lindex $values 0] < [lindex $values 1] && [lindex $values 1] < [lindex $values 2]}
 } -result 1
 

@@ -24,7 +24,7 @@ proc lef_pins {path} {
 
 test layout-1 {the ota plan gives a GDS and a LEF with the six ports} -body {
     set build [file join [temporaryDirectory] layout-ota]
-    lassign [run_layout [file join $::root plan ota.tcl] $build] status
+    lassign [run_layout [file join $::root build plans ota.tcl] $build] status
     set pins {}
     foreach {line name} [lef_pins [file join $build lef ota.lef]] { lappend pins $name }
     list $status [file exists [file join $build gds ota.gds]] [lsort $pins]

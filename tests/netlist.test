@@ -24,8 +24,8 @@ proc netlist_lines {path} {
 
 test netlist-1 {every device of the ota lands with its plan sizes and nets} -body {
     set path [file join $out ota.spice]
-    lassign [run_retina netlist [file join $::root plan ota.tcl] $path] status output
-    set plan [::retina::plan::read [file join $::root plan ota.tcl]]
+    lassign [run_retina netlist [file join $::root build plans ota.tcl] $path] status output
+    set plan [::retina::plan::read [file join $::root build plans ota.tcl]]
     set wrong {}
     set seen 0
     foreach line [netlist_lines $path] {

@@ -30,11 +30,11 @@ test plan-good-1 {the pair case reads, nf defaults to 1} -body {
 } -result {pairtest 1 2.5}
 
 test plan-good-2 {the ota plan reads with twelve devices} -body {
-    dict size [dict get [::retina::plan::read [file join $::root plan ota.tcl]] devices]
+    dict size [dict get [::retina::plan::read [file join $::root build plans ota.tcl]] devices]
 } -result 12
 
 test plan-good-3 {leaf_devices picks one leaf in plan order} -body {
-    dict keys [::retina::plan::leaf_devices [::retina::plan::read [file join $::root plan ota.tcl]] mirror]
+    dict keys [::retina::plan::leaf_devices [::retina::plan::read [file join $::root build plans ota.tcl]] mirror]
 } -result {MN1B MN1T MN2B MN2T}
 
 # MISSING, EMPTY AND GARBLED PLANS

@@ -160,12 +160,12 @@ proc ::retina::characterise::device_type {corner model} {
 # plans name, in the order found.
 proc ::retina::characterise::models_of {plans} {
     variable always
-    set models $always
+    set models [lrange $always 0 end]
     foreach path $plans {
         set channel [open $path]
         set text [read $channel]
         close $channel
-        foreach {- model} [regexp -all -inline {\mmodel\s+(\S+)} $text] {
+        foreach {- model} [regexp -all -inline {\mmodel\s+([A-Za-z0-9_@.]+)} $text] {
             if {![string match @* $model] && $model ni $models} {
                 lappend models $model
             }
@@ -207,7 +207,7 @@ proc ::retina::characterise::collect {name models folder} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation interrupted|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation interrupted|timestep too small} $line]} {
             fail $name "ngspice: [string trim $line]"
         }
     }
@@ -291,7 +291,7 @@ proc ::retina::characterise::reduce {name corner models values table} {
             set at "$what at body $offset V"
             set status [catch {
                 ::retina::fit::check_sweep $volts $amps $at
-                set ispec [::retina::fit::specific_current $volts $amps $squares $at]
+                set ispec [::retina::fit::specific_current $volts $amps $squares $at $ut]
                 lassign [::retina::fit::weak_inversion $volts $amps $squares $ispec $ut $at] kappa i0 points
                 set needed [expr {$offset == 0 ? {0.001 3} : {0.01 3}}]
                 set gm [::retina::fit::gm_table $volts $amps $squares $ispec $at $needed]

@@ -1,4 +1,8 @@
-namespace eval ::retina::devices {}
+namespace eval ::retina::devices {
+    # parsed Vgs curves by file, model and body offset
+    variable curves
+    array set curves {}
+}
 
 proc ::retina::devices::fail {message} {
     return -code error -errorcode {RETINA DEVICES} $message
@@ -37,10 +41,13 @@ proc ::retina::devices::entry {data model} {
 }
 
 # Value at a body offset, linear between the characterised offsets; the ends
-# are held, never extrapolated past.
-proc ::retina::devices::across_body {data model vsb script} {
+# are held, never extrapolated past. The command is called with the offset.
+proc ::retina::devices::across_body {data model vsb command} {
     set body [dict get [entry $data $model] body]
     set offsets [lsort -real [dict keys $body]]
+    if {![string is double -strict $vsb] || $vsb != $vsb} {
+        fail "[dict get $data source]: $model: body bias '$vsb' is not a number"
+    }
     if {$vsb < [lindex $offsets 0] - 1e-9 || $vsb > [lindex $offsets end] + 1e-9} {
         fail "[dict get $data source]: $model at body bias [format %.3f $vsb] V, outside [lindex $offsets 0] to [lindex $offsets end] V"
     }
@@ -51,13 +58,16 @@ proc ::retina::devices::across_body {data model vsb script} {
                     fail "[dict get $data source]: $model has no data at body bias $offset V: [dict get $body $offset missing]"
                 }
             }
-            set a [uplevel 1 [list apply [list {offset} $script] $low]]
-            set b [uplevel 1 [list apply [list {offset} $script] $high]]
+            set a [{*}$command $low]
+            if {abs($vsb - $low) < 1e-9} {
+                return $a
+            }
+            set b [{*}$command $high]
             set fraction [expr {($vsb - $low) / ($high - $low)}]
             return [expr {$a + $fraction * ($b - $a)}]
         }
     }
-    uplevel 1 [list apply [list {offset} $script] [lindex $offsets 0]]
+    {*}$command [lindex $offsets 0]
 }
 
 proc ::retina::devices::squares {w l} {
@@ -67,44 +77,54 @@ proc ::retina::devices::squares {w l} {
     expr {double($w) / $l}
 }
 
+proc ::retina::devices::inversion_at {data model density offset} {
+    expr {$density / [dict get $data devices $model body $offset ispec]}
+}
+
 proc ::retina::devices::inversion {data model current w l vsb} {
-    set squares [squares $w $l]
-    set body [dict get [entry $data $model] body]
-    across_body $data $model $vsb [format {
-        expr {%s / %s / [dict get {%s} $offset ispec]}
-    } $current $squares $body]
+    set density [expr {$current / [squares $w $l]}]
+    across_body $data $model $vsb [list ::retina::devices::inversion_at $data $model $density]
+}
+
+proc ::retina::devices::gm_over_id_at {data model density what offset} {
+    set entry [dict get $data devices $model body $offset]
+    ::retina::fit::lookup_log [dict get $entry gm_over_id] [expr {$density / [dict get $entry ispec]}] $what
 }
 
 # gm/ID in 1/V at a drain current, from the table of the body offset.
 proc ::retina::devices::gm_over_id {data model current w l vsb} {
-    set squares [squares $w $l]
-    set body [dict get [entry $data $model] body]
+    entry $data $model
+    set density [expr {$current / [squares $w $l]}]
     set what "[dict get $data source]: $model at [format %.3g $current] A, W/L $w/$l"
-    across_body $data $model $vsb [format {
-        set entry [dict get {%s} $offset]
-        set ic [expr {%s / %s / [dict get $entry ispec]}]
-        ::retina::fit::lookup_log [dict get $entry gm_over_id] $ic {%s}
-    } $body $current $squares $what]
+    across_body $data $model $vsb [list ::retina::devices::gm_over_id_at $data $model $density $what]
 }
 
 proc ::retina::devices::gm {data model current w l vsb} {
     expr {[gm_over_id $data $model $current $w $l $vsb] * $current}
 }
 
-# Gate-source voltage magnitude that carries a current.
-proc ::retina::devices::vgs {data model current w l vsb} {
-    set squares [squares $w $l]
-    set tables [dict get [entry $data $model] vgs]
-    set what "[dict get $data source]: $model Vgs at [format %.3g $current] A, W/L $w/$l"
-    across_body $data $model $vsb [format {
+proc ::retina::devices::vgs_at {data model density what offset} {
+    variable curves
+    set key [list [dict get $data source] $model $offset]
+    if {![info exists curves($key)]} {
         set volts {}
         set amps {}
-        foreach {v i} [dict get {%s} $offset] {
+        foreach {v i} [dict get $data devices $model vgs $offset] {
             lappend volts $v
             lappend amps $i
         }
-        ::retina::fit::voltage_at $volts $amps [expr {%s / %s}] {%s}
-    } $tables $current $squares $what]
+        set curves($key) [list $volts $amps]
+    }
+    lassign $curves($key) volts amps
+    ::retina::fit::voltage_at $volts $amps $density $what
+}
+
+# Gate-source voltage magnitude that carries a current.
+proc ::retina::devices::vgs {data model current w l vsb} {
+    entry $data $model
+    set density [expr {$current / [squares $w $l]}]
+    set what "[dict get $data source]: $model Vgs at [format %.3g $current] A, W/L $w/$l"
+    across_body $data $model $vsb [list ::retina::devices::vgs_at $data $model $density $what]
 }
 
 # Junction current of a diffusion at the characterised reverse bias.

@@ -2,7 +2,7 @@ namespace eval ::retina::fit {
     # EKV: gm/ID at IC = 1 is 2 / (1 + sqrt(5)) of its weak-inversion value
     variable ic_one_ratio [expr {2.0 / (1.0 + sqrt(5.0))}]
     # weak-inversion window for kappa and I0, in inversion coefficient
-    variable window {0.001 0.03}
+    variable window {0.0001 0.003}
     variable ic_grid {0.0001 0.0003 0.001 0.003 0.01 0.03 0.1 0.3 1 3 10}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
@@ -68,17 +68,40 @@ proc ::retina::fit::gm_over_id {volts amps} {
     return $result
 }
 
+# Running median of five, so that one stray step cannot set a peak.
+proc ::retina::fit::median_of_five {values} {
+    set result {}
+    set count [llength $values]
+    for {set k 0} {$k < $count} {incr k} {
+        set window [lsort -real [lrange $values [expr {max(0, $k - 2)}] [expr {min($count - 1, $k + 2)}]]]
+        lappend result [lindex $window [expr {[llength $window] / 2}]]
+    }
+    return $result
+}
+
 # Specific current per square: the current density where gm/ID has fallen
-# to the EKV ratio of its peak, searched upward from the peak.
-proc ::retina::fit::specific_current {volts amps squares what} {
+# to the EKV ratio of its peak, searched upward from the peak. With ut
+# given, a gm/ID above 1 / UT, which no MOSFET reaches, fails the sweep.
+proc ::retina::fit::specific_current {volts amps squares what {ut ""}} {
     variable ic_one_ratio
     set points [gm_over_id $volts $amps]
+    set currents {}
+    set ratios {}
+    foreach point $points {
+        lassign $point current ratio
+        if {$ut ne "" && $ratio > 1.0 / $ut} {
+            fail "$what: gm/ID of [format %.3g $ratio] per V at [format %.3g $current] A is above 1 / UT"
+        }
+        lappend currents $current
+        lappend ratios $ratio
+    }
+    set smooth [median_of_five $ratios]
     set peak 0
     set peak_index 0
     set index 0
-    foreach point $points {
-        if {[lindex $point 1] > $peak} {
-            set peak [lindex $point 1]
+    foreach ratio $smooth {
+        if {$ratio > $peak} {
+            set peak $ratio
             set peak_index $index
         }
         incr index
@@ -87,10 +110,12 @@ proc ::retina::fit::specific_current {volts amps squares what} {
         fail "$what: gm/ID never rises above zero"
     }
     set target [expr {$ic_one_ratio * $peak}]
-    for {set k $peak_index} {$k < [llength $points] - 1} {incr k} {
-        lassign [lindex $points $k] current_a ratio_a
-        lassign [lindex $points [expr {$k + 1}]] current_b ratio_b
+    for {set k $peak_index} {$k < [llength $smooth] - 1} {incr k} {
+        set ratio_a [lindex $smooth $k]
+        set ratio_b [lindex $smooth $k+1]
         if {$ratio_a >= $target && $ratio_b < $target} {
+            set current_a [lindex $currents $k]
+            set current_b [lindex $currents $k+1]
             set fraction [expr {($ratio_a - $target) / ($ratio_a - $ratio_b)}]
             set current [expr {exp(log($current_a) + $fraction * (log($current_b) - log($current_a)))}]
             return [expr {$current / $squares}]

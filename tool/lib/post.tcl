@@ -9,7 +9,7 @@ proc ::retina::post::printed {text name} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
-            if {![string is double -strict $value] || $value != $value} {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
                 fail "the log prints '$value' for $name"
             }
             lappend values $value

@@ -114,7 +114,9 @@ proc ::retina::size::tail_voltage {data model current w l vin} {
     set vsb 0.4
     for {set k 0} {$k < 30} {incr k} {
         set tail [expr {$vin + [::retina::devices::vgs $data $model $current $w $l $vsb]}]
-        set vsb [expr {min(max($vdd - $tail, 0.0), 0.8)}]
+        set next [expr {min(max($vdd - $tail, 0.0), 0.8)}]
+        if {abs($next - $vsb) < 1e-6} break
+        set vsb $next
     }
     return $tail
 }
@@ -165,7 +167,7 @@ proc ::retina::size::ota_operating {data ota pin vin} {
 proc ::retina::size::pin_for_tau {data ota c target vin} {
     set low [expr {log(1e-12)}]
     set high [expr {log(1e-8)}]
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 40} {incr k} {
         set middle [expr {($low + $high) / 2.0}]
         set gm [dict get [ota_operating $data $ota [expr {exp($middle)}] $vin] gm]
         if {$c / $gm > $target} {
@@ -175,6 +177,96 @@ proc ::retina::size::pin_for_tau {data ota c target vin} {
         }
     }
     expr {exp(($low + $high) / 2.0)}
+}
+
+# Highest pin current any corner needs for the short end of the range, and
+# the lowest for the long end, with the corners that need them.
+proc ::retina::size::extremes {needs} {
+    set most ""
+    set least ""
+    dict for {name need} $needs {
+        foreach key {high low} {
+            set value [dict get $need $key]
+            if {![string is double -strict $value] || $value != $value || $value <= 0} {
+                fail "corner $name: the $key end needs '$value', not a current"
+            }
+        }
+        if {$most eq "" || [dict get $need high] > $most} {
+            set most [dict get $need high]
+            set most_at $name
+        }
+        if {$least eq "" || [dict get $need low] < $least} {
+            set least [dict get $need low]
+            set least_at $name
+        }
+    }
+    if {$most eq ""} {
+        fail "no corner to size the bias range at"
+    }
+    list $most $most_at $least $least_at
+}
+
+# Stops at the first tail, in corner order, with less than 4 UT + 50 mV.
+proc ::retina::size::check_headroom {headroom} {
+    if {[dict size $headroom] == 0} {
+        fail "the headroom table is empty"
+    }
+    dict for {name row} $headroom {
+        foreach tail {ota pair} {
+            foreach key [list ${tail}_mv limit_mv] {
+                if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+                    fail "corner $name: the headroom table has no number for $key"
+                }
+            }
+            if {[dict get $row ${tail}_mv] < [dict get $row limit_mv]} {
+                fail "corner $name: the $tail tail keeps [format %.1f [dict get $row ${tail}_mv]] mV with the signal at its largest, less than 4 UT + 50 mV = [format %.1f [dict get $row limit_mv]] mV"
+            }
+        }
+    }
+}
+
+# Largest contrast that any locked row's stimulus names.
+proc ::retina::size::largest_contrast {limits} {
+    set data [::retina::corners::load $limits]
+    set largest ""
+    if {[dict exists $data spec]} {
+        foreach row [dict get $data spec] {
+            if {![dict exists $row at contrast]} continue
+            foreach value [dict get $row at contrast] {
+                if {![string is double -strict $value] || $value <= 0 || $value >= 1} {
+                    fail "$limits: contrast '$value' is not a number between 0 and 1"
+                }
+                if {$largest eq "" || $value > $largest} {
+                    set largest $value
+                }
+            }
+        }
+    }
+    if {$largest eq ""} {
+        fail "$limits: no row gives a contrast in its at table"
+    }
+    return $largest
+}
+
+# Share of the lowest IBTAU that node leakage takes at each corner, against
+# the 20% the filter allows; returns {worst_corner share met}.
+proc ::retina::size::leak_check {predictions} {
+    variable leak_share
+    set worst ""
+    dict for {name entry} $predictions {
+        if {![dict exists $entry leak_share_low]} {
+            fail "corner $name: no leakage share in the predictions"
+        }
+        set share [dict get $entry leak_share_low]
+        if {$worst eq "" || $share > $worst} {
+            set worst $share
+            set worst_at $name
+        }
+    }
+    if {$worst eq ""} {
+        fail "no predictions to check the leakage of"
+    }
+    list $worst_at $worst [expr {$worst <= $leak_share}]
 }
 
 # DESIGN
@@ -223,18 +315,7 @@ proc ::retina::size::design {spec corners crossing data contrast} {
         dict set needs $name low [pin_for_tau $device $ota $c [expr {$long_ms * 1e-3}] $vin]
         dict set needs $name nominal [pin_for_tau $device $ota $c [expr {[dict get $spec tau_ms] * 1e-3}] $vin]
     }
-    set most 0
-    set least 1
-    dict for {name need} $needs {
-        if {[dict get $need high] > $most} {
-            set most [dict get $need high]
-            set most_at $name
-        }
-        if {[dict get $need low] < $least} {
-            set least [dict get $need low]
-            set least_at $name
-        }
-    }
+    lassign [extremes $needs] most most_at least least_at
     set high [expr {ceil($high_margin * $most / $high_step) * $high_step}]
     set low [expr {floor($least / $low_margin / $low_step) * $low_step}]
     if {$low <= 0} {
@@ -265,14 +346,7 @@ proc ::retina::size::design {spec corners crossing data contrast} {
             ota_mv [expr {($vdd - $ota_tail) * 1e3}] pair_mv [expr {($vdd - $pair_tail) * 1e3}] \
             limit_mv [expr {$limit * 1e3}]]
     }
-    foreach name [lsort [dict keys $headroom]] {
-        set row [dict get $headroom $name]
-        foreach tail {ota pair} {
-            if {[dict get $row ${tail}_mv] < [dict get $row limit_mv]} {
-                fail "corner $name: the $tail tail keeps [format %.1f [dict get $row ${tail}_mv]] mV with the signal at its largest, less than 4 UT + 50 mV = [format %.1f [dict get $row limit_mv]] mV"
-            }
-        }
-    }
+    check_headroom $headroom
 
     # ADAPTATION: one setting for every corner, tau_a at least the margin over its row
     set couple_least 1.0

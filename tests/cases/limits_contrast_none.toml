@@ -1,0 +1,18 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "low"
+figure = "motion.preferred_na"
+min = 0
+
+[[spec]]
+name = "high"
+figure = "motion.preferred_na"
+min = 0

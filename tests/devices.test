@@ -1,0 +1,128 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib devices.tcl]
+
+set tt_path [file join $::root build devices tt.tcl]
+set tt_data [::retina::devices::load $tt_path]
+set nfet_model sky130_fd_pr__nfet_01v8
+set nfet_ispec [dict get $tt_data devices $nfet_model body 0 ispec]
+
+set small_text {corner tt
+vdd 1.8
+temp 27
+ut 0.025865
+devices {sky130_fd_pr__nfet_01v8 {type n}}
+mim {w 4 l 4 c 3.4e-14}
+}
+
+# the devices entry loses its closing brace
+set garbled_text [string map [list "\{type n\}\}" "\{type n\}"] $small_text]
+
+proc within {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance * abs($target)}
+}
+
+# LOADING
+
+test devices-load-1 {a missing file fails naming its path} -body {
+    ::retina::devices::load [file join [temporaryDirectory] none.tcl]
+} -returnCodes error -match glob -result {*none.tcl: no device data (run retina characterise for this corner)}
+
+test devices-load-2 {the small file loads and records its source} -body {
+    set path [makeFile $small_text devices_small.tcl]
+    set data [::retina::devices::load $path]
+    list [dict get $data corner] [expr {[dict get $data source] eq $path}]
+} -result {tt 1}
+
+test devices-load-3 {an unclosed brace fails} -body {
+    ::retina::devices::load [makeFile $garbled_text devices_garbled.tcl]
+} -returnCodes error -match glob -result {*devices_garbled.tcl: not a dict of device data}
+
+test devices-load-4 {a file without mim fails naming the key} -body {
+    ::retina::devices::load [makeFile [string map {"mim {w 4 l 4 c 3.4e-14}" ""} $small_text] devices_nomim.tcl]
+} -returnCodes error -match glob -result {*devices_nomim.tcl: missing key 'mim'}
+
+test devices-load-5 {a file of comments only fails} -body {
+    ::retina::devices::load [makeFile "# corner tt\n" devices_comments.tcl]
+} -returnCodes error -match glob -result {*devices_comments.tcl: not a dict of device data}
+
+# GM/ID AND GM
+
+test devices-gm-1 {at an IC grid point gm/ID equals the tt table value} -body {
+    set current [expr {0.003 * $nfet_ispec * 2.0 / 20}]
+    set value [::retina::devices::gm_over_id $tt_data $nfet_model $current 2 20 0]
+    within $value [dict get $tt_data devices $nfet_model body 0 gm_over_id 0.003] 1e-9
+} -result 1
+
+test devices-gm-2 {gm is gm/ID times the current} -body {
+    set current [expr {0.02 * $nfet_ispec * 2.0 / 20}]
+    set ratio [::retina::devices::gm_over_id $tt_data $nfet_model $current 2 20 0]
+    within [::retina::devices::gm $tt_data $nfet_model $current 2 20 0] [expr {$ratio * $current}] 1e-12
+} -result 1
+
+test devices-gm-3 {a current above the table's top IC fails} -body {
+    ::retina::devices::gm_over_id $tt_data $nfet_model [expr {11 * $nfet_ispec * 2.0 / 20}] 2 20 0
+} -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 at 1.14e-06 A, W/L 2/20: 11 lies outside the table (0.0001 to 10)}
+
+test devices-gm-4 {at IC 0.003 gm lies within 10% of kappa I / UT} -body {
+    set current [expr {0.003 * $nfet_ispec * 2.0 / 20}]
+    set gm [::retina::devices::gm $tt_data $nfet_model $current 2 20 0]
+    within $gm [expr {[dict get $tt_data devices $nfet_model kappa] * $current / [dict get $tt_data ut]}] 0.10
+} -result 1
+
+# BODY BIAS
+
+test devices-body-1 {a body bias of 0.8 V passes} -body {
+    string is double -strict [::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 0.8]
+} -result 1
+
+test devices-body-2 {a body bias of 0.81 V fails} -body {
+    ::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 0.81
+} -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 at body bias 0.810 V, outside 0 to 0.8 V}
+
+test devices-body-3 {a missing offset fails a lookup next to it, naming the offset} -body {
+    set data $tt_data
+    dict set data devices $nfet_model body 0.4 {missing {too little sweep above the floor}}
+    ::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.6
+} -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 has no data at body bias 0.4 V: too little sweep above the floor}
+
+test devices-body-4 {a missing offset leaves a lookup between 0 and its neighbour failing too} -body {
+    set data $tt_data
+    dict set data devices $nfet_model body 0.4 {missing {too little sweep above the floor}}
+    ::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.2
+} -returnCodes error -match glob -result {*has no data at body bias 0.4 V*}
+
+# LEAKAGE
+
+test devices-leak-1 {a negative area fails} -body {
+    ::retina::devices::leakage $tt_data $nfet_model -1 0
+} -returnCodes error -result {diffusion '-1 0' is not an area and a perimeter of zero or more}
+
+test devices-leak-2 {one um2 without perimeter gives leak_per_um2} -body {
+    expr {[::retina::devices::leakage $tt_data $nfet_model 1 0] == [dict get $tt_data devices $nfet_model leak_per_um2]}
+} -result 1
+
+# GATE VOLTAGE
+
+test devices-vgs-1 {the larger current needs the larger Vgs, larger asked first} -body {
+    set high [::retina::devices::vgs $tt_data $nfet_model 2e-9 2 20 0]
+    set low [::retina::devices::vgs $tt_data $nfet_model 1e-9 2 20 0]
+    expr {$high > $low}
+} -result 1
+
+test devices-vgs-2 {the larger current needs the larger Vgs, smaller asked first} -body {
+    set low [::retina::devices::vgs $tt_data $nfet_model 1e-9 2 20 0]
+    set high [::retina::devices::vgs $tt_data $nfet_model 2e-9 2 20 0]
+    expr {$low < $high}
+} -result 1
+
+# DEVICE SIZE
+
+test devices-squares-1 {a zero length fails} -body {
+    ::retina::devices::squares 2 0
+} -returnCodes error -result {device size '2/0' is not two positive numbers}
+
+test devices-squares-2 {W/L 2/20 is 0.1 squares} -body {
+    ::retina::devices::squares 2 20
+} -result 0.1

@@ -1,0 +1,98 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join $::root tool lib sized.tcl]
+source [file join $::root tool lib post.tcl]
+
+set retina [file join $::root tool retina]
+set pixel_database [file join $::root build sizing ab_pixel.tcl]
+set two_predictions {predictions {tt {gm {1e-9 2e-9}}}}
+
+# Runs retina post gm under env and gives back the exit code and the output.
+proc run_post {settings} {
+    set status [catch {exec env {*}$settings tclsh $::retina post gm $::pixel_database 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $code $output
+}
+
+proc error_lines {output} {
+    lsearch -all -inline -regexp [split $output \n] {^error_pct = }
+}
+
+# FIGURES
+
+test post-gm-1 {1.1 and 1.8 against 1 and 2 nS are 10% off each} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = 1.8\n" $two_predictions tt
+} -result {{predicted_ns = 1} {signed_error_pct = 10} {error_pct = 10} {predicted_ns = 2} {signed_error_pct = -10} {error_pct = 10}}
+
+test post-gm-2 {the same values in the other order keep their signs} -body {
+    ::retina::post::gm_lines "gm_ns = 1.8\ngm_ns = 1.1\n" {predictions {tt {gm {2e-9 1e-9}}}} tt
+} -result {{predicted_ns = 2} {signed_error_pct = -10} {error_pct = 10} {predicted_ns = 1} {signed_error_pct = 10} {error_pct = 10}}
+
+test post-gm-3 {1.25 against 1 nS is exactly 25%} -body {
+    lindex [::retina::post::gm_lines "gm_ns = 1.25\n" {predictions {tt {gm 1e-9}}} tt] end
+} -result {error_pct = 25}
+
+test post-gm-4 {1.2501 against 1 nS lies above 25%} -body {
+    regexp {^error_pct = (\S+)$} [lindex [::retina::post::gm_lines "gm_ns = 1.2501\n" {predictions {tt {gm 1e-9}}} tt] end] -> value
+    expr {$value > 25}
+} -result 1
+
+test post-gm-5 {log lines with ngspice spacing are read} -body {
+    ::retina::post::printed "  gm_ns               =  1.100000e+00\nother = 2\n" gm_ns
+} -result 1.100000e+00
+
+# BAD LOGS AND DATABASES
+
+test post-bad-1 {a log without gm_ns fails} -body {
+    ::retina::post::gm_lines "gm_ps = 1.1\n" $two_predictions tt
+} -returnCodes error -result {the log prints no gm_ns}
+
+test post-bad-2 {three values against two predictions fail} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = 1.8\ngm_ns = 2.0\n" $two_predictions tt
+} -returnCodes error -result {the log prints 3 gm_ns values for 2 predicted settings}
+
+test post-bad-3 {a corner missing from the database fails} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = 1.8\n" $two_predictions ss
+} -returnCodes error -result {the design database holds no gm prediction for corner 'ss'}
+
+test post-bad-4 {a prediction of 0 fails} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = 1.8\n" {predictions {tt {gm {1e-9 0}}}} tt
+} -returnCodes error -result {the gm prediction '0' at corner tt is not a positive number}
+
+test post-bad-5 {gm_ns printed as nan fails} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = nan\n" $two_predictions tt
+} -returnCodes error -result {the log prints 'nan' for gm_ns}
+
+test post-bad-6 {gm_ns printed as inf fails} -body {
+    ::retina::post::gm_lines "gm_ns = 1.1\ngm_ns = inf\n" $two_predictions tt
+} -returnCodes error -result {the log prints 'inf' for gm_ns}
+
+# COMMAND
+
+set signoff_folder [makeDirectory post_signoff]
+makeFile "gm_ns = 0.0712\ngm_ns = 0.988\ngm_ns = 1.62" run.log $signoff_folder
+set empty_folder [makeDirectory post_empty]
+
+test post-command-1 {the tt run log gives three error_pct lines} -body {
+    lassign [run_post [list SIGNOFF_DIR=$signoff_folder SIGNOFF_CORNER=tt]] code output
+    list $code [llength [error_lines $output]]
+} -result {0 3}
+
+test post-command-2 {an unset SIGNOFF_DIR exits 1} -body {
+    lassign [run_post [list -u SIGNOFF_DIR SIGNOFF_CORNER=tt]] code output
+    list $code $output
+} -result {1 {retina post: SIGNOFF_DIR is not set (the post script runs under signoff)}}
+
+test post-command-3 {a folder without run.log exits 1} -body {
+    lassign [run_post [list SIGNOFF_DIR=$empty_folder SIGNOFF_CORNER=tt]] code output
+    list $code [string match {*post_empty/run.log: no run log} $output]
+} -result {1 1}
+
+test post-command-4 {the corner nocorner exits 1} -body {
+    lassign [run_post [list SIGNOFF_DIR=$signoff_folder SIGNOFF_CORNER=nocorner]] code output
+    list $code $output
+} -result {1 {retina post: the design database holds no gm prediction for corner 'nocorner'}}

@@ -1,0 +1,132 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+source [file join $::root tool lib plan.tcl]
+source [file join $::root tool lib sized.tcl]
+
+set retina [file join $::root tool retina]
+set cases [file join $::root tests cases]
+set case_template [file join $cases sized_template.tcl]
+set case_database [file join $cases sized_database.tcl]
+set sized_out [makeDirectory sized]
+
+proc template_text {} {
+    set channel [open $::case_template]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc resolve_text {text} {
+    set template [::retina::plan::parse $text edited]
+    ::retina::sized::resolve $template edited [::retina::sized::load $::case_database]
+}
+
+# Resolves the template with one edit against the case database.
+proc resolve_edited {from to} {
+    set text [template_text]
+    if {[string first $from $text] < 0} {
+        error "test setup: '$from' is not in the template case"
+    }
+    resolve_text [string map [list $from $to] $text]
+}
+
+proc run_plan {args} {
+    set status [catch {exec tclsh $::retina {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code $output
+}
+
+# RESOLVING A TEMPLATE
+
+test sized-resolve-1 {@dev.w becomes the database's 2} -body {
+    dict get [resolve_text [template_text]] devices MN w
+} -result 2
+
+test sized-resolve-2 {model and length come from the same entry} -body {
+    set fields [dict get [resolve_text [template_text]] devices MN]
+    list [dict get $fields model] [dict get $fields l]
+} -result {sky130_fd_pr__nfet_01v8 20}
+
+test sized-resolve-3 {the sizing key is gone and fixed values stay} -body {
+    set plan [resolve_text [template_text]]
+    list [dict exists $plan sizing] [dict get $plan devices MP w]
+} -result {0 1}
+
+test sized-resolve-4 {a template without sizing fails} -body {
+    resolve_edited "sizing part\n" ""
+} -returnCodes error -result {edited: the template names no sizing section}
+
+test sized-resolve-5 {a section missing from the database fails} -body {
+    resolve_edited "sizing part" "sizing ota"
+} -returnCodes error -result {edited: the design database has no section 'ota'}
+
+test sized-resolve-6 {a name missing from the section fails} -body {
+    resolve_edited "w @dev.w" "w @nodev.w"
+} -returnCodes error -result {edited: device MN key w: '@nodev.w' is not in section part of the design database}
+
+test sized-resolve-7 {a field missing from the entry fails} -body {
+    resolve_edited "w @dev.w" "w @dev.width"
+} -returnCodes error -result {edited: device MN key w: '@dev.width' is not in section part of the design database}
+
+test sized-resolve-8 {@dev without a field fails} -body {
+    resolve_edited "w @dev.w" "w @dev"
+} -returnCodes error -result {edited: device MN key w: '@dev' is not in section part of the design database}
+
+# DATABASE FILES
+
+test sized-load-1 {a missing database fails naming it} -body {
+    ::retina::sized::load [file join $cases sized_none.tcl]
+} -returnCodes error -match glob -result {*sized_none.tcl: cannot read the design database (run retina size first)}
+
+test sized-load-2 {a database with an unclosed brace fails} -body {
+    ::retina::sized::load [makeFile "part \{\n    dev {w 2 l 20}\n" sized_garbled.tcl]
+} -returnCodes error -match glob -result {*sized_garbled.tcl: not a design database}
+
+# WRITING AND READING BACK
+
+test sized-write-1 {a written plan reads back with the same devices} -body {
+    set plan [resolve_text [template_text]]
+    set path [file join $sized_out pair.tcl]
+    ::retina::sized::write_plan $plan $path sized.test
+    set back [::retina::plan::read $path]
+    set differ {}
+    dict for {name fields} [dict get $plan devices] {
+        dict for {key value} $fields {
+            if {[dict get $back devices $name $key] ne $value} { lappend differ "$name $key" }
+        }
+    }
+    list [dict keys [dict get $back devices]] $differ
+} -result {{MN MP} {}}
+
+test sized-write-2 {a folder in place of the plan fails} -body {
+    ::retina::sized::write_plan [resolve_text [template_text]] $sized_out sized.test
+} -returnCodes error -match glob -result {*sized: is a folder}
+
+# RETINA PLAN
+
+test sized-plan-1 {the ota plan carries the database sizes on all twelve devices} -body {
+    set path [file join $sized_out ota.tcl]
+    file delete $path
+    lassign [run_plan plan [file join $::root plan ota.tcl] [file join $::root build sizing ab_pixel.tcl] $path] code
+    set sizes {}
+    dict for {name fields} [dict get [::retina::plan::read $path] devices] {
+        lappend sizes $name "[dict get $fields model] [dict get $fields w]/[dict get $fields l]"
+    }
+    list $code $sizes
+} -result {0 {MB {sky130_fd_pr__pfet_01v8 1/8} MT {sky130_fd_pr__pfet_01v8 1/8} MP1A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1D {sky130_fd_pr__pfet_01v8_lvt 4/1} MP2A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2D {sky130_fd_pr__pfet_01v8_lvt 4/1} MN1B {sky130_fd_pr__nfet_01v8 2/20} MN1T {sky130_fd_pr__nfet_01v8 4/1} MN2B {sky130_fd_pr__nfet_01v8 2/20} MN2T {sky130_fd_pr__nfet_01v8 4/1}}}
+
+test sized-plan-2 {a missing database exits 1 and writes nothing} -body {
+    set path [file join $sized_out nodatabase.tcl]
+    file delete $path
+    lassign [run_plan plan [file join $::root plan ota.tcl] [file join $cases sized_none.tcl] $path] code output
+    list $code [string match {retina plan: *sized_none.tcl: cannot read the design database*} $output] [file exists $path]
+} -result {1 1 0}
+
+test sized-plan-3 {the case template and database give a plan that reads back} -body {
+    set path [file join $sized_out case.tcl]
+    lassign [run_plan plan $case_template $case_database $path] code
+    list $code [dict get [::retina::plan::read $path] devices MN w]
+} -result {0 2}
