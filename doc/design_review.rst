@@ -26,17 +26,28 @@ Findings of the first review
        printed at the three common modes and every corner (table below).
        The tool's headroom check of 4 UT + 50 mV comes with the sizing issue.
      - ota: ``signoff run signoff/ota.toml`` prints tail_ratio and
-       tail_headroom_mv in the dc bench (not judged there). Headroom check
-       tests: not covered yet (characterisation and sizing issue). tail_ratio
-       row: ab_pair (pixel issue). Slow and cold: crossings study.
+       tail_headroom_mv in the dc bench (not judged there). The sizing
+       stops when a tail keeps less than 4 UT + 50 mV with the signal at
+       its largest, at every corner and at the slow-and-cold crossing:
+       tests size-headroom-1 to size-headroom-7 (the last against the dc
+       bench). The sizing found the R1 failure again on the filter (-21 mV
+       at slow and cold with nfet_01v8 in the photoreceptor), so the
+       photoreceptor uses nfet_01v8_lvt (doc/sizing.md). tail_ratio row:
+       ab_pair (pixel issue). Slow and cold bench runs: crossings study.
    * - R2
      - At 85 C one drain junction leaks 0.4 to 1.2 pA, the size of the
        lowest tau bias, so tau_error fails at hot.
      - high
      - Leakage-aware prediction, matched master drain, long and narrow tail
        and mirror devices, lowest IBTAU chosen at hot.
-     - Not covered yet (characterisation and low-pass filter issues). The
-       ota shows the same effect at its 4 pA setting (see below).
+     - Characterisation measures junction leakage per um2 and per um and
+       the zero-gate channel current at every corner, and the tau
+       prediction subtracts the master's and the tail node's junctions:
+       tests predict-tau-2 and predict-tau-3 (against C 2 UT / (kappa I)
+       with and without leakage), characterise-figures-2. The sizing
+       finds node leakage at 51% of the lowest IBTAU at hot, against 20%,
+       and the ota's gm_error row fails at hot and 5 pA (38.5%), so the
+       finding stays open for the low-pass filter issue.
    * - R3
      - A bias voltage cannot hold tau_a across corners (10 us at hot).
      - high
@@ -48,7 +59,11 @@ Findings of the first review
      - medium
      - Corner model sets built from the locked corners. The MiM unit is
        compared with a ``signoff sim`` run at ss and ff.
-     - Not covered yet (characterisation issue).
+     - Each corner's deck swaps in the corner's resistor and capacitor
+       files: tests characterise-models-1 and characterise-models-2. The
+       unit is 40.2 fF at ss and 29.3 fF at ff (size-mim-1), and agrees
+       with ``signoff sim`` of benches/mim_unit.sp within 1% at both
+       (size-mim-ss, size-mim-ff).
    * - R5
      - Rule capm.10 forbids MiM over devices, and the deck that signoff runs
        does not check it.
@@ -68,7 +83,9 @@ Findings of the first review
        not 1.
      - medium
      - The theory step finds the peaks numerically and uses A.11.
-     - Not covered yet (characterisation and sizing issue).
+     - tests/theory.test finds sqrt 3 with equal time constants, 1 with
+       h1 = 1, pi/2 in space and the 4/pi ratio numerically; the
+       discrepancies with the reference paper are in doc/theory.md.
    * - R8
      - A 5-transistor follower has 2.2 to 4.3 mV of systematic offset at the
        photoreceptor's levels, because its mirror drains sit about 0.5 V

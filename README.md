@@ -2,25 +2,26 @@
 
 cayenne-retina sizes, draws and signs off subthreshold motion-sensing pixels on SKY130 at 1.8 V. The central block is an Adelson-Bergen pixel pair, built after the AB sensor of "Analog VLSI Implementation of Spatio-Temporal Frequency Tuned Visual Motion Algorithms" (Section III-B). The tool is a Tcl program with Magic Tcl leaf cells, and every view comes from a cell plan and the PDK, so no drawing is edited by hand.
 
-We prove the flow on the pixel's own circuits first. The first block is `ota`, the five-transistor transconductance amplifier of the pixel's low-pass filter, drawn from two leaf cells (a p-type pair and an n-type mirror). Its design notes are in doc/ota.md and the review findings in doc/design_review.rst.
+We prove the flow on the pixel's own circuits first. The first block is `ota`, the five-transistor transconductance amplifier of the pixel's low-pass filter, drawn from two leaf cells (a p-type pair and an n-type mirror). The tool characterises the kit's devices at every corner, sizes the pixel from spec/ab_pixel.spec into a design database, and writes the ota's cell plan from it (doc/sizing.md). The theory behind the tuning prediction is in doc/theory.md, the ota's design notes in doc/ota.md and the review findings in doc/design_review.rst.
 
 ## Building and testing
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make          # every netlist and layout from source, into build/
+    make          # characterisation, sizing, plans, netlists and layouts, into build/
     make test     # our own tests, then `signoff run` on every block
 
 `.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table).
 
-The build needs Magic, ngspice, netgen, KLayout, tclsh and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block. The last line of that run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) in parallel, one run folder each under build/devices. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block. The last line of that run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| plan | cell plans: devices, sizes and nets of each cell, read by the netlist writer and the layout |
-| tool | `tool/retina`, the Tcl tool (`retina netlist PLAN OUTPUT` so far) |
+| spec | the pixel's spec file, read by `retina size` |
+| plan | cell plan templates: devices and nets of each cell, with sizes named in the design database |
+| tool | `tool/retina`, the Tcl tool: `characterise`, `corners`, `size`, `plan`, `netlist`, `theory` and `post gm` |
 | layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells |
 | benches | ngspice decks that signoff runs on the extracted netlists |
 | signoff | sign-off configurations, the locked limits and the pending list |
@@ -28,8 +29,8 @@ The build needs Magic, ngspice, netgen, KLayout, tclsh and the sky130A PDK under
 | tests | tcltest suites, their inputs (tests/cases) and planted faults (tests/faults) |
 | doc | design notes and the review table |
 
-Built files (netlists, GDS, LEF, sign-off runs) go to build/ and are not committed.
+Built files (device data, the design database, plans, netlists, GDS, LEF, sign-off runs) go to build/ and are not committed.
 
 ## Status
 
-The ota is clean in DRC, LVS, extraction and LEF, and meets every row of its specification that can be judged yet. Its gm_error row waits for the sizing tool's gm prediction and is listed in signoff/pending, so its verdict is SIGNOFF OPEN. The low-pass filter, the rectifier and the pixel pair are not built yet, and the pending list names every part that is still open.
+The ota is clean in DRC, LVS, extraction and LEF, and meets every row of its specification but one. Its gm_error row is judged against the sizing tool's prediction and is within 3.8% everywhere except hot at the lowest bias (38.5%), where junction leakage starves its mirror. The row is listed in signoff/pending, so the verdict is SIGNOFF OPEN. The low-pass filter, the rectifier and the pixel pair are not built yet, and the pending list names every part that is still open.

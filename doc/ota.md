@@ -15,7 +15,7 @@ In a plain five-transistor follower the mirror's diode drain sits one Vgs above 
 
 ## Devices
 
-Sizes come from plan/ota.tcl, which the netlist writer and the layout both read.
+Sizes come from the design database (doc/sizing.md). `retina plan` fills the template plan/ota.tcl with them and writes build/plans/ota.tcl, which the netlist writer and the layout both read.
 
 | device | model | W/L (um) | drain, gate, source |
 |---|---|---|---|
@@ -33,32 +33,33 @@ All pfet wells are tied to VDD. The layout is 95.3 by 19.1 um (1823 um2), with a
 
 ## Benches
 
-Every bench is an ngspice deck that signoff runs on the extracted netlist at the five locked corners. The bias settings are 4 pA, 74 pA and 150 pA, the low end, the 1 ms point at tt and the high end of the filter's planned range.
+Every bench is an ngspice deck that signoff runs on the extracted netlist at the five locked corners. The bias settings are the ends and the nominal of the IBTAU range in the design database (5, 79 and 135 pA from the current sizing), which every deck reads from build/sizing/ab_pixel.sp.
 
 | bench | deck | what it prints |
 |---|---|---|
-| ac | benches/ota_ac.sp | open-loop gain at 0.1 Hz and gm at each bias setting; a 1e20 H choke closes the loop at dc only |
-| dc | benches/ota_dc.sp | follower offset at the row's common mode, tail ratio and tail headroom, at 74 pA |
-| noise | benches/ota_noise.sp | input-referred noise from 0.1 Hz to 1 kHz at 74 pA |
+| ac | benches/ota_ac.sp | open-loop gain at 0.1 Hz at each bias setting; a 1e20 H choke closes the loop at dc only |
+| gm | benches/ota_gm.sp | short-circuit gm at each bias setting, and gm.error_pct against the database's prediction from the post script |
+| dc | benches/ota_dc.sp | follower offset at the row's common mode, tail ratio and tail headroom, at the nominal setting |
+| noise | benches/ota_noise.sp | input-referred noise from 0.1 Hz to 1 kHz at the nominal setting |
 | step | benches/ota_step.sp | 10 to 90% rise of a 20 mV step into the follower with 1 pF, and the overshoot (no row uses it, so only `make sims` runs it) |
 
 gm is the short-circuit transconductance, read as the current into 1 F on OUT. The tail ratio is the supply current, less the pin current and less the supply current with the bias off, over the pin current.
 
 ## Results
 
-From `signoff run signoff/ota.toml` on the extracted netlist (run on 2026-12-20, verdict SIGNOFF OPEN with gm_error pending).
+From `signoff run signoff/ota.toml` on the extracted netlist, run by .ci/run on a fresh clone on 2026-12-20 (verdict SIGNOFF OPEN with gm_error pending). Settings are 5, 79 and 135 pA.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| dc_gain | at least 40 dB | 62.7, 65.5, 65.7 dB | 42.4 dB | hot, 4 pA |
-| offset | at most 2 mV | 0.07, 0.22, 0.35 mV | 0.54 mV | hot, 1.0 V |
-| offset_mc | 3 sigma at most 10 mV | 5.57 mV (sigma 1.86 mV, mean -0.39 mV) | signoff judges 5.18 mV | tt, 0.7 V, 40 samples |
-| input_noise | at most 1000 uV | 274 uV | 314 uV | hot |
-| gm_error | at most 25% | not judged | | waits for the sizing tool's prediction |
+| dc_gain | at least 40 dB | 63.1, 65.5, 65.7 dB | 45.0 dB | hot, 5 pA |
+| offset | at most 2 mV | 0.07, 0.22, 0.34 mV | 0.52 mV | hot, 1.0 V |
+| offset_mc | 3 sigma at most 10 mV | signoff judges 5.18 mV | | tt, 0.7 V, 40 samples |
+| input_noise | at most 1000 uV | 263 uV | 309 uV | hot |
+| gm_error | at most 25% | 1.6, 2.5, 2.7% | 38.5% | hot, 5 pA (pending) |
 
-gm at 4, 74 and 150 pA is 0.058, 0.95 and 1.83 nS at tt. At hot it is 0.025, 0.85 and 1.66 nS. The 4 pA value at hot is half the schematic's 0.049 nS, because drain junction leakage carries part of each branch current (see the review table, R2). The follower step at 74 pA with 1 pF rises in 2.38 ms at tt (from `make sims`).
+gm_error is within 3.8% at every corner and setting but one. At hot and 5 pA the ota measures 0.041 nS against 0.066 nS predicted, because the n+ drain junctions of the split mirror take most of each 2.5 pA branch and starve the mirror's diode side. The prediction counts only the master's and the tail node's junctions, so the row stays pending until the low-pass filter issue raises the lowest bias or shrinks those junctions (see the review table, R2). The earlier run at 4, 74 and 150 pA gave gm of 0.058, 0.95 and 1.83 nS at tt, and the follower step at 74 pA with 1 pF rose in 2.38 ms at tt (from `make sims`).
 
 ## Hand and second-simulation checks
 
-- gm at 74 pA (0.95 nS at tt, schematic) agrees with a two-point dc measurement of the output current within 5%, and with kappa I / (2 UT) for kappa 0.7 (1.00 nS) within 30% (tests/bench.test).
+- gm at the nominal setting (schematic) agrees with a two-point dc measurement of the output current within 5%, and with kappa I / (2 UT) for kappa 0.7 within 30% (tests/bench.test). The prediction's own comparisons are listed in doc/sizing.md.
 - The tail ratio at hot and 1.0 V agrees with the tail device's own drain current within 1% (tests/bench.test).
