@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan corners fit characterise devices} {
+foreach library {plan corners fit characterise sized devices} {
     source [file join $::root tool lib $library.tcl]
 }
 

@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib sized.tcl]
 source [file join $::root tool lib devices.tcl]
 
 set tt_path [file join $::root build devices tt.tcl]

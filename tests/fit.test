@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib sized.tcl]
 source [file join $::root tool lib devices.tcl]
 
 # EKV curve I = Ispec S ln^2(1 + exp(kappa (V - V0) / 2 UT)) from -0.3 V to 1.2 V in 5 mV

@@ -10,19 +10,9 @@ proc ::retina::devices::fail {message} {
 
 # Reads build/devices/CORNER.tcl, which is data and is never evaluated.
 proc ::retina::devices::load {path} {
-    if {![file readable $path]} {
-        fail "$path: no device data (run retina characterise for this corner)"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body} count] || $count == 0} {
-        fail "$path: not a dict of device data"
+    if {[catch {::retina::sized::data_file $path \
+            "no device data (run retina characterise for this corner)" "not a dict of device data"} body]} {
+        fail $body
     }
     foreach key {corner vdd temp ut devices mim} {
         if {![dict exists $body $key]} {

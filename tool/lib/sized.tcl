@@ -4,11 +4,11 @@ proc ::retina::sized::fail {message} {
     return -code error -errorcode {RETINA SIZED} $message
 }
 
-# Reads a design database or any other data file of the tool: a dict with
-# comment lines, never evaluated.
-proc ::retina::sized::load {path} {
+# Reads a data file of the tool, a dict with comment lines that is never
+# evaluated, with the messages for a missing and for a garbled file.
+proc ::retina::sized::data_file {path missing garbled} {
     if {![file readable $path]} {
-        fail "$path: cannot read the design database (run retina size first)"
+        fail "$path: $missing"
     }
     set channel [open $path]
     set text [read $channel]
@@ -19,9 +19,13 @@ proc ::retina::sized::load {path} {
         append body $line \n
     }
     if {[catch {dict size $body} count] || $count == 0} {
-        fail "$path: not a design database"
+        fail "$path: $garbled"
     }
     return $body
+}
+
+proc ::retina::sized::load {path} {
+    data_file $path "cannot read the design database (run retina size first)" "not a design database"
 }
 
 # Replaces every @part.field of a plan template with the database's value
