@@ -4,7 +4,7 @@ SHELL := /bin/bash
 MAKEFLAGS += --jobs=$(shell nproc)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-BLOCKS := ota
+BLOCKS := ota lpf
 SPEC := spec/ab_pixel.spec
 LIMITS := signoff/ab_pair.limits.toml
 DATABASE := build/sizing/ab_pixel.tcl
@@ -45,11 +45,15 @@ $(DATABASE): $(SPEC) $(LIMITS) $(DEVICES) $(TOOL)
 build/plans/%.tcl: plan/%.tcl $(DATABASE) $(TOOL)
 	tclsh tool/retina plan $< $(DATABASE) $@
 
+# the filter holds the ota
+build/plans/lpf.tcl: build/plans/ota.tcl
+build/cells/lpf.spice build/gds/lpf.gds: build/plans/ota.tcl
+
 build/cells/%.spice: build/plans/%.tcl $(TOOL)
 	tclsh tool/retina netlist $< $@
 
 # Magic writes the GDS and the LEF in one run
-build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl $(LEAVES) tool/lib/plan.tcl
+build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl layout/block.tcl $(LEAVES) tool/lib/plan.tcl
 	@mkdir -p build/gds build/lef build/log
 	RETINA_PLAN=$< RETINA_BUILD=build $(MAGIC) layout/$*.tcl > build/log/magic-$*.log 2>&1 \
 		|| { tail -n 30 build/log/magic-$*.log; exit 1; }

@@ -43,11 +43,16 @@ Findings of the first review
      - Characterisation measures junction leakage per um2 and per um and
        the zero-gate channel current at every corner, and the tau
        prediction subtracts the master's and the tail node's junctions:
-       tests predict-tau-2 and predict-tau-3 (against C 2 UT / (kappa I)
-       with and without leakage), characterise-figures-2. The sizing
-       finds node leakage at 51% of the lowest IBTAU at hot, against 20%,
-       and the ota's gm_error row fails at hot and 5 pA (38.5%), so the
-       finding stays open for the low-pass filter issue.
+       tests predict-tau-2, predict-tau-3 and predict-tau-3b (against C 2
+       UT / (kappa I) with and without leakage), characterise-figures-2.
+       The tau bench ran at 85 C and 5 pA first: the old split mirror's n+
+       junctions starved its diode side (tau 27 ms against 15 ms). The
+       mirror is now 1 um wide and a tied-off dummy copies the tail node's
+       junctions onto the master's drain (doc/lpf.md), which leaves 5.8% of
+       the lowest IBTAU to leakage at hot. lpf tau_error is at most 10.8%
+       (hot, 5 pA) and ota gm_error at most 3.6% on the extracted
+       netlists, and the mim_halved fault is caught by tau_error (41 to
+       45%) in ``signoff run signoff/lpf.toml``.
    * - R3
      - A bias voltage cannot hold tau_a across corners (10 us at hot).
      - high
@@ -70,8 +75,10 @@ Findings of the first review
      - high
      - MiM arrays over field or metal 2 only, an own KLayout capm.10 check
        with a 'tool:' row, and the area row held on ab_pixel.
-     - Not covered yet (tiler issue for the check, low-pass filter issue for
-       the placement).
+     - Placement: the filter's MiM array sits beside the ota over field,
+       with a 0.72 um keep-out ring of metal 3 and no junction under it
+       (layout/lpf.tcl, doc/lpf.md). Nothing checks capm.10 yet: the own
+       KLayout check and its 'tool:' row come with the shield issue.
    * - R6
      - CI would take about 95 CPU minutes with one run a figure.
      - medium
@@ -93,12 +100,12 @@ Findings of the first review
      - medium
      - The ota equalises the drain voltages that set the branch currents.
        Each input is a split-length chain (two 2/20 devices and a 4/1 device
-       on top, gates joined), and the mirror is split-length too (2/20 below
-       a 4/1). The long devices see nearly equal drain voltages on both
-       sides, whatever the common mode.
-     - ota offset row at 0.4, 0.7 and 1.0 V, every corner: worst 0.54 mV at
+       on top, gates joined), and the mirror is split-length too (two 1/20
+       segments below a 1/1). The long devices see nearly equal drain
+       voltages on both sides, whatever the common mode.
+     - ota offset row at 0.4, 0.7 and 1.0 V, every corner: worst 0.64 mV at
        hot, 1.0 V on the extracted netlist (``signoff run
-       signoff/ota.toml``).
+       signoff/ota.toml``, 2026-12-20, with the filter issue's mirror).
    * - R9
      - The photodiode's dark current at 85 C reaches 58 pA and eats a
        grating at 100 pA.
@@ -110,17 +117,23 @@ Findings of the first review
        hot.
      - low
      - Attempted only where tau_error holds.
-     - Not covered yet (low-pass filter issue).
+     - No setting reaches 180 ms with tau_error holding at hot: at 0.4 pA
+       the master's drain and dummy leak more than the pin current at 85 C,
+       and the sizing refuses the setting. Hand runs on the extracted
+       filter at 0.4 pA read 182 ms at tt, 149 ms at cold and an
+       uncontrolled 100 ms at hot (doc/lpf.md). tau_long_180 stays printed
+       as unmet at 12.8 ms.
 
 Tail headroom of the ota
 ------------------------
 
-The dc bench runs the ota as a follower at 74 pA (the 1 ms setting) and prints
-the tail's share of the master's current and the tail's drain-source voltage.
-The tail current is the supply current less the pin current and less the
-supply current with the bias off, so the well leakage at hot is not counted as
-tail current. The figures below come from ``signoff sim signoff/ota.toml dc
---samples 0`` on the extracted netlist, run on 2026-12-20.
+The dc bench runs the ota as a follower at 79 pA (the nominal setting) and
+prints the tail's share of the master's current and the tail's drain-source
+voltage. The tail current is the supply current less the pin current and less
+the supply current with the bias off, so the well leakage at hot is not counted
+as tail current. The figures below come from ``signoff run signoff/ota.toml``
+on the extracted netlist, run on 2026-12-20 with the filter issue's ota (2/16
+master and tail, dummy on the master).
 
 .. list-table:: tail_ratio (tail current over master current) and tail headroom in mV
    :header-rows: 1
@@ -130,48 +143,46 @@ tail current. The figures below come from ``signoff sim signoff/ota.toml dc
      - 0.7 V
      - 1.0 V
    * - tt
-     - 1.006, 960
-     - 1.001, 709
-     - 0.995, 462
+     - 1.003, 958
+     - 1.000, 707
+     - 0.997, 460
    * - ss
-     - 1.001, 736
-     - 0.995, 489
-     - 0.988, 247
+     - 1.000, 734
+     - 0.997, 487
+     - 0.992, 245
    * - ff
-     - 1.011, 1187
-     - 1.005, 932
-     - 1.000, 682
+     - 1.005, 1185
+     - 1.002, 930
+     - 1.000, 680
    * - hot
-     - 1.004, 1064
-     - 0.999, 813
-     - 0.994, 567
+     - 0.987, 1062
+     - 0.984, 811
+     - 0.982, 565
    * - cold
-     - 1.000, 835
-     - 0.993, 584
-     - 0.985, 338
+     - 0.999, 833
+     - 0.996, 582
+     - 0.991, 336
 
-The least headroom is 247 mV at ss and 1.0 V, far above 4 UT + 50 mV (153 mV at
+The least headroom is 245 mV at ss and 1.0 V, far above 4 UT + 50 mV (153 mV at
 27 C). The slow-and-cold crossing (1.62 V, -40 C) is not a locked corner and
 was not run for the ota. It belongs to the crossings study.
 
-Open finding of the ota at its lowest bias
-------------------------------------------
+The ota at its lowest bias
+--------------------------
 
-The gain bench also runs the ota at 4 pA, the low end of the filter's planned
-bias range. At hot on the extracted netlist the gain is 42.4 dB (the row asks
-for 40) and gm is 25 pS against 49 pS on the schematic, because the drain
-junctions leak a large part of each 2 pA branch current. A probe run of the
-offset bench at 4 pA (the bench itself runs at 74 pA) gave -50 to -56 mV of
-offset at hot and below 0.6 mV at tt and cold. The offset row names no bias,
-and the ota judges it at the 1 ms setting like the noise row, so this does not
-fail a row. It is the R2 effect in the ota itself. A probe of the extracted
-netlist at hot and 4 pA showed why: every p+ diffusion of the input chains
-takes current from the well at VDD, so the branch currents grow along each
-chain (0.83 pA at the tail end of the INP chain, 1.45 pA at its drain) and the
-two sides no longer match. With the junction areas removed from the same
-netlist the offset was -4.2 mV. The low-pass filter issue must choose the
-lowest bias with this in view, and the tiler issue can halve the internal
-junctions by drawing each chain on one shared diffusion.
+The gain bench also runs the ota at the lowest setting of the filter's range.
+With the first ota (split mirror of 2/20 under 4/1, no dummy) and 4 pA, the
+gain at hot on the extracted netlist was 42.4 dB and gm was 25 pS against 49 pS
+on the schematic, and a probe of the offset at 4 pA gave -50 to -56 mV at hot,
+because the drain junctions leaked a large part of each 2 pA branch. With the
+narrow mirror and the dummy of the filter issue the gain at hot and 5 pA is
+44.8 dB and gm_error 3.3% (``signoff run signoff/ota.toml``, 2026-12-20). The
+follower's offset at 5 pA, from plain ngspice runs of the dc bench's extracted
+netlists with the bias changed by hand (not a committed bench), is -2.0, -2.7
+and -3.7 mV at hot for 0.4, 0.7 and 1.0 V, and below 0.9 mV at tt and cold.
+The offset row is judged at the nominal setting, so this fails no row. The
+remaining offset at hot comes from the p+ junctions along each input chain,
+which the tiler issue can halve by drawing each chain on one shared diffusion.
 
 Cases of the second review
 --------------------------

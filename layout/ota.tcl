@@ -1,148 +1,22 @@
 set here [file dirname [file normalize [info script]]]
 
 # plan and output folder, relative to where magic runs
-set plan_path [expr {[info exists ::env(RETINA_PLAN)] ? $::env(RETINA_PLAN) : "plan/ota.tcl"}]
+set plan_path [expr {[info exists ::env(RETINA_PLAN)] ? $::env(RETINA_PLAN) : "build/plans/ota.tcl"}]
 set build [expr {[info exists ::env(RETINA_BUILD)] ? $::env(RETINA_BUILD) : "build"}]
 
 source [file join $here .. tool lib plan.tcl]
-source [file join $here leaf draw.tcl]
-source [file join $here leaf diffpair.tcl]
-source [file join $here leaf mirror.tcl]
-
-proc shifted {rectangle dx dy} {
-    lassign $rectangle layer x1 y1 x2 y2
-    list $layer [::retina::layout::snap [expr {$x1 + $dx}]] [::retina::layout::snap [expr {$y1 + $dy}]] \
-        [::retina::layout::snap [expr {$x2 + $dx}]] [::retina::layout::snap [expr {$y2 + $dy}]]
-}
-
-proc centre {rectangle axis} {
-    lassign $rectangle layer x1 y1 x2 y2
-    expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}
-}
-
-# Direction and use of a port, from the terminals it reaches.
-proc port_kind {plan net} {
-    set terminals {}
-    dict for {name device} [dict get $plan devices] {
-        foreach terminal {d g s} {
-            if {[dict get $device $terminal] eq $net} {
-                lappend terminals $terminal
-            }
-        }
-        if {[dict get $device b] eq $net} {
-            return [expr {[string match *pfet* [dict get $device model]] ? "inout power" : "inout ground"}]
-        }
-    }
-    if {"d" ni $terminals && "s" ni $terminals} {
-        return "input signal"
-    }
-    if {"g" ni $terminals} {
-        return "output signal"
-    }
-    return "inout signal"
+foreach file {leaf/draw.tcl leaf/diffpair.tcl leaf/mirror.tcl block.tcl} {
+    source [file join $here $file]
 }
 
 proc build_ota {plan_path build} {
     set plan [::retina::plan::read $plan_path]
-    set cell [dict get $plan cell]
     units microns
     snap internal
     drc off
-
-    # LEAVES
-
-    # The mirror is drawn first. The pair chain that drains into the
-    # mirror's western net is then drawn west, to keep the two drain routes
-    # from crossing.
-    load ${cell}_mirror
-    set mirror [::retina::layout::mirror $plan]
-    select top cell
-    lassign [box values] mirror_west mirror_south mirror_east mirror_north
-    set drains [lmap device [dict values [::retina::plan::leaf_devices $plan diffpair]] {dict get $device d}]
-    set west {}
-    dict for {net rectangles} $mirror {
-        set x [centre [lindex $rectangles 0] x]
-        if {$net in $drains && ($west eq "" || $x < $west_x)} {
-            set west $net
-            set west_x $x
-        }
-    }
-    load ${cell}_diffpair
-    set pair [::retina::layout::diffpair $plan 1 $west]
-
-    # PLACEMENT
-
-    # nets both leaves reach, pair centred over the mirror and one track
-    # above the mirror's highest pin
-    set shared {}
-    foreach net [dict keys $pair] {
-        if {[dict exists $mirror $net]} {
-            lappend shared $net
-        }
-    }
-    set space $::retina::layout::space
-    set xs [lmap net $shared {centre [lindex [dict get $pair $net] 0] x}]
-    set dx [expr {($mirror_west + $mirror_east - [::retina::layout::extreme min $xs] \
-                       - [::retina::layout::extreme max $xs]) / 2.0}]
-    set pair_low [::retina::layout::extreme min [lmap net $shared {lindex [dict get $pair $net] 0 2}]]
-    set mirror_high [::retina::layout::extreme max [lmap net $shared {lindex [dict get $mirror $net] 0 4}]]
-    set dx [::retina::layout::snap $dx]
-    set dy [::retina::layout::snap [expr {$mirror_high + $space - $pair_low}]]
-
-    load $cell
-    getcell ${cell}_mirror child 0 0 parent 0 0
-    getcell ${cell}_diffpair child 0 0 parent $dx $dy
-    select clear
-    dict for {net rectangles} $pair {
-        dict set pair $net [lmap rectangle $rectangles {shifted $rectangle $dx $dy}]
-    }
-
-    # ROUTES
-
-    # straight down where the mirror's metal lies under the pair's pin,
-    # otherwise down to its height and across
-    foreach net $shared {
-        set from [lindex [dict get $pair $net] 0]
-        set to [lindex [dict get $mirror $net] 0]
-        set x [centre $from x]
-        set y [centre $to y]
-        ::retina::layout::vwire m1 $x [centre $from y] $y
-        if {$x < [lindex $to 1] || $x > [lindex $to 3]} {
-            dict lappend mirror $net [::retina::layout::hwire m1 $x [centre $to x] $y]
-        }
-    }
-
-    # PORTS
-
-    set pins [dict merge $mirror $pair]
-    foreach net [dict get $plan ports] {
-        if {![dict exists $pins $net]} {
-            return -code error "$cell: port $net is not wired in any leaf"
-        }
-        lassign [lindex [dict get $pins $net] 0] layer x1 y1 x2 y2
-        lassign [port_kind $plan $net] direction use
-        box values $x1 $y1 $x2 $y2
-        paint $layer
-        label $net c $layer
-        port make
-        port use $use
-        port class $direction
-    }
-
-    # OUTPUT
-
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts "$cell: [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um"
-    file mkdir [file join $build gds] [file join $build lef]
-    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef]
-    gds write [file join $build gds $cell.gds]
-    lef write [file join $build lef $cell.lef]
-    foreach path [list [file join $build gds $cell.gds] [file join $build lef $cell.lef]] {
-        if {![file exists $path]} {
-            return -code error "$cell: $path was not written"
-        }
-    }
+    set pins [::retina::layout::ota $plan]
+    ::retina::layout::ports $plan $pins
+    ::retina::layout::write_views [dict get $plan cell] $build
 }
 
 if {[catch {build_ota $plan_path $build} message]} {

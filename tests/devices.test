@@ -66,6 +66,18 @@ test devices-gm-3 {a current above the table's top IC fails} -body {
     ::retina::devices::gm_over_id $tt_data $nfet_model [expr {11 * $nfet_ispec * 2.0 / 20}] 2 20 0
 } -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 at 1.14e-06 A, W/L 2/20: 11 lies outside the table (0.0001 to 10)}
 
+test devices-gm-3b {below the table's lowest IC gm/ID holds the weak-inversion value of its first row} -body {
+    set table [dict get $tt_data devices $nfet_model body 0 gm_over_id]
+    set lowest [lindex [dict keys $table] 0]
+    set below [::retina::devices::gm_over_id $tt_data $nfet_model [expr {$lowest / 100.0 * $nfet_ispec * 2.0 / 20}] 2 20 0]
+    set at [::retina::devices::gm_over_id $tt_data $nfet_model [expr {$lowest * $nfet_ispec * 2.0 / 20}] 2 20 0]
+    list [expr {abs($below - $at) < 1e-9 * $at}] [expr {abs($at - [dict get $table $lowest]) < 1e-9 * $at}]
+} -result {1 1}
+
+test devices-gm-3c {a zero current still fails} -body {
+    ::retina::devices::gm_over_id $tt_data $nfet_model 0 2 20 0
+} -returnCodes error -match glob -result {*is not a positive number}
+
 test devices-gm-4 {at IC 0.003 gm lies within 10% of kappa I / UT} -body {
     set current [expr {0.003 * $nfet_ispec * 2.0 / 20}]
     set gm [::retina::devices::gm $tt_data $nfet_model $current 2 20 0]

@@ -48,3 +48,63 @@ test layout-fail-3 {a garbled plan stops Magic with an error} -body {
     lassign [run_layout [file join $cases plan_garbled.tcl] $build] status output
     list $status [string match {*key devices*} $output]
 } -result {1 1}
+
+# FILTER
+
+proc run_script {script plan build} {
+    file delete -force $build
+    set status [catch {
+        exec env RETINA_PLAN=$plan RETINA_BUILD=$build \
+            magic -dnull -noconsole -rcfile $::magicrc [file join $::root layout $script] \
+            < /dev/null 2>@1
+    } output]
+    list $status $output
+}
+
+test layout-lpf-1 {the lpf plan gives a GDS and a LEF with the five ports} -body {
+    set build [file join [temporaryDirectory] layout-lpf]
+    lassign [run_script lpf.tcl [file join $::root build plans lpf.tcl] $build] status
+    set pins {}
+    foreach {line name} [lef_pins [file join $build lef lpf.lef]] { lappend pins $name }
+    list $status [file exists [file join $build gds lpf.gds]] [lsort $pins]
+} -result {0 1 {IBTAU IN OUT VDD VSS}}
+
+test layout-lpf-2 {a plate net that reaches no port of the ota stops Magic} -body {
+    set folder [makeDirectory layout-lpf-plan]
+    file copy -force [file join $::root build plans ota.tcl] $folder
+    set channel [open [file join $::root build plans lpf.tcl]]
+    set text [read $channel]
+    close $channel
+    set path [file join $folder lpf.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {{nets {}} {nets {SPARE}} {bottom VSS} {bottom SPARE}} $text]
+    close $channel
+    lassign [run_script lpf.tcl $path [file join [temporaryDirectory] layout-lpf-spare]] status output
+    list $status [string match {*the MiM plate net SPARE reaches no port of the ota*} $output]
+} -result {1 1}
+
+# MIM ARRAY, drawn alone through tests/cases/mim_array_layout.tcl
+
+proc run_array {count out} {
+    set status [catch {
+        exec env RETINA_COUNT=$count RETINA_OUT=$out \
+            magic -dnull -noconsole -rcfile $::magicrc [file join $::root tests cases mim_array_layout.tcl] \
+            < /dev/null 2>@1
+    } output]
+    list $status $output
+}
+
+test layout-mim-1 {14 units are clean in Magic's full DRC and extract as 14 units between OUT and VSS} -body {
+    set out [file join [temporaryDirectory] mim14]
+    lassign [run_array 14 $out] status output
+    regexp -line {^drc_errors = (\S+)} $output -> errors
+    set channel [open [file join $out mim_array_test.spice]]
+    set units [regexp -all -line {^X\S+ OUT VSS sky130_fd_pr__cap_mim_m3_1 l=4 w=4$} [read $channel]]
+    close $channel
+    list $status $errors $units
+} -result {0 0 14}
+
+test layout-mim-2 {a count of 0 stops Magic with an error} -body {
+    lassign [run_array 0 [file join [temporaryDirectory] mim0]] status output
+    list $status [string match {*count must be at least 1*} $output]
+} -result {1 1}

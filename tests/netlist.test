@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join $::root tool lib plan.tcl]
 source [file join $::root tool lib netlist.tcl]
+source [file join $::root tool lib sized.tcl]
 
 set retina [file join $::root tool retina]
 set cases [file join $::root tests cases]
@@ -41,7 +42,7 @@ test netlist-1 {every device of the ota lands with its plan sizes and nets} -bod
         }
     }
     list $status $seen $wrong
-} -result {0 12 {}}
+} -result {0 15 {}}
 
 test netlist-2 {the subcircuit line carries the ports in plan order} -body {
     lassign [run_retina netlist [file join $cases plan_pair.tcl] [file join $out pair.spice]] status
@@ -102,4 +103,23 @@ test netlist-fail-6 {an output folder that cannot be made fails} -body {
     file delete $blocker
     set status
 } -result 1
+
+# SUBCELLS
+
+test netlist-5 {the holder's netlist defines its subcell first and writes one line a unit} -body {
+    set path [file join $out holder.spice]
+    lassign [run_retina netlist [file join $cases holder holder.tcl] $path] status output
+    set lines [netlist_lines $path]
+    list $status [lsearch -all -inline $lines .subckt*] [lsearch -inline $lines XP*] [llength [lsearch -all $lines XC_*]] \
+        [lsearch -inline $lines XC_3*]
+} -result {0 {{.subckt pairtest VDD VSS IN OUT} {.subckt holder VDD VSS A Y}} {XP VDD VSS A Y pairtest} 3 {XC_3 Y VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4}}
+
+test netlist-6 {the lpf's netlist holds the ota once and the database's unit count} -body {
+    set path [file join $out lpf.spice]
+    lassign [run_retina netlist [file join $::root build plans lpf.tcl] $path] status output
+    set lines [netlist_lines $path]
+    set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
+    list $status [llength [lsearch -all $lines {.subckt ota *}]] [lsearch -inline $lines XOTA*] \
+        [expr {[llength [lsearch -all $lines XCF_*]] == [dict get $database filter units]}]
+} -result {0 1 {XOTA VDD VSS IBTAU IN OUT OUT ota} 1}
 

@@ -29,13 +29,13 @@ test plan-good-1 {the pair case reads, nf defaults to 1} -body {
     list [dict get $plan cell] [dict get $plan devices MN nf] [dict get $plan devices MP w]
 } -result {pairtest 1 2.5}
 
-test plan-good-2 {the ota plan reads with twelve devices} -body {
+test plan-good-2 {the ota plan reads with fifteen devices} -body {
     dict size [dict get [::retina::plan::read [file join $::root build plans ota.tcl]] devices]
-} -result 12
+} -result 15
 
 test plan-good-3 {leaf_devices picks one leaf in plan order} -body {
     dict keys [::retina::plan::leaf_devices [::retina::plan::read [file join $::root build plans ota.tcl]] mirror]
-} -result {MN1B MN1T MN2B MN2T}
+} -result {MN1A MN1B MN1T MN2A MN2B MN2T}
 
 # MISSING, EMPTY AND GARBLED PLANS
 
@@ -147,4 +147,71 @@ test plan-net-3 {a net named twice fails} -body {
 test plan-net-4 {a cell name with a space fails} -body {
     read_edited net4 "cell pairtest" "cell {pair test}"
 } -returnCodes error -match glob -result {*key cell: 'pair test' is not a cell name}
+
+# SUBCELLS AND CAPACITORS
+
+set holder_dir [file join $cases holder]
+
+# Writes the holder case with one edit beside a copy of its subcell plan.
+proc read_holder {name from to} {
+    set channel [open [file join $::holder_dir holder.tcl]]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "test setup: '$from' is not in the holder case"
+    }
+    set folder [makeDirectory holder_$name]
+    file copy -force [file join $::holder_dir pairtest.tcl] $folder
+    set path [file join $folder holder.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    ::retina::plan::read $path
+}
+
+test plan-holder-1 {the holder reads with its subcell and its three units} -body {
+    set plan [::retina::plan::read [file join $holder_dir holder.tcl]]
+    list [dict keys [dict get $plan subcells]] [dict get $plan devices C count] \
+        [::retina::plan::terminals [dict get $plan devices C]] [dict exists $plan devices C nf]
+} -result {pairtest 3 {top bottom} 0}
+
+test plan-holder-2 {a port of the subcell left unjoined fails} -body {
+    read_holder unjoined { OUT Y} {}
+} -returnCodes error -match glob -result {*instance P: port OUT of pairtest is not joined}
+
+test plan-holder-3 {a port the subcell does not have fails} -body {
+    read_holder unknown {OUT Y} {OUT Y NOPE A}
+} -returnCodes error -match glob -result {*instance P: pairtest has no port 'NOPE'}
+
+test plan-holder-4 {a subcell without a plan beside it fails} -body {
+    read_holder missing {cell pairtest} {cell nocell}
+} -returnCodes error -match glob -result {*instance P: no plan of cell 'nocell' beside this one}
+
+test plan-holder-5 {a subcell pin on an undeclared net fails} -body {
+    read_holder net {IN A} {IN B}
+} -returnCodes error -match glob -result {*instance P: port IN: net 'B' is neither a port nor a net of the plan}
+
+test plan-holder-6 {a unit count of 0 fails} -body {
+    read_holder zero {count 3} {count 0}
+} -returnCodes error -match glob -result {*device C: key count: '0' is not a whole number of at least 1}
+
+test plan-holder-7 {a capacitor with a drain fails} -body {
+    read_holder drain {top Y} {d Y top Y}
+} -returnCodes error -match glob -result {*device C: unknown key 'd' (allowed: leaf role model w l count top bottom)}
+
+test plan-holder-8 {a unit of side 1.995 um, just under the kit's 2, fails} -body {
+    read_holder small {w 4 l 4} {w 1.995 l 4}
+} -returnCodes error -match glob -result {*device C: key w: 1.995 is below the kit's 2 um for sky130_fd_pr__cap_mim_m3_1}
+
+test plan-holder-9 {a unit of side 2 um passes} -body {
+    dict get [read_holder least {w 4 l 4} {w 2 l 2}] devices C w
+} -result 2
+
+test plan-holder-10 {an instance entry with a third key fails} -body {
+    read_holder third {cell pairtest pins} {cell pairtest role x pins}
+} -returnCodes error -match glob -result {*instance P: expected exactly the keys cell and pins}
+
+test plan-holder-11 {a plan that holds itself fails instead of looping} -body {
+    read_holder self {cell pairtest} {cell holder}
+} -returnCodes error -match glob -result {*instance P: no plan of cell 'holder' beside this one}
 

@@ -46,13 +46,17 @@ test predict-tau-1 {tau without leakage against C 2 UT / (kappa I) at tt, 79 pA,
 
 # The tail current that remains after the junctions of the master's drain and
 # the tail node, at the characterised leakage per um2 and per um.
-proc hand_tail_current {device pin} {
-    set pfet sky130_fd_pr__pfet_01v8
-    set lvt sky130_fd_pr__pfet_01v8_lvt
-    set entry [dict get $device devices $pfet]
-    set pair [dict get $device devices $lvt]
-    set master [expr {[dict get $entry leak_per_um2] * 0.29 + [dict get $entry leak_per_um] * 2.58}]
-    set tail [expr {$master + 2 * ([dict get $pair leak_per_um2] * 0.58 + [dict get $pair leak_per_um] * 4.58)}]
+# Tail current after node leakage, by hand: every junction here is W = 2 um
+# with 0.29 um of source or drain, 0.58 um2 and 4.58 um. The master's drain
+# and the dummy's two terminals starve the master, the tail's drain and the
+# two pair sources feed the tail node.
+proc hand_tail_current {device pin {dummy 1}} {
+    set pfet [dict get $device devices sky130_fd_pr__pfet_01v8]
+    set lvt [dict get $device devices sky130_fd_pr__pfet_01v8_lvt]
+    set drain [expr {[dict get $pfet leak_per_um2] * 0.58 + [dict get $pfet leak_per_um] * 4.58}]
+    set source [expr {[dict get $lvt leak_per_um2] * 0.58 + [dict get $lvt leak_per_um] * 4.58}]
+    set master [expr {$drain + ($dummy ? 2 * $source : 0)}]
+    set tail [expr {$drain + 2 * $source}]
     expr {$pin - $master + $tail}
 }
 
@@ -66,14 +70,24 @@ test predict-tau-2 {tau with leakage at hot, 5 pA, against C 2 UT / (kappa I) wi
     list [within $tool $hand 0.1] $tool $hand
 } -match glob -result {1 *}
 
-test predict-tau-3 {leakage shortens tau at hot by the ratio of the tail currents, within 2%} -body {
+test predict-tau-3 {with the dummy on the master, leakage at hot leaves tau at 5 pA within 2% of the leakage-free one} -body {
     set low [lindex [dict get $database bias ibtau] 0]
     set level [lindex [::retina::size::photoreceptor_level $corner_data(hot) 1e-9] 1]
     set with [::retina::predict::tau $corner_data(hot) $ota $units $low $level]
     set without [::retina::predict::tau_without_leakage $corner_data(hot) $ota $units $low $level]
     set ratio [expr {[hand_tail_current $corner_data(hot) $low] / $low}]
-    list [within [expr {$without / $with}] $ratio 0.02] [expr {$without / $with}] $ratio
-} -match glob -result {1 *}
+    list [within [expr {$without / $with}] $ratio 0.02] [within $ratio 1.0 1e-9] [expr {$without / $with}]
+} -match glob -result {1 1 *}
+
+test predict-tau-3b {without the dummy, leakage at hot shortens tau by the ratio of the tail currents, within 2%} -body {
+    set low [lindex [dict get $database bias ibtau] 0]
+    set level [lindex [::retina::size::photoreceptor_level $corner_data(hot) 1e-9] 1]
+    set bare [dict remove $ota dummy]
+    set with [::retina::predict::tau $corner_data(hot) $bare $units $low $level]
+    set without [::retina::predict::tau_without_leakage $corner_data(hot) $bare $units $low $level]
+    set ratio [expr {[hand_tail_current $corner_data(hot) $low 0] / $low}]
+    list [within [expr {$without / $with}] $ratio 0.02] [expr {$ratio > 1.05}] [expr {$without / $with}] $ratio
+} -match glob -result {1 1 *}
 
 test predict-tau-4 {at cold the leakage is nil and both predictions agree} -body {
     set low [lindex [dict get $database bias ibtau] 0]

@@ -136,6 +136,38 @@ test size-ota-4 {the offset prediction by Pelgrom at 20 um, computed in the test
     expr {abs([dict get [::retina::size::ota_devices] offset_3sigma_mv] - 3 * $sigma) < 1e-9}
 } -result 1
 
+test size-ota-5 {the mirror's bottom device is two 1/20 segments, the area of one pair segment} -body {
+    set ota [::retina::size::ota_devices]
+    list [dict get $ota mirror_bottom w] [dict get $ota mirror_bottom l] [dict get $ota mirror_bottom segments] \
+        [dict get $ota mirror_top w] [dict get $ota mirror_top l]
+} -result {1 20 2 1 1}
+
+# MASTER AND TAIL
+
+test size-master-1 {master and tail come out 2/16, the spread computed in the test} -body {
+    set ota [::retina::size::ota_devices]
+    set spread [expr {0.77 / 0.02585 * 4.8e-3 * sqrt(2.0 / (2 * 16))}]
+    list [dict get $ota master w] [dict get $ota master l] [dict get $ota tail l] \
+        [expr {abs([dict get $ota tail_spread] - $spread) < 1e-12}] [dict get $ota dummy model] [dict get $ota dummy w]
+} -result {2 16 16 1 sky130_fd_pr__pfet_01v8_lvt 2}
+
+test size-master-2 {a share just under the 16 um spread moves to 20 um} -body {
+    set saved $::retina::size::tau_matching_share
+    set spread [expr {0.77 / 0.02585 * 4.8e-3 * sqrt(2.0 / (2 * 16))}]
+    set ::retina::size::tau_matching_share [expr {$spread / 0.05 - 1e-6}]
+    set length [dict get [::retina::size::ota_devices] master l]
+    set ::retina::size::tau_matching_share $saved
+    set length
+} -result 20
+
+test size-master-3 {a share no length meets fails} -body {
+    set saved $::retina::size::tau_matching_share
+    set ::retina::size::tau_matching_share 0.2
+    set status [catch {::retina::size::ota_devices} message]
+    set ::retina::size::tau_matching_share $saved
+    list $status $message
+} -match glob -result {1 {ota: no master length up to 20 um holds the tail current spread within 1.0%}}
+
 # MIM UNIT AND FILTER
 
 test size-mim-1 {the high-C corner's unit is about 40 fF and the low-C corner's about 29 fF} -body {

@@ -107,7 +107,7 @@ test sized-write-2 {a folder in place of the plan fails} -body {
 
 # RETINA PLAN
 
-test sized-plan-1 {the ota plan carries the database sizes on all twelve devices} -body {
+test sized-plan-1 {the ota plan carries the database sizes on all fifteen devices} -body {
     set path [file join $sized_out ota.tcl]
     file delete $path
     lassign [run_plan plan [file join $::root plan ota.tcl] [file join $::root build sizing ab_pixel.tcl] $path] code
@@ -116,7 +116,7 @@ test sized-plan-1 {the ota plan carries the database sizes on all twelve devices
         lappend sizes $name "[dict get $fields model] [dict get $fields w]/[dict get $fields l]"
     }
     list $code $sizes
-} -result {0 {MB {sky130_fd_pr__pfet_01v8 1/8} MT {sky130_fd_pr__pfet_01v8 1/8} MP1A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1D {sky130_fd_pr__pfet_01v8_lvt 4/1} MP2A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2D {sky130_fd_pr__pfet_01v8_lvt 4/1} MN1B {sky130_fd_pr__nfet_01v8 2/20} MN1T {sky130_fd_pr__nfet_01v8 4/1} MN2B {sky130_fd_pr__nfet_01v8 2/20} MN2T {sky130_fd_pr__nfet_01v8 4/1}}}
+} -result {0 {MB {sky130_fd_pr__pfet_01v8 2/16} MBD {sky130_fd_pr__pfet_01v8_lvt 2/1} MT {sky130_fd_pr__pfet_01v8 2/16} MP1A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1D {sky130_fd_pr__pfet_01v8_lvt 4/1} MP2A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2D {sky130_fd_pr__pfet_01v8_lvt 4/1} MN1A {sky130_fd_pr__nfet_01v8 1/20} MN1B {sky130_fd_pr__nfet_01v8 1/20} MN1T {sky130_fd_pr__nfet_01v8 1/1} MN2A {sky130_fd_pr__nfet_01v8 1/20} MN2B {sky130_fd_pr__nfet_01v8 1/20} MN2T {sky130_fd_pr__nfet_01v8 1/1}}}
 
 test sized-plan-2 {a missing database exits 1 and writes nothing} -body {
     set path [file join $sized_out nodatabase.tcl]

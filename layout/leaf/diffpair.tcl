@@ -30,7 +30,17 @@ proc ::retina::layout::diffpair {plan {halves 1} {west ""}} {
         || [dict get $devices $tail s] ne $supply} {
         return -code error "diffpair: $master must be a diode that mirrors into $tail"
     }
-    set chains [chains [dict remove $devices $master $tail] $tail_net casc diffpair]
+    set dummies [names $roles dummy]
+    foreach name $dummies {
+        set dummy [dict get $devices $name]
+        if {[dict get $dummy d] ne $bias || [dict get $dummy s] ne $bias || [dict get $dummy g] ne $supply} {
+            return -code error "diffpair: dummy $name must have its drain and source on $bias and its gate on $supply"
+        }
+    }
+    if {[llength $dummies] > 1} {
+        return -code error "diffpair: expected at most one dummy, found [llength $dummies]"
+    }
+    set chains [chains [dict remove $devices $master $tail {*}$dummies] $tail_net casc diffpair]
     if {$west ne ""} {
         set drains [lmap chain $chains {dict get $devices [lindex $chain end] d}]
         switch [lsearch -exact $drains $west] {
@@ -112,11 +122,12 @@ proc ::retina::layout::diffpair {plan {halves 1} {west ""}} {
 
     # BIAS ROW
 
-    # master and tail sit on the supply bar, the tail drain ending over the
-    # first tail node
-    set bias_row [row $devices [list $master $tail] 0.0 [expr {2 * $ring + $space}] south]
+    # dummy, master and tail sit on the supply bar, the tail drain ending
+    # over the first tail node
+    set bias_names [concat $dummies [list $master $tail]]
+    set bias_row [row $devices $bias_names 0.0 [expr {2 * $ring + $space}] south]
     set dx [expr {[lindex $tails 0] - $clear - [edge [dict get $bias_row $tail] east]}]
-    foreach name [list $master $tail] {
+    foreach name $bias_names {
         set geometry [dict get $bias_row $name]
         dict set placed $name [place $geometry [expr {[dict get $geometry x] + $dx}] [dict get $geometry y]]
     }
@@ -124,8 +135,9 @@ proc ::retina::layout::diffpair {plan {halves 1} {west ""}} {
     set mt [dict get $placed $tail]
 
     # supply bar over the facing ring sides, sources dropped onto it
-    tie_side $mb south
-    tie_side $mt south
+    foreach name $bias_names {
+        tie_side [dict get $placed $name] south
+    }
     set west [extreme min [lmap geometry [dict values $placed] {edge $geometry west}]]
     set east [extreme max [lmap geometry [dict values $placed] {edge $geometry east}]]
     set top [expr {[ring_line $mb south] + 0.115}]
@@ -143,19 +155,30 @@ proc ::retina::layout::diffpair {plan {halves 1} {west ""}} {
     hwire m2 [lindex $tails 0] [lindex $tails end-1] $y
 
     # bias gates and master drain to a bar above the row
-    set bar [expr {max([edge $mb north], [edge $mt north]) + $clear}]
+    set bar [expr {[extreme max [lmap name $bias_names {edge [dict get $placed $name] north}]] + $clear}]
     gate_stub $mb north $bar
     gate_stub $mt north $bar
     set x [expr {[edge $mb west] - $clear}]
     set y [exit_stub $mb west $x]
     vwire m1 $x $y $bar
+
+    # The dummy copies the tail node's junctions onto the bias node: both
+    # its terminals join the master's drain, its gate the supply ring.
+    foreach name $dummies {
+        set md [dict get $placed $name]
+        jumper $md $mb
+        gate_stub $md south [ring_line $md south]
+        set x [expr {[edge $md west] - $clear}]
+        set y [exit_stub $md west $x]
+        vwire m1 $x $y $bar
+    }
     dict lappend pins $bias [hwire m1 $x [dict get $mt x] $bar]
 
     # WELL
 
     # one well, the input rows' part reaching up into the bias row's
-    set bias_well [extent [dict create $master $mb $tail $mt]]
-    set input_well [extent [dict remove $placed $master $tail]]
+    set bias_well [extent [dict filter $placed script {name -} {expr {$name in $bias_names}}]]
+    set input_well [extent [dict remove $placed {*}$bias_names]]
     rect nwell {*}$bias_well
     rect nwell {*}[lrange $input_well 0 2] [lindex $bias_well 1]
     return $pins

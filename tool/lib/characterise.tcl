@@ -156,8 +156,9 @@ proc ::retina::characterise::device_type {corner model} {
     dict get $::retina::plan::models $model type
 }
 
-# Models to sweep: the three the pixel always uses, then any other that the
-# plans name, in the order found.
+# Models to sweep: the three the pixel always uses, then any other
+# transistor that the plans name, in the order found. Capacitors are
+# measured apart, as the MiM unit.
 proc ::retina::characterise::models_of {plans} {
     variable always
     set models [lrange $always 0 end]
@@ -166,7 +167,9 @@ proc ::retina::characterise::models_of {plans} {
         set text [read $channel]
         close $channel
         foreach {- model} [regexp -all -inline {\mmodel\s+([A-Za-z0-9_@.]+)} $text] {
-            if {![string match @* $model] && $model ni $models} {
+            if {![string match @* $model] && $model ni $models
+                && !([dict exists $::retina::plan::models $model]
+                     && [dict get $::retina::plan::models $model type] eq "c")} {
                 lappend models $model
             }
         }

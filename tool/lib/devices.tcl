@@ -76,9 +76,17 @@ proc ::retina::devices::inversion {data model current w l vsb} {
     across_body $data $model $vsb [list ::retina::devices::inversion_at $data $model $density]
 }
 
+# Below the table's lowest inversion coefficient the device is deep in
+# weak inversion, where gm/ID no longer changes, so the lowest entry holds.
 proc ::retina::devices::gm_over_id_at {data model density what offset} {
     set entry [dict get $data devices $model body $offset]
-    ::retina::fit::lookup_log [dict get $entry gm_over_id] [expr {$density / [dict get $entry ispec]}] $what
+    set table [dict get $entry gm_over_id]
+    set coefficient [expr {$density / [dict get $entry ispec]}]
+    set lowest [lindex [dict keys $table] 0]
+    if {[string is double -strict $coefficient] && $coefficient > 0 && $coefficient < $lowest} {
+        set coefficient $lowest
+    }
+    ::retina::fit::lookup_log $table $coefficient $what
 }
 
 # gm/ID in 1/V at a drain current, from the table of the body offset.

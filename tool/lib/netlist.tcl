@@ -8,21 +8,38 @@ proc ::retina::netlist::format_size {value} {
     return $text
 }
 
-proc ::retina::netlist::text {plan source} {
+proc ::retina::netlist::subckt {plan} {
     set cell [dict get $plan cell]
-    set lines {}
-    lappend lines "* $cell: written by tool/retina netlist from $source"
-    lappend lines ".subckt $cell [dict get $plan ports]"
-    dict for {name device} [dict get $plan devices] {
-        set nets {}
-        foreach terminal {d g s b} {
-            lappend nets [dict get $device $terminal]
+    set lines [list ".subckt $cell [dict get $plan ports]"]
+    if {[dict exists $plan instances]} {
+        dict for {name instance} [dict get $plan instances] {
+            set sub [dict get $plan subcells [dict get $instance cell]]
+            set nets [lmap port [dict get $sub ports] {dict get $instance pins $port}]
+            lappend lines "X$name [join $nets] [dict get $instance cell]"
         }
+    }
+    dict for {name device} [dict get $plan devices] {
+        set nets [lmap terminal [::retina::plan::terminals $device] {dict get $device $terminal}]
         set w [format_size [dict get $device w]]
         set l [format_size [dict get $device l]]
-        lappend lines "X$name [join $nets] [dict get $device model] w=$w l=$l"
+        if {[dict exists $device count]} {
+            for {set k 1} {$k <= [dict get $device count]} {incr k} {
+                lappend lines "X${name}_$k [join $nets] [dict get $device model] w=$w l=$l"
+            }
+        } else {
+            lappend lines "X$name [join $nets] [dict get $device model] w=$w l=$l"
+        }
     }
     lappend lines ".ends $cell"
+    return $lines
+}
+
+proc ::retina::netlist::text {plan source} {
+    set lines [list "* [dict get $plan cell]: written by tool/retina netlist from $source"]
+    foreach entry [::retina::plan::subcells $plan] {
+        lappend lines {*}[subckt [lindex $entry 1]]
+    }
+    lappend lines {*}[subckt $plan]
     return "[join $lines \n]\n"
 }
 

@@ -5,10 +5,26 @@ namespace eval ::retina::plan {
         sky130_fd_pr__nfet_01v8_lvt {type n wmin 0.42 lmin 0.15}
         sky130_fd_pr__pfet_01v8     {type p wmin 0.42 lmin 0.15}
         sky130_fd_pr__pfet_01v8_lvt {type p wmin 0.42 lmin 0.35}
+        sky130_fd_pr__cap_mim_m3_1  {type c wmin 2 lmin 2}
     }
     variable plan_keys {cell kit ports nets devices}
-    variable device_keys {leaf role model w l nf d g s b}
-    variable terminals {d g s b}
+    variable optional_keys {instances}
+    # terminals in the kit's subcircuit order
+    variable device_keys {
+        transistor {leaf role model w l nf d g s b}
+        capacitor  {leaf role model w l count top bottom}
+    }
+    variable terminals {transistor {d g s b} capacitor {top bottom}}
+}
+
+proc ::retina::plan::kind {model} {
+    variable models
+    expr {[dict get $models $model type] eq "c" ? "capacitor" : "transistor"}
+}
+
+proc ::retina::plan::terminals {device} {
+    variable terminals
+    dict get $terminals [kind [dict get $device model]]
 }
 
 proc ::retina::plan::fail {where message} {
@@ -63,15 +79,15 @@ proc ::retina::plan::kit_root {kit} {
     return [file join $::env(PDK_ROOT) $kit]
 }
 
-proc ::retina::plan::check {plan where} {
+proc ::retina::plan::check {plan where {cells {}}} {
     variable models
     variable plan_keys
+    variable optional_keys
     variable device_keys
-    variable terminals
 
     foreach key [dict keys $plan] {
-        if {$key ni $plan_keys} {
-            fail $where "unknown key '$key' (allowed: $plan_keys)"
+        if {$key ni $plan_keys && $key ni $optional_keys} {
+            fail $where "unknown key '$key' (allowed: [concat $plan_keys $optional_keys])"
         }
     }
     foreach key $plan_keys {
@@ -94,7 +110,7 @@ proc ::retina::plan::check {plan where} {
     set known {}
     foreach key {ports nets} {
         set names [dict get $plan $key]
-        if {[catch {llength $names}] || [llength $names] == 0} {
+        if {[catch {llength $names}] || ($key eq "ports" && [llength $names] == 0)} {
             fail $where "key $key: expected a list of net names"
         }
         foreach net $names {
@@ -118,20 +134,24 @@ proc ::retina::plan::check {plan where} {
         if {[catch {dict size $device}]} {
             fail $at "entry is not a dict of keys and values"
         }
-        foreach key [dict keys $device] {
-            if {$key ni $device_keys} {
-                fail $at "unknown key '$key' (allowed: $device_keys)"
-            }
-        }
-        foreach key $device_keys {
-            if {$key eq "nf"} continue
-            if {![dict exists $device $key]} {
-                fail $at "missing key '$key'"
-            }
+        if {![dict exists $device model]} {
+            fail $at "missing key 'model'"
         }
         set model [dict get $device model]
         if {![dict exists $models $model]} {
             fail $at "key model: '$model' is not one of [dict keys $models]"
+        }
+        set allowed [dict get $device_keys [kind $model]]
+        foreach key [dict keys $device] {
+            if {$key ni $allowed} {
+                fail $at "unknown key '$key' (allowed: $allowed)"
+            }
+        }
+        foreach key $allowed {
+            if {$key eq "nf"} continue
+            if {![dict exists $device $key]} {
+                fail $at "missing key '$key'"
+            }
         }
         foreach key {w l} {
             set value [dict get $device $key]
@@ -141,6 +161,12 @@ proc ::retina::plan::check {plan where} {
             }
             if {$value < $least} {
                 fail $at "key $key: $value is below the kit's $least um for $model"
+            }
+        }
+        if {[dict exists $device count]} {
+            set count [dict get $device count]
+            if {![string is integer -strict $count] || $count < 1} {
+                fail $at "key count: '$count' is not a whole number of at least 1"
             }
         }
         if {[dict exists $device nf]} {
@@ -153,7 +179,7 @@ proc ::retina::plan::check {plan where} {
                 fail $at "key nf: $nf fingers, but the leaf cells draw single-finger devices only"
             }
         }
-        foreach key $terminals {
+        foreach key [terminals $device] {
             set net [dict get $device $key]
             if {$net ni $known} {
                 fail $at "key $key: net '$net' is neither a port nor a net of the plan"
@@ -161,6 +187,45 @@ proc ::retina::plan::check {plan where} {
             lappend used $net
         }
     }
+
+    # SUBCELLS, each with every port of its own plan joined
+    if {[dict exists $plan instances]} {
+        set instances [dict get $plan instances]
+        if {[catch {dict size $instances}]} {
+            fail $where "key instances: expected a dict of instance names and their entries"
+        }
+        dict for {name instance} $instances {
+            set at "$where: instance $name"
+            if {[catch {dict size $instance}] || ![dict exists $instance cell] || ![dict exists $instance pins]
+                || [dict size $instance] != 2} {
+                fail $at "expected exactly the keys cell and pins"
+            }
+            set cell [dict get $instance cell]
+            if {![dict exists $cells $cell]} {
+                fail $at "no plan of cell '$cell' beside this one"
+            }
+            set pins [dict get $instance pins]
+            if {[catch {dict size $pins}]} {
+                fail $at "key pins: expected port and net pairs"
+            }
+            set ports [dict get $cells $cell ports]
+            foreach port $ports {
+                if {![dict exists $pins $port]} {
+                    fail $at "port $port of $cell is not joined"
+                }
+            }
+            dict for {port net} $pins {
+                if {$port ni $ports} {
+                    fail $at "$cell has no port '$port'"
+                }
+                if {$net ni $known} {
+                    fail $at "port $port: net '$net' is neither a port nor a net of the plan"
+                }
+                lappend used $net
+            }
+        }
+    }
+
     foreach net $known {
         if {$net ni $used} {
             fail $where "net '$net' reaches no device"
@@ -178,13 +243,49 @@ proc ::retina::plan::read {path} {
     set text [::read $channel]
     close $channel
     set plan [parse $text $path]
-    check $plan $path
+    set cells [beside $plan [file dirname $path]]
+    check $plan $path $cells
     dict for {name device} [dict get $plan devices] {
-        if {![dict exists $device nf]} {
+        if {[kind [dict get $device model]] eq "transistor" && ![dict exists $device nf]} {
             dict set plan devices $name nf 1
         }
     }
+    dict set plan subcells $cells
     return $plan
+}
+
+# Sized plans of the plan's subcells, read from folder, by cell name. A
+# missing one is left out for check to name.
+proc ::retina::plan::beside {plan folder} {
+    set cells {}
+    if {[catch {dict get $plan instances} instances] || [catch {dict size $instances}]} {
+        return $cells
+    }
+    dict for {name instance} $instances {
+        if {[catch {dict get $instance cell} cell] || [dict exists $cells $cell]
+            || (![catch {dict get $plan cell} own] && $cell eq $own)} continue
+        set path [file join $folder $cell.tcl]
+        if {[file exists $path]} {
+            dict set cells $cell [read $path]
+        }
+    }
+    return $cells
+}
+
+# subcells first, each once, in the order a netlist must define them
+proc ::retina::plan::subcells {plan} {
+    set order {}
+    dict for {cell sub} [dict get $plan subcells] {
+        foreach entry [subcells $sub] {
+            if {[lindex $entry 0] ni [lmap item $order {lindex $item 0}]} {
+                lappend order $entry
+            }
+        }
+        if {$cell ni [lmap item $order {lindex $item 0}]} {
+            lappend order [list $cell $sub]
+        }
+    }
+    return $order
 }
 
 # devices of one leaf, in plan order

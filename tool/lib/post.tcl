@@ -39,12 +39,38 @@ proc ::retina::post::gm_lines {text database corner} {
         set nanosiemens [expr {$prediction * 1e9}]
         set error [expr {100.0 * ($value - $nanosiemens) / $nanosiemens}]
         lappend lines [format "predicted_ns = %.6g" $nanosiemens] \
-            [format "signed_error_pct = %.4g" $error] [format "error_pct = %.4g" [expr {abs($error)}]]
+            [format "signed_error_pct = %.6g" $error] [format "error_pct = %.6g" [expr {abs($error)}]]
     }
     return $lines
 }
 
-proc ::retina::post::gm_error {database_path} {
+# The same for the filter's time constant at each end of the bias range and
+# the nominal setting; the predictions are in setting order, lowest first.
+proc ::retina::post::tau_lines {text database corner} {
+    if {![dict exists $database predictions $corner tau_ms]} {
+        fail "the design database holds no tau prediction for corner '$corner'"
+    }
+    set predicted [dict get $database predictions $corner tau_ms]
+    if {[llength $predicted] != 3} {
+        fail "the design database holds [llength $predicted] tau predictions for corner $corner, not 3"
+    }
+    set lines {}
+    foreach name {long_ms nominal_ms short_ms} prediction $predicted {
+        set measured [printed $text $name]
+        if {[llength $measured] != 1} {
+            fail "the log prints [llength $measured] values of $name, not 1"
+        }
+        if {![string is double -strict $prediction] || $prediction <= 0} {
+            fail "the tau prediction '$prediction' at corner $corner is not a positive number"
+        }
+        set error [expr {100.0 * ([lindex $measured 0] - $prediction) / $prediction}]
+        lappend lines [format "predicted_%s = %.6g" $name $prediction] \
+            [format "signed_error_pct = %.6g" $error] [format "error_pct = %.6g" [expr {abs($error)}]]
+    }
+    return $lines
+}
+
+proc ::retina::post::run_log {} {
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set (the post script runs under signoff)"
@@ -57,5 +83,15 @@ proc ::retina::post::gm_error {database_path} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    gm_lines $text [::retina::sized::load $database_path] $::env(SIGNOFF_CORNER)
+    return $text
+}
+
+proc ::retina::post::figures {kind database_path} {
+    set text [run_log]
+    set database [::retina::sized::load $database_path]
+    switch -- $kind {
+        gm {gm_lines $text $database $::env(SIGNOFF_CORNER)}
+        tau {tau_lines $text $database $::env(SIGNOFF_CORNER)}
+        default {fail "no post script '$kind' (gm or tau)"}
+    }
 }

@@ -3,13 +3,26 @@ namespace eval ::retina::size {
     variable pfet sky130_fd_pr__pfet_01v8
     variable nfet sky130_fd_pr__nfet_01v8
 
-    # Pelgrom threshold matching in mV um
-    variable avt {sky130_fd_pr__pfet_01v8_lvt 10.9 sky130_fd_pr__nfet_01v8 5.9}
+    # Pelgrom threshold matching in mV um; the pfet_01v8 figure is from a
+    # 40-sample run of the follower's tail and master at 1/8 (doc/lpf.md)
+    variable avt {sky130_fd_pr__pfet_01v8_lvt 10.9 sky130_fd_pr__nfet_01v8 5.9 sky130_fd_pr__pfet_01v8 4.8}
     # ota offset 3 sigma is sized to this share of its 10 mV row
     variable offset_share 0.7
     variable offset_row_mv 10
     variable pair_width 2
     variable segment_lengths {10 15 20 25 30 40}
+
+    # Mirror devices stay narrow because at 85 C their n+ junctions leak
+    # about 0.84 pA/um2 and 0.18 pA/um, as much as the lowest tail current.
+    # The kit bins nfet_01v8 no longer than 20 um, so length comes in
+    # series segments.
+    variable mirror_width 1
+    variable mirror_segment 20
+    # tail and master share of the 5% tau matching row
+    variable tau_matching_share 0.75
+    variable tau_matching_row 0.05
+    variable bias_width 2
+    variable bias_lengths {8 10 12 16 20}
 
     # drawn source and drain length of every leaf device
     variable sd_length 0.29
@@ -54,14 +67,22 @@ proc ::retina::size::ota_devices {} {
     variable offset_row_mv
     variable pair_width
     variable segment_lengths
+    variable mirror_width
+    variable mirror_segment
+    variable tau_matching_share
+    variable tau_matching_row
+    variable bias_width
+    variable bias_lengths
     variable lvt
     variable pfet
     variable nfet
 
+    # INPUT CHAINS AND MIRROR
     set target [expr {$offset_share * $offset_row_mv / 3.0}]
     foreach length $segment_lengths {
         set pair_area [expr {$pair_width * 2.0 * $length}]
-        set mirror_area [expr {$pair_width * double($length)}]
+        set segments [expr {max(1, int(ceil($pair_width * double($length) / ($mirror_width * $mirror_segment))))}]
+        set mirror_area [expr {$mirror_width * $mirror_segment * double($segments)}]
         set sigma [expr {sqrt(2.0 * pow([dict get $avt $lvt], 2) / $pair_area
                               + 2.0 * pow([dict get $avt $nfet], 2) / $mirror_area)}]
         if {$sigma <= $target} break
@@ -69,15 +90,33 @@ proc ::retina::size::ota_devices {} {
     if {$sigma > $target} {
         fail "ota: no segment length up to [lindex $segment_lengths end] um holds the offset 3 sigma within [format %.1f [expr {3 * $target}]] mV"
     }
+
+    # MASTER AND TAIL
+    # Their current ratio sets tau, so its spread is held to a share of
+    # the matching row. The p-type device runs in weak inversion, where
+    # dI/I = kappa dVT / UT; kappa 0.77 and UT at 27 C.
+    set ratio_target [expr {$tau_matching_share * $tau_matching_row}]
+    foreach bias_length $bias_lengths {
+        set spread [expr {0.77 / 0.02585 * [dict get $avt $pfet] * 1e-3
+                          * sqrt(2.0 / ($bias_width * double($bias_length)))}]
+        if {$spread <= $ratio_target} break
+    }
+    if {$spread > $ratio_target} {
+        fail "ota: no master length up to [lindex $bias_lengths end] um holds the tail current spread within [format %.1f [expr {100 * $ratio_target}]]%"
+    }
+
     dict create \
         pair [dict create model $lvt w $pair_width l $length] \
         casc [dict create model $lvt w [expr {2 * $pair_width}] l 1] \
-        mirror_bottom [dict create model $nfet w $pair_width l $length] \
-        mirror_top [dict create model $nfet w [expr {2 * $pair_width}] l 1] \
-        master [dict create model $pfet w 1 l 8] \
-        tail [dict create model $pfet w 1 l 8] \
+        mirror_bottom [dict create model $nfet w $mirror_width l $mirror_segment segments $segments] \
+        mirror_top [dict create model $nfet w $mirror_width l 1] \
+        master [dict create model $pfet w $bias_width l $bias_length] \
+        tail [dict create model $pfet w $bias_width l $bias_length] \
+        dummy [dict create model $lvt w $pair_width l 1] \
         offset_3sigma_mv [expr {3 * $sigma}] \
-        offset_target_mv [expr {3 * $target}]
+        offset_target_mv [expr {3 * $target}] \
+        tail_spread [expr {$spread}] \
+        tail_spread_target $ratio_target
 }
 
 # Width over length of one input chain: two pair segments and a cascode in
@@ -135,9 +174,16 @@ proc ::retina::size::ota_operating {data ota pin vin} {
     set mirror [dict get $ota mirror_top]
     set bottom [dict get $ota mirror_bottom]
 
-    # master drain junction starves the master, the tail node's feed the pair
+    # The master's drain and its tied-off dummy copy the tail node's
+    # junctions, so their leakage starves the master as much as the tail
+    # node's feeds the pair.
     lassign [diffusion [dict get $master w]] area perimeter
     set leak_master [::retina::devices::leakage $data [dict get $master model] $area $perimeter]
+    if {[dict exists $ota dummy]} {
+        set dummy [dict get $ota dummy]
+        lassign [diffusion [dict get $dummy w]] area perimeter
+        set leak_master [expr {$leak_master + 2 * [::retina::devices::leakage $data [dict get $dummy model] $area $perimeter]}]
+    }
     lassign [diffusion [dict get $tail w]] area perimeter
     set leak_tail [::retina::devices::leakage $data [dict get $tail model] $area $perimeter]
     lassign [diffusion [dict get $pair w]] area perimeter

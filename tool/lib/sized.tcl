@@ -44,7 +44,8 @@ proc ::retina::sized::resolve {template where database} {
         dict for {key value} $device {
             if {![string match @* $value]} continue
             set path [split [string range $value 1 end] .]
-            if {[llength $path] != 2 || ![dict exists $sizes {*}$path]} {
+            if {[llength $path] ni {1 2} || ![dict exists $sizes {*}$path]
+                || [llength [dict get $sizes {*}$path]] != 1} {
                 fail "$where: device $name key $key: '$value' is not in section $section of the design database"
             }
             dict set plan devices $name $key [dict get $sizes {*}$path]
@@ -57,6 +58,13 @@ proc ::retina::sized::write_plan {plan path source} {
     set lines [list "# written by tool/retina plan from $source; do not edit" ""]
     foreach key {cell kit ports nets} {
         lappend lines [list $key [dict get $plan $key]]
+    }
+    if {[dict exists $plan instances]} {
+        lappend lines "" "instances \{"
+        dict for {name instance} [dict get $plan instances] {
+            lappend lines "    [list $name $instance]"
+        }
+        lappend lines "\}"
     }
     lappend lines "" "devices \{"
     dict for {name device} [dict get $plan devices] {

@@ -2,7 +2,7 @@
 
 cayenne-retina sizes, draws and signs off subthreshold motion-sensing pixels on SKY130 at 1.8 V. The central block is an Adelson-Bergen pixel pair, built after the AB sensor of "Analog VLSI Implementation of Spatio-Temporal Frequency Tuned Visual Motion Algorithms" (Section III-B). The tool is a Tcl program with Magic Tcl leaf cells, and every view comes from a cell plan and the PDK, so no drawing is edited by hand.
 
-We prove the flow on the pixel's own circuits first. The first block is `ota`, the five-transistor transconductance amplifier of the pixel's low-pass filter, drawn from two leaf cells (a p-type pair and an n-type mirror). The tool characterises the kit's devices at every corner, sizes the pixel from spec/ab_pixel.spec into a design database, and writes the ota's cell plan from it (doc/sizing.md). The theory behind the tuning prediction is in doc/theory.md, the ota's design notes in doc/ota.md and the review findings in doc/design_review.rst.
+We prove the flow on the pixel's own circuits first. The first block is `ota`, the five-transistor transconductance amplifier of the pixel's low-pass filter, drawn from two leaf cells (a p-type pair and an n-type mirror). The second is `lpf`, the gm-C low-pass filter: the ota as a follower driving an array of MiM unit capacitors, with the ota as a subcell. The tool characterises the kit's devices at every corner, sizes the pixel from spec/ab_pixel.spec into a design database, and writes each block's cell plan from it (doc/sizing.md). The theory behind the tuning prediction is in doc/theory.md, the design notes in doc/ota.md and doc/lpf.md, and the review findings in doc/design_review.rst.
 
 ## Building and testing
 
@@ -21,9 +21,9 @@ The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.1
 |---|---|
 | spec | the pixel's spec file, read by `retina size` |
 | plan | cell plan templates: devices and nets of each cell, with sizes named in the design database |
-| tool | `tool/retina`, the Tcl tool: `characterise`, `corners`, `size`, `plan`, `netlist`, `theory` and `post gm` |
+| tool | `tool/retina`, the Tcl tool: `characterise`, `corners`, `size`, `plan`, `netlist`, `theory`, and `post gm` and `post tau` for the benches |
 | layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells |
-| benches | ngspice decks that signoff runs on the extracted netlists |
+| benches | ngspice decks that signoff runs on the extracted netlists; benches/probes holds design probes run by hand |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | lef | committed LEF views, compared with the rebuilt ones |
 | tests | tcltest suites, their inputs (tests/cases) and planted faults (tests/faults) |
@@ -33,4 +33,4 @@ Built files (device data, the design database, plans, netlists, GDS, LEF, sign-o
 
 ## Status
 
-The ota is clean in DRC, LVS, extraction and LEF, and meets every row of its specification but one. Its gm_error row is judged against the sizing tool's prediction and is within 3.8% everywhere except hot at the lowest bias (38.5%), where junction leakage starves its mirror. The row is listed in signoff/pending, so the verdict is SIGNOFF OPEN. The low-pass filter, the rectifier and the pixel pair are not built yet, and the pending list names every part that is still open.
+The ota and the low-pass filter are clean in DRC, LVS, extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists, so both end in SIGNOFF PASS. The filter's mim_halved fault is caught by its tau_error row. The 180 ms stretch of the filter is printed as unmet (12.8 ms), because no bias reaches it with tau_error holding at 85 C (doc/lpf.md). The rectifier, the photoreceptor and the pixel pair are not built yet, and signoff/pending names every part that is still open.

@@ -59,8 +59,8 @@ The MiM unit is 34.45 fF at tt, hot and cold, 40.18 fF at ss and slow_cold (high
 | item | value | reason |
 |---|---|---|
 | ota input chains | two 2/20 pfet_01v8_lvt segments under a 4/1 cascode | shortest segment of 10, 15, 20, 25, 30 and 40 um whose Pelgrom offset 3 sigma (10.9 and 5.9 mV um) is within 7 mV, 70% of the 10 mV row; it gives 6.5 mV |
-| ota mirror | 2/20 nfet_01v8 under a 4/1 nfet_01v8 | the same segment length as the pair |
-| ota master and tail | 1/8 pfet_01v8 | long and narrow, with equal drain junctions |
+| ota mirror | two 1/20 nfet_01v8 segments under a 1/1 nfet_01v8 | the gate area of one pair segment, 1 um wide to keep its n+ junctions small at 85 C (doc/lpf.md); the kit bins nfet_01v8 no longer than 20 um |
+| ota master and tail | 2/16 pfet_01v8, and a 2/1 pfet_01v8_lvt dummy on the master's drain | the shortest length at width 2 whose current ratio spread, kappa A_VT sqrt(2 / WL) / UT with A_VT 4.8 mV um, is within 75% of the 5% tau matching row (3.6%); the dummy copies the pair sources' junctions onto the bias node |
 | filter | 29 MiM units (1.0 pF at tt) | the spec's filter_cap_pf |
 | photoreceptor | 1 coupling and 15 ground units, 2/2 nfet_01v8_lvt amplifier and feedback, IBPR 10 nA | low-threshold devices keep Vprout at 0.79 V at slow and cold |
 | pair halves | 7.75/3.85 pfet_01v8_lvt | 30 um2 of gate from the area table, W/L 2 |
@@ -85,23 +85,23 @@ With nfet_01v8 in the photoreceptor Vprout reached 1.03 V at slow and cold, and 
 
 | figure | model |
 |---|---|
-| ota gm | gm/ID of the input chain (summed squares, 1/20.25) at its IC and body bias, times half the tail current that remains after node leakage |
+| ota gm | gm/ID of the input chain (summed squares, 1/20.25) at its IC and body bias, times half the tail current that remains after node leakage; below the table's lowest IC gm/ID keeps its weak-inversion value |
 | tau | C / gm at the photoreceptor level, with and without leakage |
-| tail current after leakage | (pin current less the master's drain junction) times the mirror ratio, plus the junctions on the tail node |
+| tail current after leakage | (pin current less the junctions of the master's drain and its dummy) times the mirror ratio, plus the junctions on the tail node |
 | tau_a | C_couple UT / (IBADAPT - I_leak), with the leakage of a minimum p+ terminal at 10 mV of residual bias |
 | tuning | A.11 at six temporal frequencies from 0.25 / tau to 8 / tau, h1 from tau_a and h2, phi2 from tau, normalised to its peak |
 
-The database from `make sizing` (2026-12-20) predicts, at 5, 79 and 135 pA:
+The database from `make sizing` (2026-12-20, with the ota of the filter issue) predicts, at 5, 79 and 135 pA:
 
 | corner | ota gm (nS) | tau (ms) | tau_a (ms) | tuning peak (Hz) |
 |---|---|---|---|---|
 | tt | 0.071, 0.99, 1.62 | 14.0, 1.00, 0.61 | 5.8 | 197 |
 | ss | 0.070, 0.98, 1.61 | 16.6, 1.19, 0.72 | 6.8 | 167 |
 | ff | 0.071, 0.99, 1.62 | 11.9, 0.86, 0.53 | 4.9 | 230 |
-| hot | 0.066, 0.89, 1.47 | 15.1, 1.13, 0.68 | 22.3 | 173 |
+| hot | 0.061, 0.88, 1.47 | 16.5, 1.13, 0.68 | 22.3 | 172 |
 | cold | 0.086, 1.08, 1.74 | 11.7, 0.93, 0.58 | 4.5 | 215 |
 
-The post script of the ota's gm bench reads the measured gm at each setting and the prediction for the corner and prints gm.error_pct. On the extracted ota (signoff run of 2026-12-20) the error is within 3.8% at every corner and setting except hot at 5 pA, where it is 38.5% (0.041 nS measured, 0.066 nS predicted). There the n+ drain junctions of the split mirror take most of a 2.5 pA branch and starve the mirror's diode side, which the prediction does not model. The sizing reports the same node leakage as 51% of the lowest IBTAU at hot, against the 20% that the low-pass filter allows (design review R2), and records it as unmet in the database.
+With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the extracted ota (`signoff run signoff/ota.toml`, 2026-12-20, before commit) the error is within 3.6% at every corner and setting. The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
 
 ## Checks against a second method
 
@@ -114,3 +114,5 @@ The post script of the ota's gm bench reads the measured gm at each setting and 
 | MiM unit | `signoff sim` of benches/mim_unit.sp at ss and ff | within 1% | size-mim-ss, size-mim-ff |
 | ota tail headroom | the dc bench's tail_headroom_mv at tt, 1.0 V | within 10% | size-headroom-7 |
 | offset 3 sigma | Pelgrom computed in the test | exact | size-ota-4 |
+| tail current spread | Pelgrom computed in the test | exact | size-master-1 |
+| tau with leakage and the dummy | the tail current by hand, equal to the pin current | within 2% | predict-tau-3 |

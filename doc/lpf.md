@@ -1,0 +1,89 @@
+# lpf
+
+The low-pass filter is the ota run as a unity-gain follower into an array of MiM unit capacitors, so tau = C / gm with gm = kappa IBTAU / (2 UT) in weak inversion. It gives the pixel Vprfilt, the delayed copy of Vprout. The array is 29 units of cap_mim_m3_1, 4 x 4 um each, about 1 pF at typical. The top plates (metal 4) are on OUT and the bottom plates (metal 3) on VSS, so the bottom plate's own capacitance to the substrate is harmless.
+
+## Ports
+
+| port | kind | use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground; VSS also holds the bottom plates |
+| IBTAU | bias current | drawn out of the pin to VSS; sets tau (5 to 135 pA) |
+| IN | analog in | Vprout in the pixel |
+| OUT | analog out | Vprfilt, the follower's output and the array's top plate |
+
+## Cell plan and layout
+
+plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and one capacitor entry with a unit count from the design database's filter section. `retina netlist` writes the ota's subcircuit first and one line for each unit, so LVS compares unit by unit. layout/lpf.tcl draws the ota with its leaves, builds the array from the unit leaf (layout/leaf/mim.tcl) and places it east of the ota, over field only, never over a device (rule capm.10).
+
+- Every unit is a 4.84 um tile. Metal 3 and metal 4 fill the tile, so abutted units share one bottom plate and one top plate. The capm squares are 0.84 um apart (capm.2a), which is the only rule that sets the pitch.
+- The bottom plate reaches 0.72 um past the outer capm edges on every side, a keep-out ring that holds no junction. Unrelated metal 3 must stay 1.34 um from the capm (capm.11), 0.62 um past the ring.
+- The follower's feedback joins the inverting input's gate bar to the output drain on metal 1. A via stack at the output drain takes OUT up to metal 4 and across to the top plate. The ota's ground bar reaches the ring's metal 3 through metal 2.
+
+The block is 126.9 by 25.1 um (3180 um2), with the array 29.6 by 24.8 um. The ota still has a guard ring around every device and takes most of the width, so the tiler issue must shrink it to meet the 1250 um2 budget of the standalone filter.
+
+## Leakage at hot
+
+At 85 C an n+ junction of the kit leaks about 0.84 pA/um2 and 0.18 pA/um, and a pfet_01v8 p+ junction about 0.27 pA/um of perimeter, against a lowest bias of 5 pA (2.5 pA for each branch). Before anything else was drawn, we ran the follower at 85 C and 5 pA on the ota's extracted netlist from the previous sign-off. tau read 27.7 ms against 15.1 ms predicted. The mirror's split-length devices (2/20 under 4/1) put about 6 pA of n+ junction on the diode side, which starved the mirror (its gate sat at 27 mV) and shifted the output by 33 mV.
+
+benches/probes/lpf_mirror_hot.tcl repeats the follower at 85 C and 5 pA on ota variants, with junctions as Magic extracts them (0.29 um of source or drain) and without them. The output below is from a run of 2026-12-20.
+
+| variant | mirror | master | dummy | tau with junctions | tau without | change |
+|---|---|---|---|---|---|---|
+| first | 2/20 under 4/1 | 1/8 | none | 27.12 ms | 16.85 ms | +60.9% |
+| narrow | two 1/20 under 1/1 | 1/8 | none | 14.99 ms | 16.34 ms | -8.2% |
+| dummy | two 1/20 under 1/1 | 1/8 | lvt 2/1 | 15.75 ms | 16.40 ms | -4.0% |
+| chosen | two 1/20 under 1/1 | 2/16 | lvt 2/1 | 15.81 ms | 16.48 ms | -4.0% |
+
+We therefore made three changes to the ota:
+
+- The mirror is 1 um wide, with two 1/20 segments under a 1/1 device (the kit bins nfet_01v8 no longer than 20 um). The gate area and so the offset stay as before.
+- A tied-off pfet_01v8_lvt dummy of the pair's width (gate on VDD, both terminals on IBIAS) copies the two pair sources' junctions onto the master's drain. The tail device's drain is the master's twin. The master then loses to leakage what the tail node gains, and the tail current equals the pin current at every corner. The tool's prediction counts both.
+- Master and tail are 2/16 instead of 1/8, for tau matching (below). The dummy keeps the junctions matched at the new size.
+
+The gm at 5 pA no longer depends on the mirror's junctions, so the ota's gm_error row now passes at hot (3.3%).
+
+## Tau matching
+
+tau follows the tail current, so the master and tail mismatch sets the spread of tau. A 40-sample `signoff sim` of the follower on the schematic at 79 pA (2026-12-20) gave sigma/mean of 7.1% with the 1/8 master and tail, 3.7% at 2/16, 2.9% at 3/20 and 2.7% at 4/20. From the 1/8 figure, the pfet_01v8 threshold matching is about 4.8 mV um. The sizing now picks the shortest master of width 2 whose spread, kappa A_VT sqrt(2 / WL) / UT, stays within 75% of the 5% row. That is 2/16, with 3.6% predicted.
+
+## Benches
+
+Every deck sets the input at the photoreceptor's level, which it builds from replica devices of the database's photoreceptor sizes (benches/lpf_level.inc): a diode-connected amplifier at IBPR, and a feedback device at the mean photocurrent whose source copies the amplifier's gate. A 1 F capacitor on that node keeps the replicas' noise off the input. The tool's predictions use the same level, so tau is judged where the pixel runs the filter. The bias settings come from build/sizing/ab_pixel.sp.
+
+| bench | deck | what it prints |
+|---|---|---|
+| tau | benches/lpf_tau.sp | tau = 1 / (2 pi f3) at the lowest, nominal and highest IBTAU (long_ms, nominal_ms, short_ms), f3 being 3 dB under the gain at 10 mHz; the post script `retina post tau` prints error_pct against the database's leakage-aware prediction for the corner, and fails when a measurement or the prediction is missing |
+| noise | benches/lpf_noise.sp | output noise from 0.1 Hz to 10 kHz at the nominal setting |
+| step | benches/lpf_step.sp | overshoot of a 20 mV step up and of the step back down, at the highest setting; edges of 10 us, because with 1 us edges ngspice in signoff's hsa mode crawls after the falling edge at ss |
+
+tau_matching runs the tau bench over 40 mismatch samples at tt and judges sigma/mean of nominal_ms.
+
+## Results
+
+From `signoff run signoff/lpf.toml` on the extracted netlist, run on 2026-12-20 before commit (verdict SIGNOFF PASS). Settings are 5, 79 and 135 pA. Each cell gives the measured tau and, after the slash, the tool's prediction.
+
+| corner | 5 pA (long) | 79 pA (nominal) | 135 pA (short) | worst tau_error |
+|---|---|---|---|---|
+| tt | 15.12 / 14.02 ms | 1.067 / 1.005 ms | 0.649 / 0.613 ms | 7.9% |
+| ss | 17.88 / 16.55 ms | 1.256 / 1.185 ms | 0.762 / 0.723 ms | 8.0% |
+| ff | 12.78 / 11.94 ms | 0.907 / 0.860 ms | 0.552 / 0.525 ms | 7.0% |
+| hot | 18.23 / 16.45 ms | 1.182 / 1.132 ms | 0.710 / 0.681 ms | 10.8% |
+| cold | 12.77 / 11.69 ms | 0.993 / 0.928 ms | 0.616 / 0.576 ms | 9.2% |
+
+| row | limit | result | where |
+|---|---|---|---|
+| tau_short | at most 1 ms | 0.762 ms | ss |
+| tau_long | at least 10 ms | 12.77 ms | cold |
+| tau_long_180 (stretch) | at least 180 ms | 12.77 ms, unmet | cold |
+| tau_error | at most 25% | 10.8% | hot, 5 pA |
+| tau_matching | sigma/mean at most 5% | 3.9% | tt, 40 samples |
+| output_noise | at most 1000 uV | 99.9 uV (tt 91.0) | hot |
+| step_overshoot | at most 5% | 0% up and down | every corner |
+
+Every measured tau lies 4 to 11% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out: extraction puts 91 fF on OUT at tt, 67 fF of it to VSS, mainly the top plate's metal 4 over the shared metal-3 plate between the units. That is 9% of the array.
+
+The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 41 to 45% at every corner and setting.
+
+## The 180 ms stretch
+
+180 ms needs about 0.4 pA at typical and about 0.33 pA at cold with low capacitance. At 85 C the master's drain and dummy leak about 1.7 pA, more than such a pin current, so the master turns off and the tail current is whatever the tail node's junctions feed. The sizing refuses such a setting at hot (the master leaks more than its pin current), so no setting of the datasheet's range reaches 180 ms with tau_error holding at every corner (design review R10). Run by hand on the extracted netlists of the sign-off run at 0.4 pA (plain ngspice, not a committed bench), tau read 181.7 ms at tt and 148.7 ms at cold. At hot it read 100.3 ms, with IBTAU at 1.79 V and the output 26 mV below the input, that is, with no control left. The stretch row stays printed as unmet at 12.8 ms.
