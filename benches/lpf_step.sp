@@ -6,10 +6,15 @@ lpf step response at the shortest time constant
 * that signoff sets crawls after the falling edge at ss.
 
 .include $ROOT/build/sizing/ab_pixel.sp
-.include $ROOT/benches/lpf_level.inc
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
+
+* input level as the pixel's photoreceptor sets it; the 1 F capacitor keeps
+* the replica's own noise off the input
+xlevel vdd vss level photoreceptor_level
+cquiet level vss 1
+
 ibias ibtau vss {ibtau_high}
 vinput in level pulse(0 20m 2m 10u 10u 20m 40m)
 

@@ -4,10 +4,15 @@ lpf time constant at the ends of the bias range and at the nominal setting
 * level; the post script compares each tau with the database.
 
 .include $ROOT/build/sizing/ab_pixel.sp
-.include $ROOT/benches/lpf_level.inc
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
+
+* input level as the pixel's photoreceptor sets it; the 1 F capacitor keeps
+* the replica's own noise off the input
+xlevel vdd vss level photoreceptor_level
+cquiet level vss 1
+
 ibias ibtau vss {ibtau_nominal}
 vinput in level dc 0 ac 1
 

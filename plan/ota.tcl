@@ -1,11 +1,11 @@
 # Cell plan of the ota. Sizes marked @ come from the design database
 # section named by sizing; retina plan writes the sized plan into build/plans.
-# The mirror's bottom device is two series segments, as the database's
-# mirror_bottom segments says.
 
 cell ota
 kit sky130A
 sizing ota
+# the mirror's bottom device is drawn as two series segments
+expect {@mirror_bottom.segments 2}
 ports {VDD VSS IBIAS INP INN OUT}
 nets {TAIL SQ1 SQ2 SP1 SP2 X MN1 MN2 MB1 MB2}
 

@@ -37,3 +37,21 @@ test bench-offset-1 {the offset bench prints the signed offset and its magnitude
 test bench-fail-1 {a deck without its common mode fails in ngspice} -body {
     run_deck [file join $::root benches ota_dc.sp] 27 ""
 } -returnCodes error -match glob -result {ngspice failed on *}
+
+# FILTER INPUT LEVEL
+
+source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib devices.tcl]
+source [file join $::root tool lib size.tcl]
+
+test bench-level-1 {the benches' level replica agrees with the tool's photoreceptor level within 10 mV, at 27 and 85 C} -body {
+    set result {}
+    foreach {temp corner} {27 tt 85 hot} {
+        set figures [run_deck [file join $::root tests cases level_replica.sp] $temp ""]
+        set data [::retina::devices::load [file join $::root build devices $corner.tcl]]
+        lassign [::retina::size::photoreceptor_level $data 1e-9] pd level
+        lappend result [expr {abs([dict get $figures level_v] - $level) < 0.01}] \
+            [expr {abs([dict get $figures pd_v] - $pd) < 0.01}]
+    }
+    set result
+} -result {1 1 1 1}

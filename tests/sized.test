@@ -75,6 +75,34 @@ test sized-resolve-8 {@dev without a field fails} -body {
     resolve_edited "w @dev.w" "w @dev"
 } -returnCodes error -result {edited: device MN key w: '@dev' is not in section part of the design database}
 
+# EXPECTED VALUES
+
+test sized-expect-1 {a template drawn for the database's value resolves, and expect leaves the plan} -body {
+    set plan [resolve_edited "sizing part\n" "sizing part\nexpect {@dev.l 20}\n"]
+    list [dict exists $plan expect] [dict get $plan devices MN l]
+} -result {0 20}
+
+test sized-expect-2 {a template drawn for another value stops the plan} -body {
+    resolve_edited "sizing part\n" "sizing part\nexpect {@dev.l 40}\n"
+} -returnCodes error -result {edited: the template is drawn for @dev.l = 40, but the design database gives 20}
+
+test sized-expect-3 {an expected reference missing from the database fails} -body {
+    resolve_edited "sizing part\n" "sizing part\nexpect {@dev.segments 2}\n"
+} -returnCodes error -result {edited: key expect: '@dev.segments' is not in section part of the design database}
+
+test sized-expect-4 {an expect entry that is no reference fails} -body {
+    resolve_edited "sizing part\n" "sizing part\nexpect {segments 2}\n"
+} -returnCodes error -result {edited: key expect: 'segments' is not a @ reference}
+
+test sized-expect-5 {the ota template stops on a database with three mirror segments} -body {
+    set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
+    dict set database ota mirror_bottom segments 3
+    set channel [open [file join $::root plan ota.tcl]]
+    set template [::retina::plan::parse [read $channel] ota]
+    close $channel
+    ::retina::sized::resolve $template ota $database
+} -returnCodes error -result {ota: the template is drawn for @mirror_bottom.segments = 2, but the design database gives 3}
+
 # DATABASE FILES
 
 test sized-load-1 {a missing database fails naming it} -body {

@@ -28,8 +28,21 @@ proc ::retina::sized::load {path} {
     data_file $path "cannot read the design database (run retina size first)" "not a design database"
 }
 
+# One @part.field or @field of a template, looked up in a section; only a
+# single value resolves.
+proc ::retina::sized::lookup {sizes reference section where} {
+    set path [split [string range $reference 1 end] .]
+    if {[llength $path] ni {1 2} || ![dict exists $sizes {*}$path]
+        || [llength [dict get $sizes {*}$path]] != 1} {
+        fail "$where: '$reference' is not in section $section of the design database"
+    }
+    dict get $sizes {*}$path
+}
+
 # Replaces every @part.field of a plan template with the database's value
-# from the section that the template's sizing key names.
+# from the section that the template's sizing key names. The template's
+# expect key pairs references with the values its structure was drawn for
+# (such as a segment count), and any other value stops the plan.
 proc ::retina::sized::resolve {template where database} {
     if {![dict exists $template sizing]} {
         fail "$where: the template names no sizing section"
@@ -39,16 +52,26 @@ proc ::retina::sized::resolve {template where database} {
         fail "$where: the design database has no section '$section'"
     }
     set sizes [dict get $database $section]
-    set plan [dict remove $template sizing]
+    set plan [dict remove $template sizing expect]
+    if {[dict exists $template expect]} {
+        set expect [dict get $template expect]
+        if {[catch {dict size $expect}]} {
+            fail "$where: key expect: expected pairs of a reference and its value"
+        }
+        dict for {reference value} $expect {
+            if {![string match @* $reference]} {
+                fail "$where: key expect: '$reference' is not a @ reference"
+            }
+            set found [lookup $sizes $reference $section "$where: key expect"]
+            if {$found ne $value} {
+                fail "$where: the template is drawn for $reference = $value, but the design database gives $found"
+            }
+        }
+    }
     dict for {name device} [dict get $plan devices] {
         dict for {key value} $device {
             if {![string match @* $value]} continue
-            set path [split [string range $value 1 end] .]
-            if {[llength $path] ni {1 2} || ![dict exists $sizes {*}$path]
-                || [llength [dict get $sizes {*}$path]] != 1} {
-                fail "$where: device $name key $key: '$value' is not in section $section of the design database"
-            }
-            dict set plan devices $name $key [dict get $sizes {*}$path]
+            dict set plan devices $name $key [lookup $sizes $value $section "$where: device $name key $key"]
         }
     }
     return $plan

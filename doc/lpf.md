@@ -48,7 +48,7 @@ tau follows the tail current, so the master and tail mismatch sets the spread of
 
 ## Benches
 
-Every deck sets the input at the photoreceptor's level, which it builds from replica devices of the database's photoreceptor sizes (benches/lpf_level.inc): a diode-connected amplifier at IBPR, and a feedback device at the mean photocurrent whose source copies the amplifier's gate. A 1 F capacitor on that node keeps the replicas' noise off the input. The tool's predictions use the same level, so tau is judged where the pixel runs the filter. The bias settings come from build/sizing/ab_pixel.sp.
+Every deck sets the input at the photoreceptor's level, which it builds from replica devices of the database's photoreceptor models and sizes: a diode-connected amplifier at IBPR, and a feedback device at the mean photocurrent whose source copies the amplifier's gate. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. A 1 F capacitor on the level keeps the replicas' noise off the input. The tool's predictions are made at the tool's own estimate of the same level. The replica reads 58 mV above that estimate at tt and 60 mV above it at 85 C (test bench-level-1, a listed miss), because the tool scales its 2/20 reference data to the 2/2 photoreceptor devices. tau depends on the level only through the pair's body effect, so this is a small part of the tau error.
 
 | bench | deck | what it prints |
 |---|---|---|
@@ -76,7 +76,7 @@ From `signoff run signoff/lpf.toml` on the extracted netlist, run on 2026-12-20 
 | tau_long | at least 10 ms | 12.77 ms | cold |
 | tau_long_180 (stretch) | at least 180 ms | 12.77 ms, unmet | cold |
 | tau_error | at most 25% | 10.8% | hot, 5 pA |
-| tau_matching | sigma/mean at most 5% | 3.9% | tt, 40 samples |
+| tau_matching | sigma/mean at most 5% | 3.6% | tt, 40 samples |
 | output_noise | at most 1000 uV | 99.9 uV (tt 91.0) | hot |
 | step_overshoot | at most 5% | 0% up and down | every corner |
 
