@@ -23,13 +23,16 @@ ifeq ($(strip $(CORNERS)),)
 $(error retina corners printed no corner; see tclsh tool/retina corners $(SPEC) $(LIMITS))
 endif
 DEVICES := $(addprefix build/devices/,$(addsuffix .tcl,$(CORNERS)))
+# mismatch is sampled at tt for each device type
+MODELS := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
+MISMATCH := $(addprefix build/devices/mismatch-,$(addsuffix .tcl,$(MODELS)))
 
-.PHONY: all devices sizing plans netlists layouts test tests theory signoff sims clean
+.PHONY: all devices sizing plans netlists layouts test tests theory signoff sims mc clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
 
-devices: $(DEVICES)
+devices: $(DEVICES) $(MISMATCH)
 sizing: $(DATABASE)
 plans: $(PLANS)
 netlists: $(NETLISTS)
@@ -39,7 +42,11 @@ layouts: $(GDS) $(LEFS)
 build/devices/%.tcl: $(TOOL) $(LIMITS) $(TEMPLATES)
 	tclsh tool/retina characterise $* $(LIMITS) build/devices $(TEMPLATES)
 
-$(DATABASE): $(SPEC) $(LIMITS) $(DEVICES) $(TOOL)
+# one run folder for each device type; gm/ID for the model card comes from tt
+build/devices/mismatch-%.tcl: build/devices/tt.tcl $(TOOL) $(LIMITS) $(TEMPLATES)
+	tclsh tool/retina mismatch $* $(LIMITS) build/devices $(TEMPLATES)
+
+$(DATABASE): $(SPEC) $(LIMITS) $(DEVICES) $(MISMATCH) $(TOOL)
 	tclsh tool/retina size $(SPEC) $(LIMITS) build/devices $@
 
 build/plans/%.tcl: plan/%.tcl $(DATABASE) $(TOOL)
@@ -68,12 +75,14 @@ tests: netlists
 theory:
 	tclsh tool/retina theory
 
-# A verdict other than PASS or OPEN, or no verdict at all, fails the target.
+# A verdict other than PASS or OPEN, or no verdict at all, fails the target,
+# and so does a mismatch prediction under 0.75 of its 40-sample figure.
 signoff: all
 	@mkdir -p build/log
 	@status=0; for block in $(BLOCKS); do \
 		signoff run signoff/$$block.toml 2>&1 | tee build/log/signoff-$$block.txt; \
 		tail -n 1 build/log/signoff-$$block.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+		tclsh tool/retina predicted $(DATABASE) $$block || status=1; \
 	done; exit $$status
 
 # benches that no row judges, printed for the design notes
@@ -81,6 +90,11 @@ sims: all
 	signoff sim signoff/ota.toml step
 	signoff sim signoff/ota.toml dc --samples 0
 	signoff sim signoff/rectifier.toml ac
+
+# mismatch rows against 300 fixed-seed samples, one block after another;
+# not part of CI
+mc: all
+	tclsh tool/retina mc $(DATABASE) $(BLOCKS)
 
 clean:
 	rm -rf build

@@ -240,13 +240,14 @@ The rectifier against S3
 
 ``retina size`` now states the drive range of the rectifier's input at every
 corner and the crossing, and stops when the diode chain's level at IBDIFF
-lies over it (doc/rectifier.md). At 85 C the range is 123 to 470 mV. A
-three-transistor rectifier whose diode must be starved to a few picoamperes
-spans about 300 mV there and does not fit, so the chains are switched off in
-the negative half. The dc bench drives IN through a pair half and the
-single-ending mirror from the database's sizes. The tool's pair source is
-75 mV low at 85 C (test rectifier-range-8, a listed miss), so the stated top
-is on the safe side.
+lies over it (doc/rectifier.md). At 85 C the range is 123 to 582 mV since
+the mismatch issue (123 to 470 mV before it). A three-transistor rectifier
+whose diode must be starved to a few picoamperes spans about 300 mV there
+and does not fit, so the chains are switched off in the negative half. The
+dc bench drives IN through a pair half and the single-ending mirror from
+the database's sizes. With the half's own device data the tool's pair
+source lies within 1.1 mV of a plain ngspice run at 27 and 85 C (test
+rectifier-range-8); the 2/20 reference data had put it 75 mV low at 85 C.
 
 Rectifier rows for the crossings study
 --------------------------------------
@@ -268,3 +269,91 @@ wiring and need no run. Its shortest bench is the dc deck. The study needs:
 * symmetry_mc is drawn at tt only by its row. In weak inversion the copy's
   spread is the threshold mismatch over n UT, which the supply does not
   move, so we list no crossing run for it.
+
+Findings of the mismatch review
+-------------------------------
+
+The third review read the plan and the change that characterises mismatch
+from the kit and resizes every block to it. The figures of this section come
+from ``make devices``, ``signoff run`` and ``make mc`` of 2026-12-21
+(doc/sizing.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At the kit's nfet_01v8 figure one 1/20 rectifier segment holds the
+       target alone, so a count-based sizing returns one segment, and
+       ``retina plan`` stops on the template's expect of two.
+     - high
+     - The sizing changes lengths and keeps the segment counts that the
+       templates expect (two for the ota's mirror and for each rectifier
+       chain). No count changed, so no template, expect line or fault patch
+       changed.
+     - The rectifier chains went from 1/20 to 1/8 and the ota's mirror from
+       1/20 to 1/12, both with two segments: tests size-ota-1,
+       rectifier-size-1 and rectifier-plan-1, every plan built in CI, and
+       the rectifier_mirror fault still caught by symmetry (8.6 to 12.5%).
+   * - M2
+     - At today's density the pixel does not add up: MiM 1350, ota 1430 and
+       four rectifiers 2540 um2 make 5320 um2 before the pair halves,
+       mirrors and photoreceptor.
+     - high
+     - Projection from the new gate areas, and budget lines restated from it
+       and the dense tiler's density before the motion unit is filed.
+     - The resized gate areas are 220 um2 for the ota and 55 um2 for a
+       rectifier (316 and 103 before). With the photoreceptor core at about
+       50 um2 and the motion unit at about 1110 um2 (sixteen 30 um2 pair
+       halves, their dummies and tails, four single-ending mirrors, four
+       rectifiers and the summing mirror, none of it drawn yet), the pixel
+       holds about 1380 um2 of gate. At today's drawn density (5.6 um2 of
+       box per um2 of gate for the ota, 10.5 for the rectifier) that is
+       about 8800 um2 before the MiM array and routing, so about 10800 um2
+       in all. At a box of twice the gate area it is about 2770 um2, which
+       with the 1350 um2 array and 650 um2 of routing makes about 4770 um2
+       against 5000. The tiler issue must therefore reach about half the
+       gate area in box, and ``retina area`` there restates the budgets.
+   * - M3
+     - One figure per size cannot describe subthreshold matching, because a
+       pair's spread is kappa dVT / UT and moves with the inversion level.
+     - medium
+     - The spread of a pair's current ratio is measured at every drawn size
+       and at currents from 3.2 pA to 10 nA, stored by size and current, and
+       compared with the model card's vth0 term.
+     - ``retina mismatch`` and its check of every spread against the model
+       card (0.80 to 1.19 of it): tests mismatch-check-1 to
+       mismatch-check-5, mismatch-card-1 to mismatch-card-11,
+       mismatch-spread-1 to mismatch-spread-6 and mismatch-collect-1 to
+       mismatch-collect-9.
+   * - M4
+     - The kit's subthreshold mismatch set (corners/tt/subvtmm.spice) would
+       widen the pfet_01v8 figure to 8.856 mV um.
+     - ruled out
+     - No change. That set belongs to the older model set under
+       libs.tech/ngspice, and signoff and the tool both load the combined
+       continuous models, whose per-instance terms are vth0 and tox only.
+     - The tool reads its figures from the section tt_mm of the combined
+       library (test mismatch-card-1), and the measured tau spread agrees
+       with them (3.31% predicted against 3.56% over 300 samples).
+   * - M5
+     - A check within 25% accepts a prediction at 0.75 of the figure, and a
+       comparison of a pair with the same pair in signoff sim passes a slip
+       of sqrt 2 between pair and device conventions.
+     - medium
+     - Each prediction must be at least 0.75 of the 40-sample figure in CI,
+       ``make mc`` prints its ratio to the 300-sample figure (at least
+       0.92), and a test derives a row figure from the stored device figure
+       by hand.
+     - ``retina predicted`` in ``make test`` (ratios 0.91 to 0.94) and
+       ``retina mc`` in ``make mc`` (0.93 to 0.95): tests mc-predicted-1 to
+       mc-predicted-17 and mc-run-1 to mc-run-12. The hand derivations are
+       size-ota-6 and rectifier-size-7, and mismatch-chain-2 compares the
+       rectifier chains' hand figure with a plain Monte Carlo run, which a
+       slip of sqrt 2 would put 41% off.
+

@@ -1,13 +1,16 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan corners fit characterise sized devices} {
+foreach library {plan corners fit characterise sized devices size} {
     source [file join $::root tool lib $library.tcl]
 }
 
 set limits [file join $::root signoff ab_pair.limits.toml]
 set locked [::retina::corners::read $limits]
 set run [file join $::root build devices run-tt]
-set models [::retina::characterise::models_of [list [file join $::root plan ota.tcl]]]
+set templates [glob [file join $::root plan *.tcl]]
+set models [::retina::characterise::models_of $templates]
+set sizes [::retina::characterise::sizes_of $templates]
+set columns [expr {1 + 2 * [llength [::retina::characterise::sweeps $models $sizes]] * [llength $::retina::characterise::body_offsets]}]
 
 # Copies the tt run folder and applies one edit to one of its files.
 proc broken_run {name file script} {
@@ -23,6 +26,10 @@ proc broken_run {name file script} {
     puts -nonewline $channel $text
     close $channel
     return $folder
+}
+
+proc collect_run {folder} {
+    ::retina::characterise::collect tt $::models $folder $::sizes
 }
 
 # MODEL CARDS
@@ -64,34 +71,74 @@ test characterise-models-7 {the plan's models follow the pixel's four, @ referen
     ::retina::characterise::models_of [list $plan]
 } -result {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt}
 
+# SIZES
+
+test characterise-sizes-1 {each model's 2/20 reference comes first, then its drawn sizes without repeats} -body {
+    set nfet sky130_fd_pr__nfet_01v8
+    ::retina::characterise::sweeps [list $nfet sky130_fd_pr__pfet_01v8] \
+        [list [list $nfet 1 6] [list sky130_fd_pr__pfet_01v8 2 16] [list $nfet 2 20] [list $nfet 1 6] [list $nfet 1.0 6.0]]
+} -result {{sky130_fd_pr__nfet_01v8 2 20} {sky130_fd_pr__nfet_01v8 1 6} {sky130_fd_pr__pfet_01v8 2 20} {sky130_fd_pr__pfet_01v8 2 16}}
+
+test characterise-sizes-2 {a size of a model that is not swept fails} -body {
+    ::retina::characterise::sweeps sky130_fd_pr__nfet_01v8 {{sky130_fd_pr__pfet_01v8 2 16}}
+} -returnCodes error -result {size 2/16 names sky130_fd_pr__pfet_01v8, which is not swept}
+
+test characterise-sizes-3 {a garbled size fails} -body {
+    ::retina::characterise::sweeps sky130_fd_pr__nfet_01v8 {{sky130_fd_pr__nfet_01v8 2}}
+} -returnCodes error -result {size 'sky130_fd_pr__nfet_01v8 2' is not a model, a width and a length}
+
+test characterise-sizes-4 {a size of zero fails} -body {
+    ::retina::characterise::sweeps sky130_fd_pr__nfet_01v8 {{sky130_fd_pr__nfet_01v8 0 2}}
+} -returnCodes error -result {device size '0/2' is not two positive numbers}
+
+test characterise-sizes-5 {a template's fixed transistor size is swept, @ sizes and capacitors are not} -body {
+    set plan [makeFile "devices {A {model sky130_fd_pr__nfet_01v8 w 3 l 7} B {model @x.model w 1 l 1} C {model sky130_fd_pr__nfet_01v8 w @x.w l 2} D {model sky130_fd_pr__cap_mim_m3_1 w 5 l 5}}" fixed.tcl]
+    set found [::retina::characterise::sizes_of [list $plan]]
+    list [expr {{sky130_fd_pr__nfet_01v8 3 7} in $found}] [expr {{sky130_fd_pr__cap_mim_m3_1 5 5} in $found}] \
+        [expr {[llength $found] == [llength [::retina::size::drawn]] + 1}]
+} -result {1 0 1}
+
+test characterise-sizes-6 {the tt data hold every drawn size at its own size} -body {
+    set data [::retina::devices::load [file join $::root build devices tt.tcl]]
+    set missing {}
+    foreach size $sizes {
+        lassign $size model w l
+        if {$w == 2 && $l == 20} continue
+        if {[dict get [::retina::devices::view $data $model $w $l] size] eq "reference"} {
+            lappend missing $size
+        }
+    }
+    set missing
+} -result {}
+
 # RUN OUTPUT
 
 test characterise-collect-1 {the tt run folder reads} -body {
-    lassign [::retina::characterise::collect tt $models $run] values table
+    lassign [::retina::characterise::collect tt $models $run $sizes] values table
     list [dict exists $values mim_f] [expr {[llength $table] > 200}]
 } -result {1 1}
 
 test characterise-collect-2 {a missing sweep fails with the corner's name} -body {
     set folder [broken_run nosweep run.log {set text}]
     file delete [file join $folder sweep.txt]
-    ::retina::characterise::collect tt $models $folder
+    ::retina::characterise::collect tt $models $folder $sizes
 } -returnCodes error -result {corner tt: ngspice wrote no sweep.txt}
 
 test characterise-collect-3 {an error line in the log fails} -body {
-    ::retina::characterise::collect tt $models [broken_run errorline run.log {
+    collect_run [broken_run errorline run.log {
         return "Error: unknown subckt\n$text"
     }]
 } -returnCodes error -result {corner tt: ngspice: Error: unknown subckt}
 
 test characterise-collect-4 {a log cut before the end of the deck fails} -body {
-    ::retina::characterise::collect tt $models [broken_run cut run.log {
+    collect_run [broken_run cut run.log {
         regsub -line {^done = .*$} $text {} text
         return $text
     }]
 } -returnCodes error -result {corner tt: the run log ends before the deck did}
 
 test characterise-collect-5 {a garbled number in the sweep fails} -body {
-    ::retina::characterise::collect tt $models [broken_run garbled sweep.txt {
+    collect_run [broken_run garbled sweep.txt {
         set lines [split $text \n]
         lset lines 5 [string map {e- x-} [lindex $lines 5]]
         join $lines \n
@@ -99,15 +146,15 @@ test characterise-collect-5 {a garbled number in the sweep fails} -body {
 } -returnCodes error -match glob -result {corner tt: sweep.txt: '*x-*' is not a number}
 
 test characterise-collect-6 {a sweep with a column missing fails} -body {
-    ::retina::characterise::collect tt $models [broken_run narrow sweep.txt {
+    collect_run [broken_run narrow sweep.txt {
         set lines {}
         foreach line [split [string trim $text] \n] { lappend lines [lrange $line 0 end-1] }
         join $lines \n
     }]
-} -returnCodes error -match glob -result {corner tt: sweep.txt has 24 columns, not 25}
+} -returnCodes error -result "corner tt: sweep.txt has [expr {$columns - 1}] columns, not $columns"
 
 test characterise-collect-7 {a nan printed for a junction fails} -body {
-    ::retina::characterise::collect tt $models [broken_run nan run.log {
+    collect_run [broken_run nan run.log {
         regsub -line {^(j0a_drain\s*=\s*)\S+$} $text {\1nan} text
         return $text
     }]
@@ -118,8 +165,8 @@ test characterise-collect-8 {a log without the MiM unit fails in the fits} -body
         regsub -line {^mim_f\s*=.*$} $text {} text
         return $text
     }]
-    lassign [::retina::characterise::collect tt $models $folder] values table
-    ::retina::characterise::reduce tt [dict get $locked tt] $models $values $table
+    lassign [::retina::characterise::collect tt $models $folder $sizes] values table
+    ::retina::characterise::reduce tt [dict get $locked tt] $models $values $table $sizes
 } -returnCodes error -result {corner tt: the run log lacks the MiM unit's capacitance}
 
 # COMMAND

@@ -9,13 +9,29 @@ set cold_last [file join $cases limits_cold_last.toml]
 
 # Writes the cold-first case with one edit and reads it back.
 proc read_edited {name from to} {
-    set channel [open [file join $::root tests cases limits_cold_first.toml]]
+    read_case_edited limits_cold_first.toml $name $from $to
+}
+
+proc read_case_edited {case name from to} {
+    set channel [open [file join $::root tests cases $case]]
     set text [read $channel]
     close $channel
     if {[string first $from $text] < 0} {
-        error "test setup: '$from' is not in the cold-first case"
+        error "test setup: '$from' is not in $case"
     }
     ::retina::corners::read [makeFile [string map [list $from $to] $text] $name.toml]
+}
+
+# Puts a python3 stand-in with the given shell body ahead on PATH.
+set real_python [lindex [auto_execok python3] 0]
+proc stand_in {name body} {
+    set folder [makeDirectory $name]
+    set path [file join $folder python3]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes $path -permissions 0755
+    set ::env(PATH) $folder:$::env(PATH)
 }
 
 # the ss_low corner of the cold-first case, as written there
@@ -69,6 +85,28 @@ test corners-crossing-7 {two ss corners at the lowest vdd with equal passives ag
     ::retina::corners::crossing [read_edited limits_twin "vdd = 1.7\ntemp = -20\nres = \"low\"\ncap = \"low\"" "vdd = 1.62\ntemp = -20\nres = \"high\"\ncap = \"high\""]
 } -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
 
+test corners-crossing-8 {two ss corners at the lowest vdd with equal passives, colder first} -body {
+    ::retina::corners::crossing [::retina::corners::read [file join $cases weak_limits_twin_first.toml]]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+test corners-crossing-9 {the same two ss corners, colder last} -body {
+    ::retina::corners::crossing [::retina::corners::read [file join $cases weak_limits_twin_last.toml]]
+} -result {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}
+
+test corners-crossing-10 {an ss corner 1 mV above the lowest with other passives leaves the pick to the lowest} -body {
+    list [::retina::corners::crossing [read_edited limits_above_first "vdd = 1.7\n" "vdd = 1.621\n"]] \
+        [::retina::corners::crossing [read_case_edited limits_cold_last.toml limits_above_last "vdd = 1.7\n" "vdd = 1.621\n"]]
+} -result {{slow_cold {process ss vdd 1.62 temp -40 res high cap high}} {slow_cold {process ss vdd 1.62 temp -40 res high cap high}}}
+
+test corners-crossing-11 {an ss corner 1 mV below the lowest takes the pick with its passives} -body {
+    list [::retina::corners::crossing [read_edited limits_below_first "vdd = 1.7\n" "vdd = 1.619\n"]] \
+        [::retina::corners::crossing [read_case_edited limits_cold_last.toml limits_below_last "vdd = 1.7\n" "vdd = 1.619\n"]]
+} -result {{slow_cold {process ss vdd 1.619 temp -40 res low cap low}} {slow_cold {process ss vdd 1.619 temp -40 res low cap low}}}
+
+test corners-crossing-12 {no corners at all fail} -body {
+    ::retina::corners::crossing {}
+} -returnCodes error -errorCode {RETINA CORNERS} -result {no corner has process ss, so the slow-and-cold crossing cannot be built (corners: )}
+
 # MISSING AND GARBLED FILES
 
 test corners-missing-1 {a missing file fails naming the file} -body {
@@ -99,6 +137,53 @@ test corners-garbled-4 {a file without corners fails} -body {
 test corners-garbled-5 {a corner that is not a table fails} -body {
     ::retina::corners::read [makeFile "corner = \[\"tt\"\]\n" limits_flat.toml]
 } -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_flat.toml: corner 1 is not a table}
+
+# PYTHON STDERR
+
+test corners-python-1 {a warning on stderr with exit status 0 reads the locked limits} -setup {
+    set saved $::env(PATH)
+    stand_in python_warning "echo 'warning: stand-in python3' >&2\nexec '$real_python' \"\$@\""
+} -body {
+    list [dict keys [::retina::corners::read $locked]] [dict exists [::retina::corners::load $locked] corner]
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {{tt ss ff hot cold} 1}
+
+test corners-python-2 {a warning ahead of a TOML error fails with python's last line} -setup {
+    set saved $::env(PATH)
+    stand_in python_warning "echo 'warning: stand-in python3' >&2\nexec '$real_python' \"\$@\""
+} -body {
+    ::retina::corners::read [file join $cases limits_garbled.toml]
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_garbled.toml: python3 cannot convert the TOML (tomllib.TOMLDecodeError: Illegal character*line 7*)}
+
+test corners-python-3 {a non-zero exit after a lone stderr line fails quoting it} -setup {
+    set saved $::env(PATH)
+    stand_in python_exit "echo 'first line' >&2\necho 'last line' >&2\nexit 3"
+} -body {
+    ::retina::corners::read $locked
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -errorCode {RETINA CORNERS} -result "$locked: python3 cannot convert the TOML (last line)"
+
+test corners-python-4 {a non-zero exit with nothing on stderr fails} -setup {
+    set saved $::env(PATH)
+    stand_in python_silent "exit 3"
+} -body {
+    ::retina::corners::read $locked
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -errorCode {RETINA CORNERS} -result "$locked: python3 cannot convert the TOML (child process exited abnormally)"
+
+test corners-python-5 {exit status 0 with a warning and no JSON fails} -setup {
+    set saved $::env(PATH)
+    stand_in python_empty "echo 'warning: stand-in python3' >&2"
+} -body {
+    ::retina::corners::read $locked
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result "$locked: the JSON from python3 does not parse*"
 
 # KEYS
 
@@ -159,3 +244,27 @@ test corners-value-7 {res and cap written as typ read as typ} -body {
 test corners-value-8 {res and cap at different set levels are taken} -body {
     dict get [read_edited limits_value8 "cap = \"high\"" "cap = \"low\""] ss_low
 } -result {process ss vdd 1.62 temp 27 res high cap low}
+
+test corners-value-9 {a vdd written as a quoted number fails} -body {
+    read_edited limits_value9 "vdd = 1.62\n" "vdd = \"1.62\"\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value9.toml: corner ss_low: key vdd: '1.62' is a TOML string, not a number}
+
+test corners-value-10 {a temp written as a quoted number fails} -body {
+    read_edited limits_value10 "temp = -40\n" "temp = \"-40\"\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value10.toml: corner cold: key temp: '-40' is a TOML string, not a number}
+
+test corners-value-11 {a vdd of one number in an array fails} -body {
+    read_edited limits_value11 "vdd = 1.62\n" "vdd = \[1.62\]\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value11.toml: corner ss_low: key vdd: '1.62' is a TOML array, not a number}
+
+test corners-value-12 {a boolean temp fails} -body {
+    read_edited limits_value12 "temp = -40\n" "temp = true\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value12.toml: corner cold: key temp: 'true' is not a number}
+
+test corners-value-13 {an integer vdd and a float temp are numbers} -body {
+    dict get [read_edited limits_value13 "vdd = 1.62\ntemp = 27\n" "vdd = 2\ntemp = 27.0\n"] ss_low
+} -result {process ss vdd 2 temp 27.0 res high cap high}
+
+test corners-value-14 {a quoted number in a later corner names that corner} -body {
+    read_edited limits_value14 "vdd = 1.8\ntemp = 85\n" "vdd = \"1.8\"\ntemp = 85\n"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result {*limits_value14.toml: corner hot: key vdd: '1.8' is a TOML string, not a number}

@@ -86,13 +86,17 @@ test devices-gm-4 {at IC 0.003 gm lies within 10% of kappa I / UT} -body {
 
 # BODY BIAS
 
-test devices-body-1 {a body bias of 0.8 V passes} -body {
-    string is double -strict [::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 0.8]
+test devices-body-1 {a body bias of 1.4 V, the highest characterised, passes} -body {
+    string is double -strict [::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 1.4]
 } -result 1
 
-test devices-body-2 {a body bias of 0.81 V fails} -body {
-    ::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 0.81
-} -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 at body bias 0.810 V, outside 0 to 0.8 V}
+test devices-body-2 {a body bias of 1.41 V fails} -body {
+    ::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 1.41
+} -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 at body bias 1.410 V, outside 0 to 1.4 V}
+
+test devices-body-2b {the highest offset is the tail voltage's clamp} -body {
+    ::retina::devices::top_offset $tt_data sky130_fd_pr__pfet_01v8_lvt
+} -result 1.4
 
 test devices-body-3 {a missing offset fails a lookup next to it, naming the offset} -body {
     set data $tt_data
@@ -100,11 +104,40 @@ test devices-body-3 {a missing offset fails a lookup next to it, naming the offs
     ::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.6
 } -returnCodes error -match glob -result {*sky130_fd_pr__nfet_01v8 has no data at body bias 0.4 V: too little sweep above the floor}
 
-test devices-body-4 {a missing offset leaves a lookup between 0 and its neighbour failing too} -body {
+test devices-body-4 {a missing offset leaves a lookup between it and its lower neighbour failing too} -body {
     set data $tt_data
     dict set data devices $nfet_model body 0.4 {missing {too little sweep above the floor}}
-    ::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.2
+    ::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.35
 } -returnCodes error -match glob -result {*has no data at body bias 0.4 V*}
+
+test devices-body-5 {a lookup exactly at an offset does not need the missing one above it} -body {
+    set data $tt_data
+    dict set data devices $nfet_model body 0.4 {missing {too little sweep above the floor}}
+    set value [::retina::devices::gm_over_id $data $nfet_model 1e-9 2 20 0.3]
+    expr {abs($value - [::retina::devices::gm_over_id $tt_data $nfet_model 1e-9 2 20 0.3]) < 1e-12}
+} -result 1
+
+# OWN SIZES
+
+test devices-size-1 {a drawn size reads its own sweep, another size the 2/20 reference} -body {
+    list [dict get [::retina::devices::view $tt_data $nfet_model 1 6] size] \
+        [dict get [::retina::devices::view $tt_data $nfet_model 1.0 6.0] size] \
+        [dict get [::retina::devices::view $tt_data $nfet_model 1 7] size]
+} -result {{1 6} {1 6} reference}
+
+test devices-size-2 {Vgs of a drawn size differs from the reference scaled to it} -body {
+    set own [::retina::devices::vgs $tt_data sky130_fd_pr__nfet_01v8_lvt 1e-9 2 2 0]
+    set data $tt_data
+    dict set data devices sky130_fd_pr__nfet_01v8_lvt sizes {}
+    dict set data source scaled
+    set scaled [::retina::devices::vgs $data sky130_fd_pr__nfet_01v8_lvt 1e-9 2 2 0]
+    expr {abs($own - $scaled) > 0.01}
+} -result 1
+
+test devices-size-3 {a size of zero fails} -body {
+    ::retina::devices::view $tt_data $nfet_model 0 6
+} -returnCodes error -result {device size '0/6' is not two positive numbers}
+
 
 # LEAKAGE
 

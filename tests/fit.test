@@ -32,13 +32,57 @@ proc within {value target tolerance} {
 lassign [ekv_sweep] volts amps
 set found_ispec [::retina::fit::specific_current $volts $amps 0.1 ekv]
 
+# Least-squares slope of ln I against V over the curve's own points between
+# IC 1e-4 and 3e-3, taken with the curve's true Ispec, times UT.
+proc window_kappa {volts amps} {
+    dict with ::ekv {}
+    lassign $::retina::fit::window low high
+    set xs {}
+    set ys {}
+    foreach v $volts i $amps {
+        set ic [expr {$i / $squares / $ispec}]
+        if {$ic >= $low && $ic <= $high} {
+            lappend xs $v
+            lappend ys [expr {log($i)}]
+        }
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $xs y $ys {
+        set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
+        set variance [expr {$variance + ($x - $mean_x) ** 2}]
+    }
+    expr {$ut * $covariance / $variance}
+}
+
+set window_kappa [window_kappa $volts $amps]
+
 # SYNTHETIC EKV CURVE
 
-# This EKV form itself runs 0.5 to 2.7% under kappa/UT between IC 1e-4 and
-# 3e-3, so a fit over that window cannot come closer than about 1.3%.
-test fit-ekv-1 {weak_inversion finds kappa within 2% of the curve's 0.7} -body {
+# The fit's kappa is compared with the slope the curve itself has over the
+# window (0.691), not with the 0.7 of the formula. The EKV form already bends
+# there, so it lies 1.3% under kappa/UT, more than the 1% allowed here.
+test fit-ekv-1 {weak_inversion finds kappa within 1% of the curve's own slope over the window} -body {
     lassign [::retina::fit::weak_inversion $volts $amps 0.1 $found_ispec 0.02585 ekv] kappa
-    within $kappa 0.7 0.02
+    within $kappa $window_kappa 0.01
+} -result 1
+
+# Along the curve d ln I / dV is kappa/UT sigma(x) / ln(1 + e^x), where
+# IC = ln^2(1 + e^x) and x runs linearly with V.
+test fit-ekv-5 {the window slope agrees with the analytic kappa(IC) averaged over the window within 0.2%} -body {
+    dict with ::ekv {}
+    lassign $::retina::fit::window low high
+    set x_low [expr {log(exp(sqrt($low)) - 1.0)}]
+    set x_high [expr {log(exp(sqrt($high)) - 1.0)}]
+    set total 0.0
+    for {set k 0} {$k < 1000} {incr k} {
+        set x [expr {$x_low + ($x_high - $x_low) * ($k + 0.5) / 1000}]
+        set total [expr {$total + $kappa / (1.0 + exp(-$x)) / log(1.0 + exp($x))}]
+    }
+    within $window_kappa [expr {$total / 1000}] 0.002
 } -result 1
 
 test fit-ekv-2 {specific_current lands within a factor 1.5 of the curve's Ispec} -body {
@@ -162,6 +206,58 @@ test fit-lookup-7 {a negative x fails} -body {
     ::retina::fit::lookup_log $lookup_table -0.01 lookup
 } -returnCodes error -result {lookup: '-0.01' is not a positive number}
 
+test fit-lookup-8 {a falling table fails} -body {
+    ::retina::fit::lookup_log {0.1 22.0 0.01 25.0 0.001 26.0} 0.01 falling
+} -returnCodes error -result {falling: the table keys do not rise at 0.01 (after 0.1)}
+
+test fit-lookup-9 {a table that falls after its first step fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.1 22.0 0.01 25.0} 0.05 turned
+} -returnCodes error -result {turned: the table keys do not rise at 0.01 (after 0.1)}
+
+test fit-lookup-10 {a repeated key fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 25.0 0.01 24.0 0.1 22.0} 0.05 repeated
+} -returnCodes error -result {repeated: the table keys do not rise at 0.01 (after 0.01)}
+
+test fit-lookup-11 {a key equal in value but written otherwise fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 25.0 1e-2 24.0 0.1 22.0} 0.05 written
+} -returnCodes error -result {written: the table keys do not rise at 1e-2 (after 0.01)}
+
+test fit-lookup-12 {keys one part in a billion apart pass} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 25.0 0.01000000001 24.0 0.1 22.0} 0.001 close
+} -result 26.0
+
+test fit-lookup-13 {a table of one row fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0} 0.001 single
+} -returnCodes error -result {single: the table is not two or more rows of x and y}
+
+test fit-lookup-14 {a table of two rows passes} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 25.0} 0.01 pair
+} -result 25.0
+
+test fit-lookup-15 {a table with a key and no value fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 25.0 0.1} 0.01 odd
+} -returnCodes error -result {odd: the table is not two or more rows of x and y}
+
+test fit-lookup-16 {an empty table fails} -body {
+    ::retina::fit::lookup_log {} 0.01 empty
+} -returnCodes error -result {empty: the table is not two or more rows of x and y}
+
+test fit-lookup-17 {a key that is no number fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 low 25.0 0.1 22.0} 0.01 word
+} -returnCodes error -result {word: table row 'low 25.0' is not a positive x and a number}
+
+test fit-lookup-18 {a key of zero fails} -body {
+    ::retina::fit::lookup_log {0 26.0 0.01 25.0 0.1 22.0} 0.01 zero
+} -returnCodes error -result {zero: table row '0 26.0' is not a positive x and a number}
+
+test fit-lookup-19 {a NaN value fails} -body {
+    ::retina::fit::lookup_log {0.001 26.0 0.01 NaN 0.1 22.0} 0.01 nan
+} -returnCodes error -result {nan: table row '0.01 NaN' is not a positive x and a number}
+
+test fit-lookup-20 {a table that is no list fails} -body {
+    ::retina::fit::lookup_log "0.001 26.0 \{0.01 25.0" 0.01 unclosed
+} -returnCodes error -result {unclosed: the table is not two or more rows of x and y}
+
 # GATE VOLTAGE AT A CURRENT
 
 set steps_volts {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7}
@@ -179,6 +275,48 @@ test fit-voltage-2 {just under the lowest current fails} -body {
 test fit-voltage-3 {just over the highest current fails} -body {
     ::retina::fit::voltage_at $steps_volts $steps_amps 1.01e-5 over
 } -returnCodes error -result {over: 1.01e-05 A lies outside the sweep}
+
+# A flat step is tried at the bottom of the sweep, where it is the first
+# segment to match, and further up, where the segment below it already ends
+# on the flat current.
+test fit-voltage-4 {a current exactly on a flat step at the bottom of the sweep fails naming it} -body {
+    ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 0 1 1e-11 1e-11] 1e-11 flat
+} -returnCodes error -result {flat: the sweep is flat at 1e-11 A from 0 to 0.1 V, so no single voltage carries it}
+
+test fit-voltage-5 {a current on a flat stretch inside the sweep fails naming all of it} -body {
+    ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 2 4 1e-10 1e-10 1e-10] 1e-10 flat
+} -returnCodes error -result {flat: the sweep is flat at 1e-10 A from 0.2 to 0.4 V, so no single voltage carries it}
+
+test fit-voltage-6 {a current off the flat stretch still finds its voltage} -body {
+    set v [::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 2 4 1e-10 1e-10 1e-10] 3e-12 off]
+    expr {$v > 0 && $v < 0.1}
+} -result 1
+
+test fit-voltage-7 {neighbours one part in a million apart give a voltage between them} -body {
+    set amps_close [lreplace $steps_amps 3 3 1.000001e-10]
+    set v [::retina::fit::voltage_at $steps_volts $amps_close 1.0000005e-10 close]
+    expr {$v > 0.2 && $v < 0.3}
+} -result 1
+
+test fit-voltage-8 {a sweep of one point fails} -body {
+    ::retina::fit::voltage_at {0.1} {1e-9} 1e-9 single
+} -returnCodes error -result {single: 1 voltages against 1 currents, not a sweep}
+
+test fit-voltage-9 {a sweep of two points passes} -body {
+    ::retina::fit::voltage_at {0.1 0.2} {1e-9 1e-8} 1e-8 pair
+} -result 0.2
+
+test fit-voltage-10 {fewer currents than voltages fail} -body {
+    ::retina::fit::voltage_at $steps_volts [lrange $steps_amps 0 end-1] 1e-9 short
+} -returnCodes error -result {short: 8 voltages against 7 currents, not a sweep}
+
+test fit-voltage-11 {a current in the sweep that is no number fails} -body {
+    ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 3 3 1n] 1e-9 word
+} -returnCodes error -result {word: '0.3 1n' is not a voltage and a current above zero}
+
+test fit-voltage-12 {a zero current in the sweep fails} -body {
+    ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 0 0 0] 1e-9 zero
+} -returnCodes error -result {zero: '0 0' is not a voltage and a current above zero}
 
 # USABLE PART OF A SWEEP
 

@@ -60,12 +60,22 @@ proc hand_tail_current {device pin {dummy 1}} {
     expr {$pin - $master + $tail}
 }
 
-test predict-tau-2 {tau with leakage at hot, 5 pA, against C 2 UT / (kappa I) with the remaining tail current, within 10%} -body {
+test predict-tau-2 {tau with leakage at hot, 5 pA, against C 2 UT / (kappa I) with the remaining tail current and kappa at the tail's body bias, within 10%} -body {
     set low [lindex [dict get $database bias ibtau] 0]
     set level [lindex [::retina::size::photoreceptor_level $corner_data(hot) 1e-9] 1]
     set c [expr {$units * [::retina::devices::unit_cap $corner_data(hot)]}]
     set current [hand_tail_current $corner_data(hot) $low]
-    set hand [expr {$c * 2 * [dict get $corner_data(hot) ut] / ([dict get $corner_data(hot) devices $lvt kappa] * $current)}]
+    # kappa at the pair's body bias, linear between the characterised offsets
+    set tail [dict get [::retina::size::ota_operating $corner_data(hot) $ota $low $level] tail_node]
+    set vsb [expr {[dict get $corner_data(hot) vdd] - $tail}]
+    set body [dict get $corner_data(hot) devices $lvt body]
+    foreach below [lrange [dict keys $body] 0 end-1] above [lrange [dict keys $body] 1 end] {
+        if {$vsb >= $below && $vsb <= $above} {
+            set a [dict get $body $below kappa]
+            set kappa [expr {$a + ($vsb - $below) / ($above - $below) * ([dict get $body $above kappa] - $a)}]
+        }
+    }
+    set hand [expr {$c * 2 * [dict get $corner_data(hot) ut] / ($kappa * $current)}]
     set tool [::retina::predict::tau $corner_data(hot) $ota $units $low $level]
     list [within $tool $hand 0.1] $tool $hand
 } -match glob -result {1 *}

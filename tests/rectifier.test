@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan spec corners fit devices theory size predict sized post} {
+foreach library {plan spec corners fit characterise devices theory size predict sized post mismatch} {
     source [file join $::root tool lib $library.tcl]
 }
 source [file join $::root tests decks.tcl]
@@ -9,6 +9,10 @@ set retina [file join $::root tool retina]
 set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
 foreach name {tt hot} {
     set corner_data($name) [::retina::devices::load [file join $::root build devices $name.tcl]]
+}
+set tables {}
+foreach model $::retina::characterise::always {
+    dict set tables $model [::retina::mismatch::load [file join $::root build devices mismatch-$model.tcl]]
 }
 
 # A dc bench log with the given currents in nA.
@@ -222,36 +226,73 @@ test rectifier-command-4 {a database after the dc script is a usage error} -body
 
 # SIZING
 
-test rectifier-size-1 {two 1/20 segments hold the asymmetry, the spread computed in the test} -body {
-    set data $corner_data(tt)
-    set kappa [dict get [::retina::devices::entry $data sky130_fd_pr__nfet_01v8] kappa]
-    set rectifier [::retina::size::rectifier_devices 2e-9 $kappa [dict get $data ut]]
-    set hand [expr {300 * $kappa / [dict get $data ut] * 5.9e-3 * sqrt(2.0 / 40)}]
-    list [dict get $rectifier mirror_bottom] [expr {abs([dict get $rectifier asymmetry_3sigma_pct] - $hand) < 1e-9}]
-} -result {{model sky130_fd_pr__nfet_01v8 w 1 l 20 segments 2} 1}
+# The 3 sigma part by hand from the stored pair spreads at 1 nA: two bottom
+# segments and the top device on the input's gate, weighted by their share
+# of the chain's squares; the stored figure is already a pair's.
+proc hand_asymmetry {length} {
+    foreach {name w l} [list bottom 1 $length top 1 2] {
+        foreach entry [dict get $::tables sky130_fd_pr__nfet_01v8 sizes] {
+            if {[dict get $entry w] == $w && [dict get $entry l] == $l} {
+                set spread($name) [lindex [dict get $entry spread] [lsearch -exact -real [dict get $entry currents] 1e-9]]
+            }
+        }
+    }
+    set squares [expr {2.0 * $length + 2}]
+    expr {300 * sqrt(2 * ($length / $squares * $spread(bottom)) ** 2 + (2 / $squares * $spread(top)) ** 2)}
+}
 
-test rectifier-size-2 {a UT that puts two segments just past 12% moves to three} -body {
-    set ut [expr {300 * 0.7 * 5.9e-3 * sqrt(2.0 / 40) / 12.001}]
-    dict get [::retina::size::rectifier_devices 2e-9 0.7 $ut] mirror_bottom segments
-} -result 3
+test rectifier-size-1 {the chains' segments are the shortest that hold 12%, the figure derived by hand} -body {
+    set rectifier [::retina::size::rectifier_devices $tables 2e-9]
+    set length [dict get $rectifier mirror_bottom l]
+    set shorter {}
+    foreach other $::retina::size::rectifier_lengths {
+        if {$other < $length && $::retina::size::asymmetry_systematic_pct + [hand_asymmetry $other] <= 12} { lappend shorter $other }
+    }
+    list [dict get $rectifier mirror_bottom segments] $shorter \
+        [expr {abs([dict get $rectifier asymmetry_3sigma_pct] - $::retina::size::asymmetry_systematic_pct - [hand_asymmetry $length]) < 1e-9}] \
+        [expr {[dict get $rectifier asymmetry_3sigma_pct] <= 12}]
+} -result {2 {} 1 1}
 
-test rectifier-size-3 {two segments exactly at 12% stay} -body {
-    set ut [expr {300 * 0.7 * 5.9e-3 * sqrt(2.0 / 40) / 12.0}]
-    dict get [::retina::size::rectifier_devices 2e-9 0.7 [expr {$ut * (1 + 1e-12)}]] mirror_bottom segments
-} -result 2
+test rectifier-size-2 {a share just under the chosen figure moves to longer segments} -body {
+    set rectifier [::retina::size::rectifier_devices $tables 2e-9]
+    set saved $::retina::size::asymmetry_share
+    set ::retina::size::asymmetry_share [expr {[dict get $rectifier asymmetry_3sigma_pct] / 15.0 - 1e-6}]
+    set status [catch {::retina::size::rectifier_devices $tables 2e-9} other]
+    set ::retina::size::asymmetry_share $saved
+    list $status [expr {[dict get $other mirror_bottom l] > [dict get $rectifier mirror_bottom l]}]
+} -result {0 1}
 
-test rectifier-size-4 {a spread no count meets fails} -body {
-    ::retina::size::rectifier_devices 2e-9 0.7 0.001
-} -returnCodes error -match glob -result {rectifier: no mirror of up to 4 segments holds*}
+test rectifier-size-3 {a share exactly at the chosen figure keeps it} -body {
+    set rectifier [::retina::size::rectifier_devices $tables 2e-9]
+    set saved $::retina::size::asymmetry_share
+    set ::retina::size::asymmetry_share [expr {[dict get $rectifier asymmetry_3sigma_pct] / 15.0 * (1 + 1e-12)}]
+    set status [catch {::retina::size::rectifier_devices $tables 2e-9} other]
+    set ::retina::size::asymmetry_share $saved
+    list $status [expr {[dict get $other mirror_bottom l] == [dict get $rectifier mirror_bottom l]}]
+} -result {0 1}
+
+test rectifier-size-4 {a share no length meets fails} -body {
+    set saved $::retina::size::asymmetry_share
+    set ::retina::size::asymmetry_share 0.1
+    set status [catch {::retina::size::rectifier_devices $tables 2e-9} message]
+    set ::retina::size::asymmetry_share $saved
+    list $status $message
+} -result {1 {rectifier: no segment length up to 20 um holds the asymmetry 3 sigma within 1.5%}}
 
 test rectifier-size-5 {the load and enable currents are IBDIFF at their squares over the master's, by hand} -body {
-    set rectifier [::retina::size::rectifier_devices 2e-9 0.7 0.025852]
+    set rectifier [::retina::size::rectifier_devices $tables 2e-9]
     list [format %.4g [dict get $rectifier amplifier_bias]] [format %.4g [dict get $rectifier enable_bias]]
 } -result {5e-11 2e-10}
 
 test rectifier-size-6 {an IBDIFF of 0 fails} -body {
-    ::retina::size::rectifier_devices 0 0.7 0.025852
-} -returnCodes error -result {rectifier: '0' is not a positive IBDIFF, kappa or UT}
+    ::retina::size::rectifier_devices $tables 0
+} -returnCodes error -result {rectifier: '0' is not a positive IBDIFF}
+
+test rectifier-size-7 {the database's prediction is the chosen chain's} -body {
+    set rectifier [dict get $database rectifier]
+    expr {abs([dict get $database mismatch rectifier symmetry_mc]
+              - $::retina::size::asymmetry_systematic_pct - [hand_asymmetry [dict get $rectifier mirror_bottom l]]) < 1e-9}
+} -result 1
 
 # INPUT RANGE
 
@@ -341,6 +382,8 @@ test rectifier-range-8 {the pair half's source at IBDIFF/2 lies within 15 mV of 
 test rectifier-plan-1 {the plan gives fourteen devices, the mirror segments at the database's size} -body {
     set plan [::retina::plan::read [file join $::root build plans rectifier.tcl]]
     set devices [dict get $plan devices]
-    list [dict size $devices] [dict get $devices MOA w] [dict get $devices MOA l] [dict get $devices MDS g]
-} -result {14 1 20 ENABLE}
+    set bottom [dict get $database rectifier mirror_bottom]
+    list [dict size $devices] [expr {[dict get $devices MOA w] == [dict get $bottom w]}] \
+        [expr {[dict get $devices MOA l] == [dict get $bottom l]}] [dict get $devices MDS g]
+} -result {14 1 1 ENABLE}
 

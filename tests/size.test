@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan spec corners fit devices theory size predict sized} {
+foreach library {plan spec corners fit characterise devices theory size predict sized mismatch} {
     source [file join $::root tool lib $library.tcl]
 }
 source [file join $::root tests decks.tcl]
@@ -9,6 +9,37 @@ set cases [file join $::root tests cases]
 set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
 foreach name {tt ss ff hot cold slow_cold} {
     set corner_data($name) [::retina::devices::load [file join $::root build devices $name.tcl]]
+}
+set tables {}
+foreach model $::retina::characterise::always {
+    dict set tables $model [::retina::mismatch::load [file join $::root build devices mismatch-$model.tcl]]
+}
+set pin [lindex [dict get $database bias ibtau] 1]
+
+# Runs a script with size variables set to other values, and restores them.
+proc with_sizes {settings script} {
+    set saved {}
+    foreach {name value} $settings {
+        lappend saved $name [set ::retina::size::$name]
+        set ::retina::size::$name $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    foreach {name value} $saved {
+        set ::retina::size::$name $value
+    }
+    return -code $status $result
+}
+
+# A stored spread at a sampled current, read from the file's own lists.
+proc stored_spread {model w l current} {
+    foreach entry [dict get $::tables $model sizes] {
+        if {[dict get $entry w] == $w && [dict get $entry l] == $l} {
+            set index [lsearch -exact -real [dict get $entry currents] $current]
+            if {$index < 0} { error "test setup: $model $w/$l has no sample at $current A" }
+            return [lindex [dict get $entry spread] $index]
+        }
+    }
+    error "test setup: $model $w/$l was not sampled"
 }
 
 proc headroom_row {ota pair limit} {
@@ -108,65 +139,161 @@ test size-contrast-4 {a contrast of 1.5 fails} -body {
     ::retina::size::largest_contrast [file join $cases limits_contrast_over.toml]
 } -returnCodes error -match glob -result {*contrast '1.5' is not a number between 0 and 1}
 
-# OTA BY PELGROM
+# OTA FROM THE MISMATCH DATA
 
-test size-ota-1 {the chosen segment length holds the offset 3 sigma within its target} -body {
-    set ota [::retina::size::ota_devices]
-    list [dict get $ota pair l] [expr {[dict get $ota offset_3sigma_mv] <= [dict get $ota offset_target_mv]}]
-} -result {20 1}
+test size-ota-1 {the chosen lengths hold the offset 3 sigma within its target at the nominal pin current} -body {
+    set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    list [expr {[dict get $ota offset_3sigma_mv] <= [dict get $ota offset_target_mv]}] \
+        [dict get $ota mirror_bottom segments] [dict get $ota offset_target_mv]
+} -result {1 2 7.0}
 
-test size-ota-2 {a target just under the 20 um figure moves to the next length} -body {
-    set saved $::retina::size::offset_share
-    set ::retina::size::offset_share [expr {6.5 / 10.0}]
-    set length [dict get [::retina::size::ota_devices] pair l]
-    set ::retina::size::offset_share $saved
-    set length
-} -result 25
+test size-ota-2 {no candidate of less gate area holds the target} -body {
+    set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    set area [::retina::size::ota_gate_area $ota]
+    set cheaper {}
+    foreach pair $::retina::size::pair_lengths {
+        foreach mirror $::retina::size::mirror_lengths {
+            set other [::retina::size::ota_at $pair $mirror [dict get $ota master l]]
+            if {[::retina::size::ota_gate_area $other] < $area - 1e-9
+                && [::retina::size::offset_prediction $corner_data(tt) $tables $other $pin] <= 7.0} {
+                lappend cheaper $pair/$mirror
+            }
+        }
+    }
+    set cheaper
+} -result {}
 
-test size-ota-3 {a target no length meets fails} -body {
-    set saved $::retina::size::offset_share
-    set ::retina::size::offset_share 0.1
-    set status [catch {::retina::size::ota_devices} message]
-    set ::retina::size::offset_share $saved
-    list $status $message
-} -match glob -result {1 {ota: no segment length up to 40 um holds*}}
-
-test size-ota-4 {the offset prediction by Pelgrom at 20 um, computed in the test} -body {
-    set sigma [expr {sqrt(2 * 10.9**2 / (2 * 2 * 20) + 2 * 5.9**2 / (2 * 20))}]
-    expr {abs([dict get [::retina::size::ota_devices] offset_3sigma_mv] - 3 * $sigma) < 1e-9}
+test size-ota-3 {the candidate lengths in reverse order give the same pick} -body {
+    set forward [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    set reverse [with_sizes [list pair_lengths [lreverse $::retina::size::pair_lengths] \
+            mirror_lengths [lreverse $::retina::size::mirror_lengths]] {
+        ::retina::size::ota_devices $corner_data(tt) $tables $pin
+    }]
+    expr {[dict get $forward pair] eq [dict get $reverse pair] && [dict get $forward mirror_bottom] eq [dict get $reverse mirror_bottom]}
 } -result 1
 
-test size-ota-5 {the mirror's bottom device is two 1/20 segments, the area of one pair segment} -body {
-    set ota [::retina::size::ota_devices]
-    list [dict get $ota mirror_bottom w] [dict get $ota mirror_bottom l] [dict get $ota mirror_bottom segments] \
-        [dict get $ota mirror_top w] [dict get $ota mirror_top l]
-} -result {1 20 2 1 1}
+test size-ota-4 {a share just under the chosen figure moves to a pick of more gate area} -body {
+    set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    set share [expr {[dict get $ota offset_3sigma_mv] / 10.0 - 1e-6}]
+    set other [with_sizes [list offset_share $share] {
+        ::retina::size::ota_devices $corner_data(tt) $tables $pin
+    }]
+    list [expr {[::retina::size::ota_gate_area $other] > [::retina::size::ota_gate_area $ota]}] \
+        [expr {[dict get $other offset_3sigma_mv] <= 10.0 * $share}]
+} -result {1 1}
+
+test size-ota-5 {a share that no length meets fails} -body {
+    with_sizes {offset_share 0.1} {
+        ::retina::size::ota_devices $corner_data(tt) $tables $pin
+    }
+} -returnCodes error -match glob -result {ota: no pair and mirror length up to 20 and 20 um holds the offset 3 sigma within 1.00 mV}
+
+# The row figure from the stored pair spreads by hand: each chain's segments
+# weighted by their share of the chain's squares, the two chains added in
+# quadrature and referred to the input by the pair segment's gm/ID. The
+# stored spreads are of a pair's current ratio already, so no sqrt 2 enters.
+test size-ota-6 {the offset prediction derived from the stored device figures by hand} -body {
+    set ota [dict get $database ota]
+    set nominal [lindex [dict get $database bias ibtau] 1]
+    set half [expr {$nominal / 2.0}]
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8
+    set pair_l [dict get $ota pair l]
+    set mirror_l [dict get $ota mirror_bottom l]
+    # log interpolation between the two sampled currents around half the pin
+    set low 3.162e-11
+    set high 1e-10
+    set fraction [expr {log($half / $low) / log($high / $low)}]
+    foreach {name model w l} [list pair $lvt 2 $pair_l casc $lvt 4 1 bottom $nfet 1 $mirror_l top $nfet 1 1] {
+        set a [stored_spread $model $w $l $low]
+        set b [stored_spread $model $w $l $high]
+        set hand_spread($name) [expr {$a + $fraction * ($b - $a)}]
+    }
+    set pair_squares [expr {2.0 * $pair_l / 2 + 1.0 / 4}]
+    set input [expr {sqrt(2 * ($pair_l / 2.0 / $pair_squares * $hand_spread(pair)) ** 2 + (0.25 / $pair_squares * $hand_spread(casc)) ** 2)}]
+    set mirror_squares [expr {2.0 * $mirror_l + 1}]
+    set mirror [expr {sqrt(2 * ($mirror_l / $mirror_squares * $hand_spread(bottom)) ** 2 + (1.0 / $mirror_squares * $hand_spread(top)) ** 2)}]
+    set gm_over_id [::retina::devices::gm_over_id $corner_data(tt) $lvt $half 2 $pair_l 0]
+    set hand [expr {3e3 * sqrt($input ** 2 + $mirror ** 2) / $gm_over_id}]
+    list [expr {abs($hand - [dict get $database mismatch ota offset_mc]) < 1e-6 * $hand}] \
+        [expr {$hand > 4 && $hand <= 7}]
+} -result {1 1}
 
 # MASTER AND TAIL
 
-test size-master-1 {master and tail come out 2/16, the spread computed in the test} -body {
-    set ota [::retina::size::ota_devices]
-    set spread [expr {0.77 / 0.02585 * 4.8e-3 * sqrt(2.0 / (2 * 16))}]
-    list [dict get $ota master w] [dict get $ota master l] [dict get $ota tail l] \
-        [expr {abs([dict get $ota tail_spread] - $spread) < 1e-12}] [dict get $ota dummy model] [dict get $ota dummy w]
-} -result {2 16 16 1 sky130_fd_pr__pfet_01v8_lvt 2}
+test size-master-1 {master and tail are the shortest whose spread at the pin current holds 3.75%} -body {
+    set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    set longer {}
+    set shortest ""
+    foreach length $::retina::size::bias_lengths {
+        set spread [::retina::mismatch::spread $tables sky130_fd_pr__pfet_01v8 2 $length $pin]
+        if {$spread <= 0.0375 && $shortest eq ""} { set shortest $length }
+    }
+    list [expr {[dict get $ota master l] == $shortest}] [expr {[dict get $ota tail l] == $shortest}] \
+        [expr {[dict get $ota tail_spread] <= 0.0375}] [dict get $ota dummy model] [dict get $ota dummy w]
+} -result {1 1 1 sky130_fd_pr__pfet_01v8_lvt 2}
 
-test size-master-2 {a share just under the 16 um spread moves to 20 um} -body {
-    set saved $::retina::size::tau_matching_share
-    set spread [expr {0.77 / 0.02585 * 4.8e-3 * sqrt(2.0 / (2 * 16))}]
-    set ::retina::size::tau_matching_share [expr {$spread / 0.05 - 1e-6}]
-    set length [dict get [::retina::size::ota_devices] master l]
-    set ::retina::size::tau_matching_share $saved
-    set length
-} -result 20
+test size-master-2 {a share just under the chosen spread moves to a longer master} -body {
+    set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
+    set share [expr {[dict get $ota tail_spread] / 0.05 - 1e-6}]
+    set other [with_sizes [list tau_matching_share $share] {
+        ::retina::size::ota_devices $corner_data(tt) $tables $pin
+    }]
+    expr {[dict get $other master l] > [dict get $ota master l]}
+} -result 1
 
 test size-master-3 {a share no length meets fails} -body {
-    set saved $::retina::size::tau_matching_share
-    set ::retina::size::tau_matching_share 0.2
-    set status [catch {::retina::size::ota_devices} message]
-    set ::retina::size::tau_matching_share $saved
-    list $status $message
-} -match glob -result {1 {ota: no master length up to 20 um holds the tail current spread within 1.0%}}
+    with_sizes {tau_matching_share 0.2} {
+        ::retina::size::ota_devices $corner_data(tt) $tables $pin
+    }
+} -returnCodes error -result {ota: no master length up to 20 um holds the tail current spread within 1.00%}
+
+test size-master-4 {the tau spread prediction is the stored 2/L spread at the pin current, by hand} -body {
+    set ota [dict get $database ota]
+    set nominal [lindex [dict get $database bias ibtau] 1]
+    set length [dict get $ota master l]
+    set low 3.162e-11
+    set high 1e-10
+    set fraction [expr {log($nominal / $low) / log($high / $low)}]
+    set a [stored_spread sky130_fd_pr__pfet_01v8 2 $length $low]
+    set b [stored_spread sky130_fd_pr__pfet_01v8 2 $length $high]
+    set hand [expr {$a + $fraction * ($b - $a)}]
+    expr {abs($hand - [dict get $database mismatch lpf tau_matching]) < 1e-9}
+} -result 1
+
+test size-pin-1 {the ota is sized at the nominal pin current that its own gm gives} -body {
+    expr {[dict get $database ota sized_at] == [lindex [dict get $database bias ibtau] 1]}
+} -result 1
+
+# DRAWN SIZES
+
+test size-drawn-1 {every size that the database holds was characterised at its own size} -body {
+    set drawn [::retina::size::drawn]
+    set missing {}
+    foreach section {ota rectifier} {
+        dict for {part device} [dict get $database $section] {
+            if {[catch {dict get $device model}]} continue
+            set size [list [dict get $device model] [dict get $device w] [dict get $device l]]
+            set found 0
+            foreach entry $drawn {
+                if {[lindex $entry 0] eq [lindex $size 0] && [lindex $entry 1] == [lindex $size 1] && [lindex $entry 2] == [lindex $size 2]} {
+                    set found 1
+                }
+            }
+            if {!$found} { lappend missing $section.$part }
+            set view [::retina::devices::view $corner_data(tt) {*}$size]
+            if {[dict get $view size] eq "reference" && !([lindex $size 1] == 2 && [lindex $size 2] == 20)} {
+                lappend missing $section.$part:data
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test size-drawn-2 {the lists hold no size twice} -body {
+    set drawn [::retina::size::drawn]
+    expr {[llength $drawn] == [llength [lsort -unique $drawn]]}
+} -result 1
 
 # MIM UNIT AND FILTER
 
@@ -227,4 +354,15 @@ test size-command-2 {a missing corner's device data stops the sizing} -body {
     set status [catch {exec tclsh [file join $::root tool retina] size [file join $::root spec ab_pixel.spec] \
         [file join $::root signoff ab_pair.limits.toml] $folder $output 2>@1} message]
     list $status [file exists $output] [string match "*no device data*" $message]
+} -result {1 0 1}
+
+test size-command-3 {a missing mismatch file stops the sizing and names it} -body {
+    set folder [makeDirectory nomismatch]
+    foreach name {tt ss ff hot cold slow_cold} {
+        file copy -force [file join $::root build devices $name.tcl] $folder
+    }
+    set output [file join [temporaryDirectory] nomismatch.tcl]
+    set status [catch {exec tclsh [file join $::root tool retina] size [file join $::root spec ab_pixel.spec] \
+        [file join $::root signoff ab_pair.limits.toml] $folder $output 2>@1} message]
+    list $status [file exists $output] [string match "*mismatch-sky130_fd_pr__nfet_01v8.tcl: no mismatch data*" $message]
 } -result {1 0 1}

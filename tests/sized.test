@@ -75,6 +75,33 @@ test sized-resolve-8 {@dev without a field fails} -body {
     resolve_edited "w @dev.w" "w @dev"
 } -returnCodes error -result {edited: device MN key w: '@dev' is not in section part of the design database}
 
+# DEVICE ENTRIES
+
+test sized-devices-1 {a devices entry that is not pairs fails naming the template} -body {
+    resolve_edited "devices \{\n" "devices \{\n    MX\n"
+} -returnCodes error -result {edited: key devices: expected pairs of a device name and its fields}
+
+test sized-devices-2 {a device that is not pairs fails naming the template and the device} -body {
+    resolve_edited "role bottom model @dev.model" "role model @dev.model"
+} -returnCodes error -result {edited: device MN: expected pairs of a field and its value}
+
+test sized-devices-3 {a device without references that is not pairs fails too} -body {
+    resolve_edited "role tail   model" "role model"
+} -returnCodes error -result {edited: device MP: expected pairs of a field and its value}
+
+test sized-devices-4 {a device given as one word fails} -body {
+    resolve_edited "MP {leaf diffpair role tail   model sky130_fd_pr__pfet_01v8 w 1 l 8 nf 1 d OUT g MID s VDD b VDD}" "MP pfet"
+} -returnCodes error -result {edited: device MP: expected pairs of a field and its value}
+
+test sized-devices-5 {a device with one more pair still resolves} -body {
+    dict get [resolve_edited "role bottom model @dev.model" "role bottom flavour plain model @dev.model"] devices MN
+} -result {leaf mirror role bottom flavour plain model sky130_fd_pr__nfet_01v8 w 2 l 20 nf 1 d MID g IN s VSS b VSS}
+
+test sized-devices-6 {a template without devices fails} -body {
+    set text [template_text]
+    resolve_text [string range $text 0 [string first "devices \{" $text]-1]
+} -returnCodes error -result {edited: the template has no devices}
+
 # EXPECTED VALUES
 
 test sized-expect-1 {a template drawn for the database's value resolves, and expect leaves the plan} -body {
@@ -139,12 +166,18 @@ test sized-plan-1 {the ota plan carries the database sizes on all fifteen device
     set path [file join $sized_out ota.tcl]
     file delete $path
     lassign [run_plan plan [file join $::root plan ota.tcl] [file join $::root build sizing ab_pixel.tcl] $path] code
-    set sizes {}
+    set ota [dict get [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]] ota]
+    set parts {MB master MBD dummy MT tail MP1A pair MP1S pair MP1D casc MP2A pair MP2S pair MP2D casc
+        MN1A mirror_bottom MN1B mirror_bottom MN1T mirror_top MN2A mirror_bottom MN2B mirror_bottom MN2T mirror_top}
+    set differ {}
     dict for {name fields} [dict get [::retina::plan::read $path] devices] {
-        lappend sizes $name "[dict get $fields model] [dict get $fields w]/[dict get $fields l]"
+        set part [dict get $ota [dict get $parts $name]]
+        foreach key {model w l} {
+            if {[dict get $fields $key] ne [dict get $part $key]} { lappend differ $name.$key }
+        }
     }
-    list $code $sizes
-} -result {0 {MB {sky130_fd_pr__pfet_01v8 2/16} MBD {sky130_fd_pr__pfet_01v8_lvt 2/1} MT {sky130_fd_pr__pfet_01v8 2/16} MP1A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP1D {sky130_fd_pr__pfet_01v8_lvt 4/1} MP2A {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2S {sky130_fd_pr__pfet_01v8_lvt 2/20} MP2D {sky130_fd_pr__pfet_01v8_lvt 4/1} MN1A {sky130_fd_pr__nfet_01v8 1/20} MN1B {sky130_fd_pr__nfet_01v8 1/20} MN1T {sky130_fd_pr__nfet_01v8 1/1} MN2A {sky130_fd_pr__nfet_01v8 1/20} MN2B {sky130_fd_pr__nfet_01v8 1/20} MN2T {sky130_fd_pr__nfet_01v8 1/1}}}
+    list $code [dict size [dict get [::retina::plan::read $path] devices]] $differ
+} -result {0 15 {}}
 
 test sized-plan-2 {a missing database exits 1 and writes nothing} -body {
     set path [file join $sized_out nodatabase.tcl]
@@ -158,3 +191,11 @@ test sized-plan-3 {the case template and database give a plan that reads back} -
     lassign [run_plan plan $case_template $case_database $path] code
     list $code [dict get [::retina::plan::read $path] devices MN w]
 } -result {0 2}
+
+test sized-plan-4 {a template with a device that is not pairs exits 1 naming both and writes nothing} -body {
+    set path [file join $sized_out flat_device.tcl]
+    file delete $path
+    set template [file join $cases weak_template_flat_device.tcl]
+    lassign [run_plan plan $template $case_database $path] code output
+    list $code [string match "retina plan: $template: device MN: expected pairs of a field and its value*" $output] [file exists $path]
+} -result {1 1 0}

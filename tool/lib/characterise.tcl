@@ -1,7 +1,8 @@
 namespace eval ::retina::characterise {
     variable reference_w 2
     variable reference_l 20
-    variable body_offsets {0 0.4 0.8}
+    # a p-type pair's source sits up to about 1.1 V under its well at 85 C
+    variable body_offsets {0 0.1 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4}
     variable sweep_start -0.3
     variable sweep_step 0.005
     variable sweep_top 1.2
@@ -79,9 +80,9 @@ proc ::retina::characterise::model_lines {name corner kit} {
 }
 
 # DECK
-proc ::retina::characterise::deck {name corner kit models} {
-    variable reference_w
-    variable reference_l
+# Every sweep is one model at one size: the 2/20 reference of each model
+# first, then the sizes that the sizing may draw.
+proc ::retina::characterise::deck {name corner kit models {sizes {}}} {
     variable body_offsets
     variable sweep_start
     variable sweep_step
@@ -99,30 +100,33 @@ proc ::retina::characterise::deck {name corner kit models} {
     lappend lines "vdrainn dn 0 $half" "vdrainp dp 0 -$half"
 
     # gate sweeps at each body offset, current read at the source
-    set sweeps {}
+    set columns {}
     set index 0
-    foreach model $models {
+    foreach sweep [sweeps $models $sizes] {
+        lassign $sweep model w l
         set type [device_type $name $model]
         foreach offset $body_offsets {
             set tag d${index}b[string map {. p} $offset]
             if {$type eq "n"} {
-                lappend lines "x$tag dn g s$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+                lappend lines "x$tag dn g s$tag bulk$tag $model w=$w l=$l ad=0 as=0 pd=0 ps=0"
                 lappend lines "vbulk$tag bulk$tag 0 -$offset"
             } else {
-                lappend lines "x$tag dp gneg s$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+                lappend lines "x$tag dp gneg s$tag bulk$tag $model w=$w l=$l ad=0 as=0 pd=0 ps=0"
                 lappend lines "vbulk$tag bulk$tag 0 $offset"
             }
             lappend lines "vs$tag s$tag 0 0"
             # twin with drain on source: carries the junction current alone
             set gate [expr {$type eq "n" ? "g" : "gneg"}]
-            lappend lines "xt$tag t$tag $gate t$tag bulk$tag $model w=$reference_w l=$reference_l ad=0 as=0 pd=0 ps=0"
+            lappend lines "xt$tag t$tag $gate t$tag bulk$tag $model w=$w l=$l ad=0 as=0 pd=0 ps=0"
             lappend lines "vt$tag t$tag 0 0"
-            lappend sweeps "i(vs$tag)" "i(vt$tag)"
+            lappend columns "i(vs$tag)" "i(vt$tag)"
         }
         incr index
     }
 
     # drain junctions at half the supply in reverse, gate and source at zero
+    variable reference_w
+    variable reference_l
     set prints {}
     set index 0
     foreach model $models {
@@ -141,7 +145,7 @@ proc ::retina::characterise::deck {name corner kit models} {
 
     lappend lines "xmim top 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_w l=$mim_l" "vmim top 0 dc 0 ac 1"
     lappend lines ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    lappend lines "dc vgate $sweep_start $sweep_top $sweep_step" "wrdata sweep.txt [join $sweeps]"
+    lappend lines "dc vgate $sweep_start $sweep_top $sweep_step" "wrdata sweep.txt [join $columns]"
     lappend lines "op" {*}$prints
     lappend lines "ac lin 1 1e6 1e6" "let mim_f = abs(imag(i(vmim))) / (2 * pi * 1e6)" \
         {echo "mim_f = $&mim_f"}
@@ -177,15 +181,76 @@ proc ::retina::characterise::models_of {plans} {
     return $models
 }
 
+# Sizes to sweep: all that the sizing can draw, then any transistor of
+# fixed size that a plan template names.
+proc ::retina::characterise::sizes_of {plans} {
+    set sizes [::retina::size::drawn]
+    foreach path $plans {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set template [::retina::plan::parse $text $path]
+        if {![dict exists $template devices]} continue
+        dict for {name device} [dict get $template devices] {
+            if {[catch {dict size $device}]} continue
+            if {![dict exists $device model] || ![dict exists $device w] || ![dict exists $device l]} continue
+            set model [dict get $device model]
+            set w [dict get $device w]
+            set l [dict get $device l]
+            if {[string match @* $model] || ![string is double -strict $w] || ![string is double -strict $l]} continue
+            if {[dict exists $::retina::plan::models $model]
+                && [dict get $::retina::plan::models $model type] eq "c"} continue
+            lappend sizes [list $model $w $l]
+        }
+    }
+    lsort -unique $sizes
+}
+
+# The reference size of every model, then each drawn size of it in the
+# order given, without repeats.
+proc ::retina::characterise::sweeps {models sizes} {
+    variable reference_w
+    variable reference_l
+    foreach size $sizes {
+        if {[llength $size] != 3} {
+            return -code error -errorcode {RETINA CHARACTERISE} "size '$size' is not a model, a width and a length"
+        }
+        lassign $size model w l
+        if {$model ni $models} {
+            return -code error -errorcode {RETINA CHARACTERISE} "size $w/$l names $model, which is not swept"
+        }
+        ::retina::devices::squares $w $l
+    }
+    set result {}
+    foreach model $models {
+        set seen [list [list $reference_w $reference_l]]
+        lappend result [list $model $reference_w $reference_l]
+        foreach size $sizes {
+            lassign $size name w l
+            if {$name ne $model} continue
+            set known 0
+            foreach pair $seen {
+                if {abs([lindex $pair 0] - $w) < 1e-9 && abs([lindex $pair 1] - $l) < 1e-9} {
+                    set known 1
+                }
+            }
+            if {$known} continue
+            lappend seen [list $w $l]
+            lappend result [list $model $w $l]
+        }
+    }
+    return $result
+}
+
 # RUN
-proc ::retina::characterise::run {name corner kit models folder} {
+proc ::retina::characterise::run {name corner kit models sizes folder} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
     set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [deck $name $corner $kit $models]
+    puts -nonewline $channel [deck $name $corner $kit $models $sizes]
     close $channel
     set here [pwd]
     cd $folder
@@ -197,7 +262,7 @@ proc ::retina::characterise::run {name corner kit models folder} {
 }
 
 # Reads the run's log and sweep file; any gap or garble fails with the corner.
-proc ::retina::characterise::collect {name models folder} {
+proc ::retina::characterise::collect {name models folder {sizes {}}} {
     variable body_offsets
     set log [file join $folder run.log]
     set sweep [file join $folder sweep.txt]
@@ -230,7 +295,7 @@ proc ::retina::characterise::collect {name models folder} {
     set channel [open $sweep]
     set rows [split [string trim [read $channel]] \n]
     close $channel
-    set columns [expr {1 + 2 * [llength $models] * [llength $body_offsets]}]
+    set columns [expr {1 + 2 * [llength [sweeps $models $sizes]] * [llength $body_offsets]}]
     set header [lindex $rows 0]
     if {[llength $header] != $columns} {
         fail $name "sweep.txt has [llength $header] columns, not $columns"
@@ -254,7 +319,53 @@ proc ::retina::characterise::collect {name models folder} {
 }
 
 # FITS
-proc ::retina::characterise::reduce {name corner models values table} {
+# kappa, I0, the specific current and gm/ID of one sweep at each body
+# offset, and its Vgs curves per square. At a body offset the junction
+# floor may leave too little of the sweep; the offset is then marked
+# missing, and a lookup there fails. The zero offset must fit.
+proc ::retina::characterise::fit_sweep {name what table column squares ut} {
+    variable body_offsets
+    set sweep_volts {}
+    foreach row $table { lappend sweep_volts [lindex $row 0] }
+
+    set body {}
+    set vgs {}
+    foreach offset $body_offsets {
+        set amps {}
+        set floors {}
+        foreach row $table {
+            lappend amps [expr {abs([lindex $row $column] - [lindex $row $column+1] / 2.0)}]
+            lappend floors [expr {abs([lindex $row $column+1]) / 2.0}]
+        }
+        incr column 2
+        lassign [::retina::fit::usable $sweep_volts $amps $floors] volts amps
+        set at "$what at body $offset V"
+        set status [catch {
+            ::retina::fit::check_sweep $volts $amps $at
+            set ispec [::retina::fit::specific_current $volts $amps $squares $at $ut]
+            lassign [::retina::fit::weak_inversion $volts $amps $squares $ispec $ut $at] kappa i0 points
+            set needed [expr {$offset == 0 ? {0.001 3} : {0.01 3}}]
+            set gm [::retina::fit::gm_table $volts $amps $squares $ispec $at $needed]
+        } message]
+        if {$status && $offset == 0} {
+            fail $name [string map [list "corner $name: " ""] $message]
+        } elseif {$status} {
+            dict set body $offset [dict create missing [string map [list "corner $name: " ""] $message]]
+            continue
+        }
+        dict set body $offset [dict create kappa $kappa i0 $i0 ispec $ispec fit_points $points gm_over_id $gm]
+        set pairs {}
+        foreach v $volts i $amps {
+            lappend pairs $v [expr {$i / $squares}]
+        }
+        dict set vgs $offset $pairs
+    }
+    set zero [dict get $body 0]
+    dict create kappa [dict get $zero kappa] i0 [dict get $zero i0] ispec [dict get $zero ispec] \
+        fit_points [dict get $zero fit_points] body $body vgs $vgs
+}
+
+proc ::retina::characterise::reduce {name corner models values table {sizes {}}} {
     variable reference_w
     variable reference_l
     variable body_offsets
@@ -263,51 +374,19 @@ proc ::retina::characterise::reduce {name corner models values table} {
     variable mim_l
 
     set ut [::retina::fit::thermal_voltage [dict get $corner temp]]
-    set squares [expr {double($reference_w) / $reference_l}]
-    set sweep_volts {}
-    foreach row $table { lappend sweep_volts [lindex $row 0] }
-
     set devices {}
     set column 1
     set index 0
-    foreach model $models {
-        set what "corner $name: $model"
-        set curves {}
-        foreach offset $body_offsets {
-            set amps {}
-            set floors {}
-            foreach row $table {
-                set channel [expr {abs([lindex $row $column] - [lindex $row $column+1] / 2.0)}]
-                lappend amps $channel
-                lappend floors [expr {abs([lindex $row $column+1]) / 2.0}]
-            }
-            incr column 2
-            lassign [::retina::fit::usable $sweep_volts $amps $floors] used_volts used_amps
-            dict set curves $offset [list $used_volts $used_amps]
+    foreach sweep [sweeps $models $sizes] {
+        lassign $sweep model w l
+        set squares [::retina::devices::squares $w $l]
+        set fitted [fit_sweep $name "corner $name: $model $w/$l" $table $column $squares $ut]
+        incr column [expr {2 * [llength $body_offsets]}]
+
+        if {[dict exists $devices $model]} {
+            dict set devices $model sizes [list $w $l] [dict merge [dict create w $w l $l] $fitted]
+            continue
         }
-        # kappa, I0, the specific current and gm/ID at each body offset. At
-        # a body offset the junction floor may leave too little of the
-        # sweep; the offset is then marked missing, and a lookup there fails.
-        set body {}
-        foreach offset $body_offsets {
-            lassign [dict get $curves $offset] volts amps
-            set at "$what at body $offset V"
-            set status [catch {
-                ::retina::fit::check_sweep $volts $amps $at
-                set ispec [::retina::fit::specific_current $volts $amps $squares $at $ut]
-                lassign [::retina::fit::weak_inversion $volts $amps $squares $ispec $ut $at] kappa i0 points
-                set needed [expr {$offset == 0 ? {0.001 3} : {0.01 3}}]
-                set gm [::retina::fit::gm_table $volts $amps $squares $ispec $at $needed]
-            } message]
-            if {$status && $offset == 0} {
-                fail $name [string map [list "corner $name: " ""] $message]
-            } elseif {$status} {
-                dict set body $offset [dict create missing [string map [list "corner $name: " ""] $message]]
-            } else {
-                dict set body $offset [dict create kappa $kappa i0 $i0 ispec $ispec fit_points $points gm_over_id $gm]
-            }
-        }
-        dict with body 0 {}
 
         # junction per um2 and per um from the differences of the three devices
         foreach key [dict keys $junctions] {
@@ -325,22 +404,11 @@ proc ::retina::characterise::reduce {name corner models values table} {
         set per_length [expr {($junction(c) - $junction(a)) / ($perimeter_c - $perimeter_a)}]
         set zero_gate [dict get $values j${index}a_source]
 
-        set vgs {}
-        foreach offset $body_offsets {
-            if {[dict exists $body $offset missing]} continue
-            set pairs {}
-            lassign [dict get $curves $offset] volts amps
-            foreach v $volts i $amps {
-                lappend pairs $v [expr {$i / $squares}]
-            }
-            dict set vgs $offset $pairs
-        }
-        dict set devices $model [dict create \
-            type [device_type $name $model] w $reference_w l $reference_l \
-            kappa $kappa i0 $i0 ispec $ispec fit_points $fit_points body $body \
-            leak_per_um2 $per_area leak_per_um $per_length leak_bias [expr {[dict get $corner vdd] / 2.0}] \
-            zero_gate $zero_gate zero_gate_per_square [expr {$zero_gate / $squares}] \
-            vgs $vgs]
+        dict set devices $model [dict merge [dict create type [device_type $name $model] w $w l $l] \
+            [dict remove $fitted vgs] \
+            [dict create leak_per_um2 $per_area leak_per_um $per_length leak_bias [expr {[dict get $corner vdd] / 2.0}] \
+                zero_gate $zero_gate zero_gate_per_square [expr {$zero_gate / $squares}] \
+                vgs [dict get $fitted vgs] sizes {}]]
         incr index
     }
     if {![dict exists $values mim_f]} {
@@ -388,7 +456,8 @@ proc ::retina::characterise::corner {name corners kit plans output folder source
     file delete -force $output
     set corner [dict get $corners $name]
     set models [models_of $plans]
-    run $name $corner $kit $models $folder
-    lassign [collect $name $models $folder] values table
-    write [reduce $name $corner $models $values $table] $output $source
+    set sizes [sizes_of $plans]
+    run $name $corner $kit $models $sizes $folder
+    lassign [collect $name $models $folder $sizes] values table
+    write [reduce $name $corner $models $values $table $sizes] $output $source
 }

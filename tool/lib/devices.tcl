@@ -30,10 +30,26 @@ proc ::retina::devices::entry {data model} {
     dict get $data devices $model
 }
 
+# The data that describe a device: its own size where that was swept, or
+# else the model's 2/20 reference, which lookups scale by W/L.
+proc ::retina::devices::view {data model w l} {
+    set entry [entry $data $model]
+    squares $w $l
+    if {[dict exists $entry sizes]} {
+        dict for {size own} [dict get $entry sizes] {
+            lassign $size sw sl
+            if {abs($sw - $w) < 1e-9 && abs($sl - $l) < 1e-9} {
+                return [dict merge $own [dict create size [list $sw $sl]]]
+            }
+        }
+    }
+    dict merge $entry [dict create size reference]
+}
+
 # Value at a body offset, linear between the characterised offsets; the ends
 # are held, never extrapolated past. The command is called with the offset.
-proc ::retina::devices::across_body {data model vsb command} {
-    set body [dict get [entry $data $model] body]
+proc ::retina::devices::across_body {data model view vsb command} {
+    set body [dict get $view body]
     set offsets [lsort -real [dict keys $body]]
     if {![string is double -strict $vsb] || $vsb != $vsb} {
         fail "[dict get $data source]: $model: body bias '$vsb' is not a number"
@@ -43,7 +59,8 @@ proc ::retina::devices::across_body {data model vsb command} {
     }
     foreach low [lrange $offsets 0 end-1] high [lrange $offsets 1 end] {
         if {$vsb >= $low - 1e-9 && $vsb <= $high + 1e-9} {
-            foreach offset [list $low $high] {
+            set needed [expr {abs($vsb - $low) < 1e-9 ? [list $low] : [list $low $high]}]
+            foreach offset $needed {
                 if {[dict exists $body $offset missing]} {
                     fail "[dict get $data source]: $model has no data at body bias $offset V: [dict get $body $offset missing]"
                 }
@@ -60,6 +77,11 @@ proc ::retina::devices::across_body {data model vsb command} {
     {*}$command [lindex $offsets 0]
 }
 
+# Highest body offset that the model was characterised at.
+proc ::retina::devices::top_offset {data model} {
+    lindex [lsort -real [dict keys [dict get [entry $data $model] body]]] end
+}
+
 proc ::retina::devices::squares {w l} {
     if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
         fail "device size '$w/$l' is not two positive numbers"
@@ -67,19 +89,20 @@ proc ::retina::devices::squares {w l} {
     expr {double($w) / $l}
 }
 
-proc ::retina::devices::inversion_at {data model density offset} {
-    expr {$density / [dict get $data devices $model body $offset ispec]}
+proc ::retina::devices::inversion_at {view density offset} {
+    expr {$density / [dict get $view body $offset ispec]}
 }
 
 proc ::retina::devices::inversion {data model current w l vsb} {
+    set view [view $data $model $w $l]
     set density [expr {$current / [squares $w $l]}]
-    across_body $data $model $vsb [list ::retina::devices::inversion_at $data $model $density]
+    across_body $data $model $view $vsb [list ::retina::devices::inversion_at $view $density]
 }
 
 # Below the table's lowest inversion coefficient the device is deep in
 # weak inversion, where gm/ID no longer changes, so the lowest entry holds.
-proc ::retina::devices::gm_over_id_at {data model density what offset} {
-    set entry [dict get $data devices $model body $offset]
+proc ::retina::devices::gm_over_id_at {view density what offset} {
+    set entry [dict get $view body $offset]
     set table [dict get $entry gm_over_id]
     set coefficient [expr {$density / [dict get $entry ispec]}]
     set lowest [lindex [dict keys $table] 0]
@@ -91,23 +114,23 @@ proc ::retina::devices::gm_over_id_at {data model density what offset} {
 
 # gm/ID in 1/V at a drain current, from the table of the body offset.
 proc ::retina::devices::gm_over_id {data model current w l vsb} {
-    entry $data $model
+    set view [view $data $model $w $l]
     set density [expr {$current / [squares $w $l]}]
     set what "[dict get $data source]: $model at [format %.3g $current] A, W/L $w/$l"
-    across_body $data $model $vsb [list ::retina::devices::gm_over_id_at $data $model $density $what]
+    across_body $data $model $view $vsb [list ::retina::devices::gm_over_id_at $view $density $what]
 }
 
 proc ::retina::devices::gm {data model current w l vsb} {
     expr {[gm_over_id $data $model $current $w $l $vsb] * $current}
 }
 
-proc ::retina::devices::vgs_at {data model density what offset} {
+proc ::retina::devices::vgs_at {data model view density what offset} {
     variable curves
-    set key [list [dict get $data source] $model $offset]
+    set key [list [dict get $data source] $model [dict get $view size] $offset]
     if {![info exists curves($key)]} {
         set volts {}
         set amps {}
-        foreach {v i} [dict get $data devices $model vgs $offset] {
+        foreach {v i} [dict get $view vgs $offset] {
             lappend volts $v
             lappend amps $i
         }
@@ -119,10 +142,10 @@ proc ::retina::devices::vgs_at {data model density what offset} {
 
 # Gate-source voltage magnitude that carries a current.
 proc ::retina::devices::vgs {data model current w l vsb} {
-    entry $data $model
+    set view [view $data $model $w $l]
     set density [expr {$current / [squares $w $l]}]
     set what "[dict get $data source]: $model Vgs at [format %.3g $current] A, W/L $w/$l"
-    across_body $data $model $vsb [list ::retina::devices::vgs_at $data $model $density $what]
+    across_body $data $model $view $vsb [list ::retina::devices::vgs_at $data $model $view $density $what]
 }
 
 # Junction current of a diffusion at the characterised reverse bias.

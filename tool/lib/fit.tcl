@@ -192,16 +192,32 @@ proc ::retina::fit::lookup_log {table x what} {
     if {![string is double -strict $x] || $x <= 0} {
         fail "$what: '$x' is not a positive number"
     }
-    set keys [dict keys $table]
+
+    # TABLE CHECK
+    # The rows are walked as a list, because a dict would merge a repeated
+    # key and keep only its last value.
+    if {[catch {llength $table} count] || $count < 4 || $count % 2} {
+        fail "$what: the table is not two or more rows of x and y"
+    }
+    set last ""
+    foreach {key value} $table {
+        if {![string is double -strict $key] || ![string is double -strict $value]
+                || !($key > 0) || $value != $value} {
+            fail "$what: table row '$key $value' is not a positive x and a number"
+        }
+        if {$last ne "" && $key <= $last} {
+            fail "$what: the table keys do not rise at $key (after $last)"
+        }
+        set last $key
+    }
+
     set lx [expr {log($x)}]
-    foreach a [lrange $keys 0 end-1] b [lrange $keys 1 end] {
+    foreach {a ya} [lrange $table 0 end-2] {b yb} [lrange $table 2 end] {
         if {$x >= $a && $x <= $b} {
-            set ya [dict get $table $a]
-            set yb [dict get $table $b]
             return [expr {$ya + ($lx - log($a)) / (log($b) - log($a)) * ($yb - $ya)}]
         }
     }
-    fail "$what: [format %.3g $x] lies outside the table ([lindex $keys 0] to [lindex $keys end])"
+    fail "$what: [format %.3g $x] lies outside the table ([lindex $table 0] to [lindex $table end-1])"
 }
 
 # Gate voltage at which the sweep carries a current, linear in ln current.
@@ -209,6 +225,31 @@ proc ::retina::fit::voltage_at {volts amps current what} {
     if {![string is double -strict $current] || $current <= 0} {
         fail "$what: '$current' is not a positive current"
     }
+
+    # SWEEP CHECK
+    if {[llength $volts] != [llength $amps] || [llength $volts] < 2} {
+        fail "$what: [llength $volts] voltages against [llength $amps] currents, not a sweep"
+    }
+    foreach v $volts i $amps {
+        if {![string is double -strict $v] || ![string is double -strict $i] || $v != $v || !($i > 0)} {
+            fail "$what: '$v $i' is not a voltage and a current above zero"
+        }
+    }
+
+    # FLAT STRETCH
+    # Equal neighbours at the asked current leave the voltage open anywhere
+    # along the stretch, so the lookup fails instead of taking one end.
+    set count [llength $amps]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        if {[lindex $amps $k] == $current && [lindex $amps $k+1] == $current} {
+            set end [expr {$k + 1}]
+            while {$end < $count - 1 && [lindex $amps $end+1] == $current} {
+                incr end
+            }
+            fail "$what: the sweep is flat at [format %.3g $current] A from [lindex $volts $k] to [lindex $volts $end] V, so no single voltage carries it"
+        }
+    }
+
     set lc [expr {log($current)}]
     foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
             i0 [lrange $amps 0 end-1] i1 [lrange $amps 1 end] {

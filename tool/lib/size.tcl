@@ -3,26 +3,27 @@ namespace eval ::retina::size {
     variable pfet sky130_fd_pr__pfet_01v8
     variable nfet sky130_fd_pr__nfet_01v8
 
-    # Pelgrom threshold matching in mV um; the pfet_01v8 figure is from a
-    # 40-sample run of the follower's tail and master at 1/8 (doc/lpf.md)
-    variable avt {sky130_fd_pr__pfet_01v8_lvt 10.9 sky130_fd_pr__nfet_01v8 5.9 sky130_fd_pr__pfet_01v8 4.8}
     # ota offset 3 sigma is sized to this share of its 10 mV row
     variable offset_share 0.7
     variable offset_row_mv 10
     variable pair_width 2
-    variable segment_lengths {10 15 20 25 30 40}
+    variable pair_lengths {4 6 8 10 12 15 20}
+    variable casc {model sky130_fd_pr__pfet_01v8_lvt w 4 l 1}
+    variable dummy {model sky130_fd_pr__pfet_01v8_lvt w 2 l 1}
 
     # Mirror devices stay narrow because at 85 C their n+ junctions leak
     # about 0.84 pA/um2 and 0.18 pA/um, as much as the lowest tail current.
     # The kit bins nfet_01v8 no longer than 20 um, so length comes in
-    # series segments.
+    # series segments, and the templates are drawn for two of them.
     variable mirror_width 1
-    variable mirror_segment 20
+    variable mirror_lengths {4 5 6 8 10 12 15 20}
+    variable mirror_top {model sky130_fd_pr__nfet_01v8 w 1 l 1}
+    variable segments 2
     # tail and master share of the 5% tau matching row
     variable tau_matching_share 0.75
     variable tau_matching_row 0.05
     variable bias_width 2
-    variable bias_lengths {8 10 12 16 20}
+    variable bias_lengths {4 6 8 10 12 16 20}
 
     # drawn source and drain length of every leaf device
     variable sd_length 0.29
@@ -51,17 +52,24 @@ namespace eval ::retina::size {
 
     # The rectifier's mirror chains carry the positive input and its copy,
     # so their mismatch is its asymmetry, sized against this share of the
-    # 15% 3 sigma row.
+    # 15% 3 sigma row at the row's 1 nA.
     variable asymmetry_share 0.8
     variable asymmetry_row_pct 15
+    variable asymmetry_current 1e-9
+    # The row's figure is the mean asymmetry plus 3 sigma, and the mean is
+    # the copy error that the chains' unequal drain voltages leave. The tool
+    # does not predict it, so the figure measured on the 1/6 chains stands
+    # in: 1.71% mean over 300 samples, 1.88% without mismatch, both at tt
+    # and 1 nA on the extracted block (doc/sizing.md). Longer chains copy
+    # better, so it errs high for them.
+    variable asymmetry_systematic_pct 1.88
     variable rectifier_width 1
-    variable rectifier_segment 20
-    variable rectifier_counts {1 2 3 4}
-    # The other devices are sized by simulation (doc/rectifier.md): the
-    # sense device holds the input about 90 mV under the diode's level at
-    # 0.1 nA, the switches and their inverter turn the chains off in the
+    variable rectifier_lengths {4 5 6 8 10 12 15 20}
+    # The other devices keep sizes found by simulation (doc/rectifier.md):
+    # the sense device holds the input about 90 mV under the diode's level
+    # at 0.1 nA, the switches and their inverter turn the chains off in the
     # negative half, and the enable load raises the switch gates in about
-    # 20 us. The 2/20 device data do not describe these short devices.
+    # 20 us.
     variable rectifier_parts {
         mirror_top {model sky130_fd_pr__nfet_01v8 w 1 l 2}
         switch     {model sky130_fd_pr__nfet_01v8 w 1 l 1}
@@ -82,65 +90,161 @@ proc ::retina::size::grid {value} {
     expr {round($value / 0.05) * 0.05}
 }
 
-# OTA DEVICES
-# The input chains are sized by Pelgrom so that the offset 3 sigma of the
-# pair and the mirror bottom stays within its share of the row.
-proc ::retina::size::ota_devices {} {
-    variable avt
-    variable offset_share
-    variable offset_row_mv
-    variable pair_width
-    variable segment_lengths
-    variable mirror_width
-    variable mirror_segment
-    variable tau_matching_share
-    variable tau_matching_row
-    variable bias_width
-    variable bias_lengths
+proc ::retina::size::half_size {} {
+    variable half_gate_um2
+    variable half_aspect
+    set w [grid [expr {sqrt($half_gate_um2 * $half_aspect)}]]
+    list $w [grid [expr {$half_gate_um2 / $w}]]
+}
+
+# DRAWN SIZES
+# Every {model w l} that the sizing can write into the database, so that
+# characterisation measures each at its own size.
+proc ::retina::size::drawn {} {
     variable lvt
     variable pfet
     variable nfet
+    variable pair_width
+    variable pair_lengths
+    variable casc
+    variable dummy
+    variable mirror_width
+    variable mirror_lengths
+    variable mirror_top
+    variable bias_width
+    variable bias_lengths
+    variable rectifier_width
+    variable rectifier_lengths
+    variable rectifier_parts
+    variable amplifier
+    variable feedback
 
-    # INPUT CHAINS AND MIRROR
-    set target [expr {$offset_share * $offset_row_mv / 3.0}]
-    foreach length $segment_lengths {
-        set pair_area [expr {$pair_width * 2.0 * $length}]
-        set segments [expr {max(1, int(ceil($pair_width * double($length) / ($mirror_width * $mirror_segment))))}]
-        set mirror_area [expr {$mirror_width * $mirror_segment * double($segments)}]
-        set sigma [expr {sqrt(2.0 * pow([dict get $avt $lvt], 2) / $pair_area
-                              + 2.0 * pow([dict get $avt $nfet], 2) / $mirror_area)}]
-        if {$sigma <= $target} break
+    set sizes {}
+    foreach length $pair_lengths {
+        lappend sizes [list $lvt $pair_width $length]
     }
-    if {$sigma > $target} {
-        fail "ota: no segment length up to [lindex $segment_lengths end] um holds the offset 3 sigma within [format %.1f [expr {3 * $target}]] mV"
+    lappend sizes [list $lvt {*}[half_size]]
+    foreach length $mirror_lengths {
+        lappend sizes [list $nfet $mirror_width $length]
     }
+    foreach length $rectifier_lengths {
+        lappend sizes [list $nfet $rectifier_width $length]
+    }
+    foreach length $bias_lengths {
+        lappend sizes [list $pfet $bias_width $length]
+    }
+    foreach device [concat [list $casc $dummy $mirror_top $amplifier $feedback] [dict values $rectifier_parts]] {
+        lappend sizes [list [dict get $device model] [dict get $device w] [dict get $device l]]
+    }
+    lsort -unique $sizes
+}
 
-    # MASTER AND TAIL
-    # Their current ratio sets tau, so its spread is held to a share of
-    # the matching row. The p-type device runs in weak inversion, where
-    # dI/I = kappa dVT / UT; kappa 0.77 and UT at 27 C.
+# OTA DEVICES
+# The ota's devices at chosen lengths of the pair segments, the mirror
+# segments and the master and tail.
+proc ::retina::size::ota_at {pair_length mirror_length bias_length} {
+    variable lvt
+    variable pfet
+    variable nfet
+    variable pair_width
+    variable casc
+    variable dummy
+    variable mirror_width
+    variable mirror_top
+    variable segments
+    variable bias_width
+    dict create \
+        pair [dict create model $lvt w $pair_width l $pair_length] \
+        casc $casc \
+        mirror_bottom [dict create model $nfet w $mirror_width l $mirror_length segments $segments] \
+        mirror_top $mirror_top \
+        master [dict create model $pfet w $bias_width l $bias_length] \
+        tail [dict create model $pfet w $bias_width l $bias_length] \
+        dummy $dummy
+}
+
+# Gate area in um2 of the given devices of an ota, each counted as drawn.
+proc ::retina::size::ota_gate_area {ota} {
+    set area 0.0
+    foreach {part count} {pair 4 casc 2 mirror_bottom 4 mirror_top 2 master 1 tail 1 dummy 1} {
+        set device [dict get $ota $part]
+        set area [expr {$area + $count * [dict get $device w] * [dict get $device l]}]
+    }
+    return $area
+}
+
+# Follower offset 3 sigma in mV: the spreads of the input chains and of the
+# mirror chains, each at half the pin current, referred to the input by the
+# pair segment's gm/ID. The pair's source sits above its well in the block,
+# which raises gm/ID, so gm/ID at zero body bias errs on the high side.
+proc ::retina::size::offset_prediction {data tables ota pin} {
+    set half [expr {$pin / 2.0}]
+    set pair [dict get $ota pair]
+    set bottom [dict remove [dict get $ota mirror_bottom] segments]
+    set input [::retina::mismatch::chain $tables [list $pair $pair [dict get $ota casc]] $half]
+    set mirror [::retina::mismatch::chain $tables [list $bottom $bottom [dict get $ota mirror_top]] $half]
+    set gm_over_id [::retina::devices::gm_over_id $data [dict get $pair model] $half \
+        [dict get $pair w] [dict get $pair l] 0]
+    expr {3e3 * sqrt($input ** 2 + $mirror ** 2) / $gm_over_id}
+}
+
+# Spread of tau over mismatch, as sigma/mean: tau goes as 1 / gm, and gm as
+# the tail current in weak inversion, so it is the spread of the tail's
+# current against the master's at the pin current. The pair's offset moves
+# gm only in second order and is left out.
+proc ::retina::size::tau_spread_prediction {tables ota pin} {
+    set master [dict get $ota master]
+    ::retina::mismatch::spread $tables [dict get $master model] [dict get $master w] [dict get $master l] $pin
+}
+
+# The pair and mirror lengths of least gate area whose offset 3 sigma stays
+# within its share of the row, and the shortest master and tail whose
+# current spread stays within its share of the tau matching row, all at
+# the nominal pin current.
+proc ::retina::size::ota_devices {data tables pin} {
+    variable offset_share
+    variable offset_row_mv
+    variable pair_lengths
+    variable mirror_lengths
+    variable bias_lengths
+    variable tau_matching_share
+    variable tau_matching_row
+
+    set target [expr {$offset_share * $offset_row_mv}]
+    set best ""
+    foreach pair_length $pair_lengths {
+        foreach mirror_length $mirror_lengths {
+            set ota [ota_at $pair_length $mirror_length [lindex $bias_lengths end]]
+            set offset [offset_prediction $data $tables $ota $pin]
+            if {$offset > $target} continue
+            # equal areas go to the smaller offset, whatever the list order
+            set area [ota_gate_area $ota]
+            if {$best eq "" || $area < $best_area - 1e-9
+                || (abs($area - $best_area) <= 1e-9 && $offset < $best_offset)} {
+                set best [list $pair_length $mirror_length]
+                set best_area $area
+                set best_offset $offset
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "ota: no pair and mirror length up to [lindex $pair_lengths end] and [lindex $mirror_lengths end] um holds the offset 3 sigma within [format %.2f $target] mV"
+    }
+    lassign $best pair_length mirror_length
+
     set ratio_target [expr {$tau_matching_share * $tau_matching_row}]
     foreach bias_length $bias_lengths {
-        set spread [expr {0.77 / 0.02585 * [dict get $avt $pfet] * 1e-3
-                          * sqrt(2.0 / ($bias_width * double($bias_length)))}]
+        set ota [ota_at $pair_length $mirror_length $bias_length]
+        set spread [tau_spread_prediction $tables $ota $pin]
         if {$spread <= $ratio_target} break
     }
     if {$spread > $ratio_target} {
-        fail "ota: no master length up to [lindex $bias_lengths end] um holds the tail current spread within [format %.1f [expr {100 * $ratio_target}]]%"
+        fail "ota: no master length up to [lindex $bias_lengths end] um holds the tail current spread within [format %.2f [expr {100 * $ratio_target}]]%"
     }
-
-    dict create \
-        pair [dict create model $lvt w $pair_width l $length] \
-        casc [dict create model $lvt w [expr {2 * $pair_width}] l 1] \
-        mirror_bottom [dict create model $nfet w $mirror_width l $mirror_segment segments $segments] \
-        mirror_top [dict create model $nfet w $mirror_width l 1] \
-        master [dict create model $pfet w $bias_width l $bias_length] \
-        tail [dict create model $pfet w $bias_width l $bias_length] \
-        dummy [dict create model $lvt w $pair_width l 1] \
-        offset_3sigma_mv [expr {3 * $sigma}] \
-        offset_target_mv [expr {3 * $target}] \
-        tail_spread [expr {$spread}] \
-        tail_spread_target $ratio_target
+    dict merge $ota [dict create \
+        offset_3sigma_mv $best_offset offset_target_mv $target \
+        tail_spread $spread tail_spread_target $ratio_target \
+        sized_at $pin gate_um2 [ota_gate_area $ota]]
 }
 
 # Width over length of one input chain: two pair segments and a cascode in
@@ -158,45 +262,54 @@ proc ::retina::size::diffusion {w} {
 }
 
 # RECTIFIER DEVICES
-# The mirror runs in weak inversion, where dI/I = kappa dVT / UT, so the
-# chain length is the least count of segments whose Pelgrom spread holds
-# the asymmetry 3 sigma within its share of the row. The amplifier's load
-# mirrors the IBDIFF master at the ratio of their squares.
-proc ::retina::size::rectifier_devices {ibdiff kappa ut} {
-    variable avt
+# Asymmetry in %, as the row takes it: the systematic copy error plus three
+# times the spread of the copy chain's current against the diode chain's,
+# each chain its bottom segments and top device on the input's gate, at the
+# row's input current. The switch at the top of each chain is strongly on
+# and only passes the current.
+proc ::retina::size::asymmetry_prediction {tables rectifier current} {
+    variable asymmetry_systematic_pct
+    set bottom [dict remove [dict get $rectifier mirror_bottom] segments]
+    set chain [lrepeat [dict get $rectifier mirror_bottom segments] $bottom]
+    lappend chain [dict get $rectifier mirror_top]
+    expr {$asymmetry_systematic_pct + 300.0 * [::retina::mismatch::chain $tables $chain $current]}
+}
+
+# The mirror runs in weak inversion, so its segments are the shortest whose
+# asymmetry stays within its share of the row. The amplifier's load mirrors
+# the IBDIFF master at the ratio of their squares.
+proc ::retina::size::rectifier_devices {tables ibdiff} {
     variable nfet
+    variable segments
     variable asymmetry_share
     variable asymmetry_row_pct
+    variable asymmetry_current
     variable rectifier_width
-    variable rectifier_segment
-    variable rectifier_counts
+    variable rectifier_lengths
     variable rectifier_parts
 
-    foreach value [list $ibdiff $kappa $ut] {
-        if {![string is double -strict $value] || !($value > 0)} {
-            fail "rectifier: '$value' is not a positive IBDIFF, kappa or UT"
-        }
+    if {![string is double -strict $ibdiff] || !($ibdiff > 0)} {
+        fail "rectifier: '$ibdiff' is not a positive IBDIFF"
     }
     set target [expr {$asymmetry_share * $asymmetry_row_pct}]
-    foreach count $rectifier_counts {
-        set area [expr {$rectifier_width * $rectifier_segment * double($count)}]
-        set spread [expr {300.0 * $kappa / $ut * [dict get $avt $nfet] * 1e-3 * sqrt(2.0 / $area)}]
+    foreach length $rectifier_lengths {
+        set rectifier [dict merge $rectifier_parts [dict create \
+            mirror_bottom [dict create model $nfet w $rectifier_width l $length segments $segments]]]
+        set spread [asymmetry_prediction $tables $rectifier $asymmetry_current]
         if {$spread <= $target} break
     }
     if {$spread > $target} {
-        fail "rectifier: no mirror of up to [lindex $rectifier_counts end] segments holds the asymmetry 3 sigma within [format %.1f $target]%"
+        fail "rectifier: no segment length up to [lindex $rectifier_lengths end] um holds the asymmetry 3 sigma within [format %.1f $target]%"
     }
     set squares {}
     foreach part {load enable master} {
         set device [dict get $rectifier_parts $part]
         dict set squares $part [::retina::devices::squares [dict get $device w] [dict get $device l]]
     }
-    dict merge [dict create mirror_bottom [dict create model $nfet w $rectifier_width l $rectifier_segment segments $count]] \
-        $rectifier_parts \
-        [dict create \
-            amplifier_bias [expr {$ibdiff * [dict get $squares load] / [dict get $squares master]}] \
-            enable_bias [expr {$ibdiff * [dict get $squares enable] / [dict get $squares master]}] \
-            asymmetry_3sigma_pct $spread asymmetry_target_pct $target]
+    dict merge $rectifier [dict create \
+        amplifier_bias [expr {$ibdiff * [dict get $squares load] / [dict get $squares master]}] \
+        enable_bias [expr {$ibdiff * [dict get $squares enable] / [dict get $squares master]}] \
+        asymmetry_3sigma_pct $spread asymmetry_target_pct $target]
 }
 
 # Width over length of one mirror chain, its segments and top in series.
@@ -254,20 +367,22 @@ proc ::retina::size::photoreceptor_level {data photocurrent} {
     variable feedback
     set pd [::retina::devices::vgs $data [dict get $amplifier model] $ibpr \
         [dict get $amplifier w] [dict get $amplifier l] 0]
-    set vsb [expr {min($pd, 0.8)}]
+    set vsb [expr {min($pd, [::retina::devices::top_offset $data [dict get $feedback model]])}]
     set fb [::retina::devices::vgs $data [dict get $feedback model] $photocurrent \
         [dict get $feedback w] [dict get $feedback l] $vsb]
     list $pd [expr {$pd + $fb}]
 }
 
 # Tail voltage of a p-type pair whose gate sits at vin, found by fixed-point
-# iteration on the body bias (source to well at VDD).
+# iteration on the body bias (source to well at VDD), held at the highest
+# characterised offset.
 proc ::retina::size::tail_voltage {data model current w l vin} {
     set vdd [dict get $data vdd]
+    set top [::retina::devices::top_offset $data $model]
     set vsb 0.4
     for {set k 0} {$k < 30} {incr k} {
         set tail [expr {$vin + [::retina::devices::vgs $data $model $current $w $l $vsb]}]
-        set next [expr {min(max($vdd - $tail, 0.0), 0.8)}]
+        set next [expr {min(max($vdd - $tail, 0.0), $top)}]
         if {abs($next - $vsb) < 1e-6} break
         set vsb $next
     }
@@ -316,7 +431,7 @@ proc ::retina::size::ota_operating {data ota pin vin} {
     set leak_out [expr {$feed - $draw}]
 
     set tail_node [tail_voltage $data [dict get $pair model] [expr {$current / 2.0}] 1 [expr {1.0 / $squares}] $vin]
-    set vsb [expr {min(max([dict get $data vdd] - $tail_node, 0.0), 0.8)}]
+    set vsb [expr {min(max([dict get $data vdd] - $tail_node, 0.0), [::retina::devices::top_offset $data [dict get $pair model]])}]
     set gm [::retina::devices::gm $data [dict get $pair model] [expr {$current / 2.0}] 1 [expr {1.0 / $squares}] $vsb]
     dict create tail_current $current gm $gm leak_master $leak_master leak_tail $leak_tail \
         leak_out $leak_out tail_node $tail_node
@@ -430,7 +545,14 @@ proc ::retina::size::leak_check {predictions} {
 }
 
 # DESIGN
-proc ::retina::size::design {spec corners crossing data contrast} {
+# tt pin current whose tau is the spec's nominal, rounded to the pA.
+proc ::retina::size::nominal_pin {device ota units tau_ms photocurrent} {
+    set c [expr {$units * [::retina::devices::unit_cap $device]}]
+    set vin [lindex [photoreceptor_level $device $photocurrent] 1]
+    expr {round([pin_for_tau $device $ota $c [expr {$tau_ms * 1e-3}] $vin] * 1e12) * 1e-12}
+}
+
+proc ::retina::size::design {spec corners crossing data contrast tables} {
     variable unit_side
     variable half_gate_um2
     variable half_aspect
@@ -452,21 +574,35 @@ proc ::retina::size::design {spec corners crossing data contrast} {
             fail "no device data for corner $name"
         }
     }
-    set ota [ota_devices]
     set tt_name [expr {"tt" in [dict get $spec corners] ? "tt" : [lindex [dict get $spec corners] 0]}]
     set tt_data [dict get $data $tt_name]
     set unit_tt [::retina::devices::unit_cap [dict get $data $tt_name]]
     set filter_units [expr {max(1, round([dict get $spec filter_cap_pf] * 1e-12 / $unit_tt))}]
     set ratio [dict get $spec cap_ratio]
-
-    set half_w [grid [expr {sqrt($half_gate_um2 * $half_aspect)}]]
-    set half_l [grid [expr {$half_gate_um2 / $half_w}]]
-    set half [dict create model $lvt w $half_w l $half_l]
-    set ibdiff [expr {[dict get $spec output_scale_na] * 1e-9}]
-    set rectifier [rectifier_devices $ibdiff \
-        [dict get [::retina::devices::entry $tt_data $nfet] kappa] [dict get $tt_data ut]]
     set photocurrent [expr {[dict get $spec photocurrent_pa] * 1e-12}]
     lassign [dict get $spec tau_range_ms] short_ms long_ms
+
+    # OTA, sized for mismatch at the nominal pin current, which in turn
+    # follows the ota's gm; a few rounds settle it
+    variable pair_lengths
+    variable mirror_lengths
+    variable bias_lengths
+    set ota [ota_at [lindex $pair_lengths end] [lindex $mirror_lengths end] [lindex $bias_lengths end]]
+    set pin [nominal_pin $tt_data $ota $filter_units [dict get $spec tau_ms] $photocurrent]
+    for {set round 0} {$round < 4} {incr round} {
+        set ota [ota_devices $tt_data $tables $pin]
+        set next [nominal_pin $tt_data $ota $filter_units [dict get $spec tau_ms] $photocurrent]
+        if {$next == $pin} break
+        set pin $next
+    }
+    if {$next != $pin} {
+        fail "ota: the nominal pin current does not settle ([format %.3g $pin] A, then [format %.3g $next] A)"
+    }
+
+    lassign [half_size] half_w half_l
+    set half [dict create model $lvt w $half_w l $half_l]
+    set ibdiff [expr {[dict get $spec output_scale_na] * 1e-9}]
+    set rectifier [rectifier_devices $tables $ibdiff]
 
     # BIAS RANGE
     set needs {}
@@ -536,5 +672,9 @@ proc ::retina::size::design {spec corners crossing data contrast} {
         rectifier_range $ranges \
         bias [dict create ibtau $settings ibtau_needed $needs ibtau_high_at $most_at ibtau_low_at $least_at \
             ibdiff $ibdiff ibadapt $ibadapt photocurrent $photocurrent] \
-        headroom $headroom
+        headroom $headroom \
+        mismatch [dict create \
+            ota [dict create offset_mc [offset_prediction $tt_data $tables $ota $nominal]] \
+            lpf [dict create tau_matching [tau_spread_prediction $tables $ota $nominal]] \
+            rectifier [dict create symmetry_mc [dict get $rectifier asymmetry_3sigma_pct]]]
 }

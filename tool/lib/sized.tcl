@@ -68,7 +68,17 @@ proc ::retina::sized::resolve {template where database} {
             }
         }
     }
-    dict for {name device} [dict get $plan devices] {
+    if {![dict exists $plan devices]} {
+        fail "$where: the template has no devices"
+    }
+    set devices [dict get $plan devices]
+    if {[catch {dict size $devices}]} {
+        fail "$where: key devices: expected pairs of a device name and its fields"
+    }
+    dict for {name device} $devices {
+        if {[catch {dict size $device}]} {
+            fail "$where: device $name: expected pairs of a field and its value"
+        }
         dict for {key value} $device {
             if {![string match @* $value]} continue
             dict set plan devices $name $key [lookup $sizes $value $section "$where: device $name key $key"]

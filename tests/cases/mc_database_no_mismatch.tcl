@@ -1,0 +1,2 @@
+# design database written before the mismatch predictions
+photocurrent 1e-09

@@ -11,9 +11,9 @@ On a fresh machine of the project's kind, from the repository root:
     make          # characterisation, sizing, plans, netlists and layouts, into build/
     make test     # our own tests, then `signoff run` on every block
 
-`.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise).
+`.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise). `make mc` runs every mismatch row of every block with 300 fixed-seed samples through `signoff sim` and prints each figure against its limit and the tool's prediction. It is not part of CI and takes about two minutes on 8 cores.
 
-The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) in parallel, one run folder each under build/devices. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block. The last line of that run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
@@ -21,7 +21,7 @@ The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.1
 |---|---|
 | spec | the pixel's spec file, read by `retina size` |
 | plan | cell plan templates: devices and nets of each cell, with sizes named in the design database |
-| tool | `tool/retina`, the Tcl tool: `characterise`, `corners`, `size`, `plan`, `netlist`, `theory`, and `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches |
+| tool | `tool/retina`, the Tcl tool: `characterise`, `mismatch`, `corners`, `size`, `plan`, `netlist`, `theory`, `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches, and `predicted` and `mc` for the mismatch predictions |
 | layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells |
 | benches | ngspice decks that signoff runs on the extracted netlists; benches/probes holds design probes that CI does not run |
 | signoff | sign-off configurations, the locked limits and the pending list |
@@ -33,4 +33,4 @@ Built files (device data, the design database, plans, netlists, GDS, LEF, sign-o
 
 ## Status
 
-The ota, the low-pass filter and the rectifier are clean in DRC, LVS, extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists, so all three end in SIGNOFF PASS. The filter's mim_halved fault is caught by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (12.8 ms), because no bias reaches it with tau_error holding at 85 C (doc/lpf.md). The photoreceptor and the pixel pair are not built yet, and signoff/pending names every part that is still open.
+The ota, the low-pass filter and the rectifier are clean in DRC, LVS, extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists, so all three end in SIGNOFF PASS. The filter's mim_halved fault is caught by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (12.2 ms), because no bias reaches it with tau_error holding at 85 C (doc/lpf.md). The mismatch rows are predicted from the kit's own mismatch, measured at every drawn size, and the blocks are sized to the least gate area that holds them (doc/sizing.md). The photoreceptor and the pixel pair are not built yet, and signoff/pending names every part that is still open.

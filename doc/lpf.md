@@ -7,7 +7,7 @@ The low-pass filter is the ota run as a unity-gain follower into an array of MiM
 | port | kind | use |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground; VSS also holds the bottom plates |
-| IBTAU | bias current | drawn out of the pin to VSS; sets tau (5 to 135 pA) |
+| IBTAU | bias current | drawn out of the pin to VSS; sets tau (5 to 130 pA) |
 | IN | analog in | Vprout in the pixel |
 | OUT | analog out | Vprfilt, the follower's output and the array's top plate |
 
@@ -19,7 +19,7 @@ plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and 
 - The bottom plate reaches 0.72 um past the outer capm edges on every side, a keep-out ring that holds no junction. Unrelated metal 3 must stay 1.34 um from the capm (capm.11), 0.62 um past the ring.
 - The follower's feedback joins the inverting input's gate bar to the output drain on metal 1. A via stack at the output drain takes OUT up to metal 4 and across to the top plate. The ota's ground bar reaches the ring's metal 3 through metal 2.
 
-The block is 126.9 by 25.1 um (3180 um2), with the array 29.6 by 24.8 um. The ota still has a guard ring around every device and takes most of the width, so the tiler issue must shrink it to meet the 1250 um2 budget of the standalone filter.
+The block is 2584 um2 since the mismatch issue shortened the ota's chains (3180 um2 before), with the array 29.6 by 24.8 um. The ota still has a guard ring around every device and takes most of the width, so the tiler issue must shrink it to meet the 1250 um2 budget of the standalone filter.
 
 ## Leakage at hot
 
@@ -39,16 +39,17 @@ We therefore made three changes to the ota:
 - The mirror is 1 um wide, with two 1/20 segments under a 1/1 device (the kit bins nfet_01v8 no longer than 20 um). The gate area and so the offset stay as before.
 - A tied-off pfet_01v8_lvt dummy of the pair's width (gate on VDD, both terminals on IBIAS) copies the two pair sources' junctions onto the master's drain. The tail device's drain is the master's twin. The master then loses to leakage what the tail node gains, and the tail current equals the pin current at every corner. The tool's prediction counts both.
 - Master and tail are 2/16 instead of 1/8, for tau matching (below). The dummy keeps the junctions matched at the new size.
+- Since the mismatch issue the input segments are 2/12 and the mirror segments 1/12 (doc/sizing.md). The table above was run with the earlier 2/20 and 1/20 segments.
 
 The gm at 5 pA no longer depends on the mirror's junctions, so the ota's gm_error row now passes at hot (3.3%).
 
 ## Tau matching
 
-tau follows the tail current, so the master and tail mismatch sets the spread of tau. A 40-sample `signoff sim` of the follower on the schematic at 79 pA (2026-12-20) gave sigma/mean of 7.1% with the 1/8 master and tail, 3.7% at 2/16, 2.9% at 3/20 and 2.7% at 4/20. From the 1/8 figure, the pfet_01v8 threshold matching is about 4.8 mV um. The sizing now picks the shortest master of width 2 whose spread, kappa A_VT sqrt(2 / WL) / UT, stays within 75% of the 5% row. That is 2/16, with 3.6% predicted.
+tau follows the tail current, so the master and tail mismatch sets the spread of tau. A 40-sample `signoff sim` of the follower on the schematic at 79 pA (2026-12-20) gave sigma/mean of 7.1% with the 1/8 master and tail, 3.7% at 2/16, 2.9% at 3/20 and 2.7% at 4/20. The sizing picks the shortest master of width 2 whose current spread against the tail, measured on 200 mirror pairs of the kit's own mismatch models at the nominal pin current (doc/sizing.md), stays within 75% of the 5% row. That is 2/16, with 3.31% predicted at 77 pA against 3.63% over the 40 samples of sign-off and 3.56% over 300 (`make mc`, 2026-12-21).
 
 ## Benches
 
-Every deck sets the input at the photoreceptor's level, which it builds from replica devices of the database's photoreceptor models and sizes: a diode-connected amplifier at IBPR, and a feedback device at the mean photocurrent whose source copies the amplifier's gate. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. A 1 F capacitor on the level keeps the replicas' noise off the input. The tool's predictions are made at the tool's own estimate of the same level. The replica reads 58 mV above that estimate at tt and 60 mV above it at 85 C (test bench-level-1, a listed miss), because the tool scales its 2/20 reference data to the 2/2 photoreceptor devices. tau depends on the level only through the pair's body effect, so this is a small part of the tau error.
+Every deck sets the input at the photoreceptor's level, which it builds from the photoreceptor's own dc loop with the database's models and sizes: the amplifier on PD loaded by IBPR, and the feedback device from VDD into PD, which carries the mean photocurrent. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. A 1 F capacitor on the level keeps the loop's noise off the input and holds it still. The tool's predictions are made at the tool's own estimate of the same level, from device data at the 2/2 size, which lies within 2 mV of the loop at 27 and 85 C (test bench-level-1). The earlier replica, with both devices diode-connected, read 14 mV higher than the loop.
 
 | bench | deck | what it prints |
 |---|---|---|
@@ -60,30 +61,30 @@ tau_matching runs the tau bench over 40 mismatch samples at tt and judges sigma/
 
 ## Results
 
-From `signoff run signoff/lpf.toml` on the extracted netlist, run on 2026-12-20 before commit (verdict SIGNOFF PASS). Settings are 5, 79 and 135 pA. Each cell gives the measured tau and, after the slash, the tool's prediction.
+From `signoff run signoff/lpf.toml` on the extracted netlist, run on 2026-12-21 with the ota of the mismatch issue (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA. Each cell gives the measured tau and, after the slash, the tool's prediction.
 
-| corner | 5 pA (long) | 79 pA (nominal) | 135 pA (short) | worst tau_error |
+| corner | 5 pA (long) | 77 pA (nominal) | 130 pA (short) | worst tau_error |
 |---|---|---|---|---|
-| tt | 15.12 / 14.02 ms | 1.067 / 1.005 ms | 0.649 / 0.613 ms | 7.9% |
-| ss | 17.88 / 16.55 ms | 1.256 / 1.185 ms | 0.762 / 0.723 ms | 8.0% |
-| ff | 12.78 / 11.94 ms | 0.907 / 0.860 ms | 0.552 / 0.525 ms | 7.0% |
-| hot | 18.23 / 16.45 ms | 1.182 / 1.132 ms | 0.710 / 0.681 ms | 10.8% |
-| cold | 12.77 / 11.69 ms | 0.993 / 0.928 ms | 0.616 / 0.576 ms | 9.2% |
+| tt | 14.65 / 13.82 ms | 1.043 / 0.998 ms | 0.638 / 0.612 ms | 6.0% |
+| ss | 17.33 / 16.40 ms | 1.231 / 1.180 ms | 0.751 / 0.722 ms | 5.7% |
+| ff | 12.35 / 11.58 ms | 0.883 / 0.839 ms | 0.540 / 0.516 ms | 6.6% |
+| hot | 17.97 / 16.04 ms | 1.171 / 1.120 ms | 0.708 / 0.680 ms | 12.1% |
+| cold | 12.20 / 11.50 ms | 0.945 / 0.902 ms | 0.591 / 0.565 ms | 6.2% |
 
 | row | limit | result | where |
 |---|---|---|---|
-| tau_short | at most 1 ms | 0.762 ms | ss |
-| tau_long | at least 10 ms | 12.77 ms | cold |
-| tau_long_180 (stretch) | at least 180 ms | 12.77 ms, unmet | cold |
-| tau_error | at most 25% | 10.8% | hot, 5 pA |
-| tau_matching | sigma/mean at most 5% | 3.6% | tt, 40 samples |
-| output_noise | at most 1000 uV | 99.9 uV (tt 91.0) | hot |
+| tau_short | at most 1 ms | 0.751 ms | ss |
+| tau_long | at least 10 ms | 12.20 ms | cold |
+| tau_long_180 (stretch) | at least 180 ms | 12.20 ms, unmet | cold |
+| tau_error | at most 25% | 12.1% | hot, 5 pA |
+| tau_matching | sigma/mean at most 5% | 3.63% | tt, 40 samples |
+| output_noise | at most 1000 uV | 101.0 uV (tt 92.1) | hot |
 | step_overshoot | at most 5% | 0% up and down | every corner |
 
-Every measured tau lies 4 to 11% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out: extraction puts 91 fF on OUT at tt, 67 fF of it to VSS, mainly the top plate's metal 4 over the shared metal-3 plate between the units. That is 9% of the array.
+Every measured tau lies 4 to 12% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out: extraction puts 91 fF on OUT at tt, 67 fF of it to VSS, mainly the top plate's metal 4 over the shared metal-3 plate between the units. That is 9% of the array.
 
-The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 41 to 45% at every corner and setting.
+The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 44 to 48% at every corner and setting.
 
 ## The 180 ms stretch
 
-180 ms needs about 0.4 pA at typical and about 0.33 pA at cold with low capacitance. At 85 C the master's drain and dummy leak about 1.7 pA, more than such a pin current, so the master turns off and the tail current is whatever the tail node's junctions feed. The sizing refuses such a setting at hot (the master leaks more than its pin current), so no setting of the datasheet's range reaches 180 ms with tau_error holding at every corner (design review R10). In plain ngspice runs of the sign-off run's extracted netlists at 0.4 pA (not a committed bench), tau read 181.7 ms at tt and 148.7 ms at cold. At hot it read 100.3 ms, with IBTAU at 1.79 V and the output 26 mV below the input, that is, with no control left. The stretch row stays printed as unmet at 12.8 ms.
+180 ms needs about 0.4 pA at typical and about 0.33 pA at cold with low capacitance. At 85 C the master's drain and dummy leak about 1.7 pA, more than such a pin current, so the master turns off and the tail current is whatever the tail node's junctions feed. The sizing refuses such a setting at hot (the master leaks more than its pin current), so no setting of the datasheet's range reaches 180 ms with tau_error holding at every corner (design review R10). In plain ngspice runs of the sign-off run's extracted netlists at 0.4 pA (not a committed bench), tau read 181.7 ms at tt and 148.7 ms at cold. At hot it read 100.3 ms, with IBTAU at 1.79 V and the output 26 mV below the input, that is, with no control left. The stretch row stays printed as unmet (12.2 ms since the mismatch issue).

@@ -22,22 +22,22 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 | MB | pfet_01v8 | 2/16 | IBIAS, IBIAS, VDD |
 | MBD | pfet_01v8_lvt | 2/1 | IBIAS, VDD, IBIAS (tied-off dummy) |
 | MT | pfet_01v8 | 2/16 | TAIL, IBIAS, VDD |
-| MP1A, MP1S | pfet_01v8_lvt | 2/20 each | chain TAIL to SP1, gate INP |
+| MP1A, MP1S | pfet_01v8_lvt | 2/12 each | chain TAIL to SP1, gate INP |
 | MP1D | pfet_01v8_lvt | 4/1 | X, INP, SP1 |
-| MP2A, MP2S | pfet_01v8_lvt | 2/20 each | chain TAIL to SP2, gate INN |
+| MP2A, MP2S | pfet_01v8_lvt | 2/12 each | chain TAIL to SP2, gate INN |
 | MP2D | pfet_01v8_lvt | 4/1 | OUT, INN, SP2 |
-| MN1A, MN1B | nfet_01v8 | 1/20 each | chain VSS to MN1, gate X |
-| MN2A, MN2B | nfet_01v8 | 1/20 each | chain VSS to MN2, gate X |
+| MN1A, MN1B | nfet_01v8 | 1/12 each | chain VSS to MN1, gate X |
+| MN2A, MN2B | nfet_01v8 | 1/12 each | chain VSS to MN2, gate X |
 | MN1T | nfet_01v8 | 1/1 | X, X, MN1 |
 | MN2T | nfet_01v8 | 1/1 | OUT, X, MN2 |
 
-The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/16 so that their current ratio, which sets the filter's tau, spreads by about 3.6%.
+The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/16 so that their current ratio, which sets the filter's tau, spreads by about 3.3%. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
 
-All pfet wells are tied to VDD. The layout is 95.3 by 17.1 um (1632 um2), with a guard ring around every device. It is not yet tiled on a pitch, and its area is well over what the pixel's budget allows for the filter's devices, so the tiler issue must shrink it.
+All pfet wells are tied to VDD. The layout is 1225 um2 (1632 um2 with the 2/20 and 1/20 segments), with a guard ring around every device. It is not yet tiled on a pitch, and its area is well over what the pixel's budget allows for the filter's devices, so the tiler issue must shrink it.
 
 ## Benches
 
-Every bench is an ngspice deck that signoff runs on the extracted netlist at the five locked corners. The bias settings are the ends and the nominal of the IBTAU range in the design database (5, 79 and 135 pA from the current sizing), which every deck reads from build/sizing/ab_pixel.sp.
+Every bench is an ngspice deck that signoff runs on the extracted netlist at the five locked corners. The bias settings are the ends and the nominal of the IBTAU range in the design database (5, 77 and 130 pA from the current sizing), which every deck reads from build/sizing/ab_pixel.sp.
 
 | bench | deck | what it prints |
 |---|---|---|
@@ -51,17 +51,19 @@ gm is the short-circuit transconductance, read as the current into 1 F on OUT. T
 
 ## Results
 
-From `signoff run signoff/ota.toml` on the extracted netlist, run on 2026-12-20 before commit (verdict SIGNOFF PASS). Settings are 5, 79 and 135 pA.
+From `signoff run signoff/ota.toml` on the extracted netlist, run on 2026-12-21 with the 2/12 and 1/12 segments of the mismatch issue (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| dc_gain | at least 40 dB | 58.9, 62.3, 62.7 dB | 44.8 dB | hot, 5 pA |
-| offset | at most 2 mV | 0.06, 0.29, 0.49 mV | 0.64 mV | hot, 1.0 V |
-| offset_mc | 3 sigma at most 10 mV | signoff judges 5.74 mV | | tt, 0.7 V, 40 samples |
-| input_noise | at most 1000 uV | 236 uV | 285 uV | hot |
-| gm_error | at most 25% | 1.5, 2.4, 2.6% | 3.5% | ff, 135 pA |
+| dc_gain | at least 40 dB | 54.5, 57.4, 57.8 dB | 41.4 dB | hot, 5 pA |
+| offset | at most 2 mV | 0.14, 0.56, 0.91 mV | 1.22 mV | hot, 1.0 V |
+| offset_mc | 3 sigma at most 10 mV | signoff judges 7.15 mV | | tt, 0.7 V, 40 samples |
+| input_noise | at most 1000 uV | 217 uV | 259 uV | hot |
+| gm_error | at most 25% | 1.9, 2.4, 2.6% | 4.0% | hot, 5 pA |
 
-At hot and 5 pA gm is 0.059 nS against 0.061 nS predicted (3.3%). With the first, wider mirror it was 0.041 nS against 0.066 nS (38.5%), because the n+ drain junctions of the split mirror took most of each 2.5 pA branch. The follower step of `make sims` was not run again for this design.
+The shorter segments cost gain and offset: with the 2/20 and 1/20 segments the worst gain was 44.8 dB and the worst offset 0.64 mV. The gain at hot and 5 pA now keeps 1.4 dB over its row. signoff takes offset_mc as the mean plus 3 sigma. Over the 40 samples the mean is -0.88 mV and sigma 2.68 mV, so the lower side, mean less 3 sigma, reaches -8.90 mV, which is inside the row as well. Over 300 samples in `make mc` the two sides are -8.45 and +7.07 mV.
+
+At hot and 5 pA gm is 4.0% off its prediction. With the first, wider mirror it was 0.041 nS against 0.066 nS (38.5%), because the n+ drain junctions of the split mirror took most of each 2.5 pA branch. The follower step of `make sims` was not run again for this design.
 
 ## Hand and second-simulation checks
 

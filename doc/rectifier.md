@@ -2,7 +2,7 @@
 
 The rectifier takes the single-ended current of one motion term and returns its magnitude, so that the pixel can sum |S11 - S22| and the other three terms on one node. The pixel uses four. A positive input current (into IN) runs down a diode chain and is copied to OUT by a matched chain. A negative input is supplied from OUT by a pass device whose gate is driven by a one-device amplifier, so the input node stays at one level for every negative current. When the amplifier takes over, an inverter opens a switch at the top of each chain, so the diode passes nothing while the input is negative. In both halves OUT sinks the magnitude of the input.
 
-The AB sensor of "Analog VLSI Implementation of Spatio-Temporal Frequency Tuned Visual Motion Algorithms" (Section III-B) uses three-transistor current-mode absolute value circuits. We need more devices, for two reasons. In the pixel the input is driven by a low-threshold pair half from above and by the single-ending mirror from below, which at 85 C leaves the input between about 123 and 470 mV (design review S3). And the rows ask for 10% accuracy at 0.1 nA at 85 C, where one junction leaks about a picoampere. The sections below give the figures that led to this circuit.
+The AB sensor of "Analog VLSI Implementation of Spatio-Temporal Frequency Tuned Visual Motion Algorithms" (Section III-B) uses three-transistor current-mode absolute value circuits. We need more devices, for two reasons. In the pixel the input is driven by a low-threshold pair half from above and by the single-ending mirror from below, which at 85 C leaves the input between about 123 and 582 mV (design review S3). And the rows ask for 10% accuracy at 0.1 nA at 85 C, where one junction leaks about a picoampere. The sections below give the figures that led to this circuit.
 
 ## Ports
 
@@ -19,18 +19,18 @@ In the pixel, IBDIFF is the pairs' bias line, so the rectifiers add no port. Eac
 
 | devices | size | reason |
 |---|---|---|
-| diode and copy chains | two 1/20 nfet_01v8 segments, a 1/2 top and a 1/1 switch each | the segments set the copy's accuracy; the least count of 1/20 segments whose Pelgrom spread (A_VT 5.9 mV um) keeps the asymmetry 3 sigma within 80% of the 15% row (10.4% predicted); the top device holds both chains' segments at one drain voltage |
+| diode and copy chains | two 1/8 nfet_01v8 segments, a 1/2 top and a 1/1 switch each | the segments set the copy's accuracy; the shortest two segments whose asymmetry, from the measured mismatch (doc/sizing.md), stays within 80% of the 15% row (11.34% predicted); the top device holds both chains' segments at one drain voltage |
 | sense | nfet_01v8 1/2 | its trip, at the load's 50 pA, holds the input 90 to 110 mV under the diode's level at 0.1 nA |
 | pass | nfet_01v8 0.5/1 | carries up to 10 nA from OUT with its gate under 1.1 V |
 | inverter and enable load | nfet_01v8 1/1, pfet_01v8 0.5/5 at 200 pA | the enable load raises the switch gates by 0.4 V in about 20 us after the input turns positive (about 10 fF, by hand) |
 | amplifier load | pfet_01v8 0.5/20 at 50 pA | |
 | IBDIFF master | pfet_01v8 1/1 | |
 
-`retina size` writes them into the database's rectifier section. Only the chain length is computed. The other sizes come from the simulations below, because the tool's 2/20 reference data do not describe devices of 1 or 2 um length.
+`retina size` writes them into the database's rectifier section. Only the chain length is computed. The other sizes come from the simulations below. They were chosen while the tool had only 2/20 reference data, and the characterisation now covers each of them at its own size.
 
 ## Cell plan and layout
 
-plan/rectifier.tcl names the fourteen devices (the expected count of two segments is stated in the template). The mirror leaf (layout/leaf/mirror.tcl) draws both chains in one row with their switches, whose gates go down onto a metal-2 bar over the ground bar. The rectifier leaf (layout/leaf/rectifier.tcl) draws the three n-type control devices in a row beside the mirror and the three p-type devices in one well above. layout/rectifier.tcl joins them. The block is 113.9 by 8.7 um (994 um2), with 115 fF of wiring capacitance. The chains' 1/20 segments in one row set the length, and the tiler issue will fold them.
+plan/rectifier.tcl names the fourteen devices (the expected count of two segments is stated in the template). The mirror leaf (layout/leaf/mirror.tcl) draws both chains in one row with their switches, whose gates go down onto a metal-2 bar over the ground bar. The rectifier leaf (layout/leaf/rectifier.tcl) draws the three n-type control devices in a row beside the mirror and the three p-type devices in one well above. layout/rectifier.tcl joins them. The block is 575 um2 with 80 fF of wiring capacitance since the chains went to 1/8 segments (994 um2 and 115 fF with 1/20). The chains' segments in one row set the length, and the tiler issue will fold them.
 
 ## Holding the input
 
@@ -57,14 +57,14 @@ Between 0 and about 10 pA of positive input the mode is undecided: the switches 
 
 | corner | drive range, tool (mV) | diode at 2.05 nA, tool (mV) | IN at -1 nA, bench (mV) | IN at +1 nA, bench (mV) | IN at +10 nA, bench (mV) |
 |---|---|---|---|---|---|
-| tt | 103 to 772 | 494 | 279 | 468 | 577 |
-| ss | 103 to 879 | 512 | 302 | 488 | 599 |
-| ff | 103 to 629 | 476 | 256 | 447 | 556 |
-| hot | 123 to 470 | 445 | 187 | 413 | 541 |
-| cold | 80 to 1090 | 553 | 387 | 531 | 622 |
-| slow_cold | 80 to 1174 | 570 | | | |
+| tt | 103 to 836 | 457 | 279 | 434 | 536 |
+| ss | 103 to 925 | 475 | 302 | 455 | 558 |
+| ff | 103 to 741 | 440 | 256 | 413 | 515 |
+| hot | 123 to 582 | 402 | 187 | 373 | 493 |
+| cold | 80 to 1134 | 523 | 387 | 505 | 589 |
+| slow_cold | 80 to 1217 | 540 | | | |
 
-The bench's levels are from the sign-off run below. The 10 nA rows lie past the pixel's largest term, and at hot their level is over the stated range. The bench's pair half still delivers there (2.8% short before the trim), because the tool places the pair's source 26 mV low at tt and 75 mV low at 85 C against a plain ngspice run of the same half (test rectifier-range-8, a listed miss). The stated range is therefore on the safe side. During the sine the input dips to 77 mV at hot while the amplifier's output rises after each crossing into the negative half. It stays under the mirror's 123 mV for about 30 us a period (a plain ngspice run of the sign-off deck).
+The bench's levels are from the sign-off run below, with the 1/8 chains. The 10 nA rows lie past the pixel's largest term and still inside the stated range. The tool takes the pair half's source from the half's own 7.75/3.85 data, within 1.1 mV of a plain ngspice run at 27 and 85 C (test rectifier-range-8). With the 2/20 reference data it had been 75 mV low at 85 C, where the 10 nA level lay over the stated range. During the sine the input dips to 77 mV at hot while the amplifier's output rises after each crossing into the negative half. It stays under the mirror's 123 mV for about 30 us a period (a plain ngspice run of the sign-off deck with the 1/20 chains, not repeated with the 1/8 chains).
 
 ## Benches
 
@@ -80,26 +80,26 @@ The post scripts fail when a value is missing, printed twice or not a number, wh
 
 ## Results
 
-From `signoff run signoff/rectifier.toml` on the extracted netlist, run on 2026-12-20 before commit (verdict SIGNOFF PASS). Gain errors and symmetry are in %.
+From `signoff run signoff/rectifier.toml` on the extracted netlist, run on 2026-12-21 with the 1/8 chains of the mismatch issue (verdict SIGNOFF PASS). Gain errors and symmetry are in %.
 
 | corner | gain error at -0.1 / +0.1 nA | at -1 / +1 nA | at -10 / +10 nA | symmetry at 0.1 / 1 / 10 nA | mean error | dead time |
 |---|---|---|---|---|---|---|
-| tt | 0.06 / 0.68 | 0.01 / 0.42 | 0.00 / 0.33 | 0.62 / 0.41 / 0.32 | +0.26 | 309 us (9.9%) |
-| ss | 0.03 / 0.57 | 0.00 / 0.32 | 0.00 / 0.22 | 0.53 / 0.32 / 0.22 | -0.09 | 309 us (9.9%) |
-| ff | 0.11 / 0.79 | 0.01 / 0.50 | 0.00 / 0.42 | 0.68 / 0.49 / 0.42 | +0.64 | 312 us (10.0%) |
-| hot | 3.32 / 0.56 | 0.33 / 0.32 | 0.03 / 0.25 | 2.71 / 0.01 / 0.22 | +0.14 | 323 us (10.3%) |
-| cold | 0.00 / 0.92 | 0.00 / 0.58 | 0.00 / 0.43 | 0.91 / 0.58 / 0.43 | +0.97 | 274 us (8.8%) |
+| tt | 0.06 / 2.26 | 0.01 / 1.52 | 0.00 / 1.02 | 2.18 / 1.50 / 1.02 | +2.98 | 104 us (3.3%) |
+| ss | 0.03 / 1.88 | 0.00 / 1.19 | 0.00 / 0.73 | 1.83 / 1.18 / 0.72 | +2.45 | 110 us (3.5%) |
+| ff | 0.11 / 2.62 | 0.01 / 1.82 | 0.00 / 1.30 | 2.48 / 1.80 / 1.30 | +3.53 | 101 us (3.2%) |
+| hot | 3.39 / 2.09 | 0.34 / 1.32 | 0.03 / 0.87 | 1.26 / 0.98 / 0.83 | +3.53 | 74 us (2.4%) |
+| cold | 0.00 / 2.59 | 0.00 / 1.81 | 0.00 / 1.26 | 2.55 / 1.80 / 1.25 | +2.97 | 128 us (4.1%) |
 
 | row | limit | result | where |
 |---|---|---|---|
-| gain_error | at most 10% | 3.32% | hot, -0.1 nA |
-| symmetry | at most 5% | 2.71% | hot, 0.1 nA |
-| symmetry_mc | 3 sigma at most 15% | 5.79% | tt, 1 nA, 40 samples |
-| rectified_mean | at most 10% | 0.97% | cold |
+| gain_error | at most 10% | 3.39% | hot, -0.1 nA |
+| symmetry | at most 5% | 2.55% | cold, 0.1 nA |
+| symmetry_mc | 3 sigma at most 15% | 12.25% | tt, 1 nA, 40 samples |
+| rectified_mean | at most 10% | 3.53% | ff and hot |
 
 - At 85 C the junctions on IN (the diode switch's drain, the pass device's source and the drivers' drains) leak a few picoamperes, which the negative branch supplies and the positive branch loses. That is the whole of the hot row at 0.1 nA.
-- The positive branch reads 0.3 to 0.9% high at every current. The copy chain's drain sits at OUT, 0.3 to 0.6 V above the diode chain's.
-- The 40-sample spread is 1.93% at 1 nA, against 3.5% predicted with the tool's nfet_01v8 figure of 5.9 mV um. It implies about 3.3 mV um, which is the kit's own threshold mismatch coefficient for nfet_01v8 (3.356 mV um). The tool keeps 5.9, which the ota's offset sizing also uses, so its predictions stay on the safe side.
-- The rectifier_mirror fault (tests/faults/rectifier_mirror.patch: the copy chain's lower segment 1.25 um wide in the plan) is caught by the symmetry row at every corner and current, at 8.2 to 13.3%.
+- The positive branch reads 0.7 to 2.6% high at every current, and the rectified mean about 3% high. The copy chain's drain sits at OUT, 0.3 to 0.6 V above the diode chain's, and the 1/8 segments under a 1/2 top shield it less than the 1/20 segments of the first drawing did (0.3 to 0.9% high then). The shorter chains also cut the dead time from about 300 to about 100 us a period.
+- The mismatch spread is predicted from the kit's own mismatch measured at the chains' sizes (doc/sizing.md), plus the 1.88% systematic copy error that the 1/6 chains showed. The 40 samples give 12.25% (mean plus 3 sigma) against 11.34% predicted, and 300 samples in `make mc` 12.22%.
+- The rectifier_mirror fault (tests/faults/rectifier_mirror.patch: the copy chain's lower segment 1.25 um wide in the plan) is caught by the symmetry row at every corner and current, at 8.6 to 12.5%.
 
 `make sims` prints the ac bench. From runs of 2026-12-20 on the extracted netlist, the gain at 1 nA is 1.003 for a positive and 1.000 for a negative input at every corner. The -3 dB frequency is 8.1 to 11.2 kHz positive and 34 to 49 kHz negative. The output noise from 1 Hz to 1 kHz is 1.18 to 1.35 pA rms. By hand, four devices in weak inversion at 1 nA (the two chains and the driver's two devices) give sqrt(4 x 2qI x 1 kHz) = 1.13 pA of shot noise, so about 15% of the simulated noise is flicker noise and the remaining devices.

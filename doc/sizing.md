@@ -1,6 +1,6 @@
 # Characterisation and sizing
 
-The tool sizes the pixel from measured device data, not from textbook constants. `retina characterise` runs one ngspice deck per corner, `retina size` turns the spec file and the six device files into the design database build/sizing/ab_pixel.tcl, and `retina plan` writes each cell plan from its template in plan/ and the database. The netlist writer and the Magic layout read only the written plan, so the ota that signoff judges is the one the database describes.
+The tool sizes the pixel from measured device data, not from textbook constants. `retina characterise` runs one ngspice deck per corner, `retina mismatch` one deck per device type with the kit's mismatch at tt, and `retina size` turns the spec file, the six device files and the four mismatch files into the design database build/sizing/ab_pixel.tcl, and `retina plan` writes each cell plan from its template in plan/ and the database. The netlist writer and the Magic layout read only the written plan, so the ota that signoff judges is the one the database describes.
 
 ## Corners
 
@@ -12,18 +12,20 @@ Each deck loads the kit's FET section of the corner's process and swaps in the c
 
 | figure | how |
 |---|---|
-| kappa, I0 | least-squares line of ln ID against VGS over IC 1e-4 to 3e-3, at the reference size 2/20 with VDS = VDD/2 |
+| kappa, I0 | least-squares line of ln ID against VGS over IC 1e-4 to 3e-3, at the reference size 2/20 and at every drawn size, with VDS = VDD/2 |
 | specific current | the current per square where gm/ID has fallen to 2/(1 + sqrt 5) of its peak (IC = 1 in EKV), from a running median of five steps |
-| gm/ID against IC | on a fixed grid from IC 1e-4 to 10, at body offsets of 0, 0.4 and 0.8 V |
+| gm/ID against IC | on a fixed grid from IC 1e-4 to 10, at body offsets of 0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V |
 | junction leakage per um2 and per um | drain current less source current of three off devices whose drains differ only in area or only in perimeter, at VDD/2 reverse bias |
 | zero-gate channel current | source current of the first of those devices |
 | MiM unit | one 4 x 4 um cap_mim_m3_1 driven at 1 MHz |
 
-The channel current is read at the source, and a twin device with its drain on its source carries the junction current alone, which is subtracted. A sweep is used only where the channel current stands 100 times above that junction floor. At a body offset where too little remains (pfet_01v8 at 0.4 and 0.8 V, not used by any tail or pair) the offset is marked missing, and any lookup there fails.
+The channel current is read at the source, and a twin device with its drain on its source carries the junction current alone, which is subtracted. A sweep is used only where the channel current stands 100 times above that junction floor. At a body offset where too little remains (pfet_01v8 above 0 V, not used by any tail or pair) the offset is marked missing, and any lookup there fails. A p-type pair's source sits up to about 1.1 V under its well at 85 C, so the offsets reach 1.4 V, and the tail-voltage iteration holds the body bias at that top offset.
+
+Every size that the sizing can write into the database is swept too: its candidate lengths and its fixed sizes, 32 in all, listed by `::retina::size::drawn`, and any fixed transistor size that a plan template names. Lookups take the device's own size, and the 2/20 reference data stay for sizes not drawn, such as the equivalent device of a series chain. Scaling the 2/20 data had put the photoreceptor's level 58 mV and the pair half's source 26 to 75 mV low. With the own-size data the tool's level lies within 2 mV of the photoreceptor's dc loop at 27 and 85 C (test bench-level-1), and the pair half's source within 1.1 mV of a plain ngspice run (test rectifier-range-8).
 
 ## Device data
 
-From `make devices`, run on 2026-12-20. Each corner takes 0.8 to 1.4 s on one core. I0 is per square at VGS = 0, and leakage is at VDD/2 reverse bias.
+From `make devices`, run on 2026-12-20 at the reference size. A corner takes about 14 s on one core with all the drawn sizes. I0 is per square at VGS = 0, and leakage is at VDD/2 reverse bias.
 
 | corner | device | kappa | I0 (A) | leakage (A/um2) | leakage (A/um) |
 |---|---|---|---|---|---|
@@ -54,19 +56,78 @@ From `make devices`, run on 2026-12-20. Each corner takes 0.8 to 1.4 s on one co
 
 The MiM unit is 34.45 fF at tt, hot and cold, 40.18 fF at ss and slow_cold (high C) and 29.27 fF at ff (low C). At cold the junction current is below what the printed digits resolve, so the leakage is taken as zero there.
 
+## Mismatch
+
+The mismatch rows are predicted from the kit's own mismatch, sampled with the same combined continuous models that signoff loads (section tt_mm, whose per-instance terms are vth0 and tox). The kit's older model set under libs.tech/ngspice has other mismatch files, which those models do not use (design review M4).
+
+`retina mismatch` builds one deck for each device type at tt. For every drawn size it holds 200 mirror pairs: the first device is diode-connected on a current, the second shares its gate and has its drain held at the first one's drain voltage, so the ratio of their currents holds mismatch alone. Every instance draws its own sample (seed 1), and one dc sweep steps all pairs through 3.2 pA to 10 nA in half decades. The stored figure is the standard deviation of ln(I2 / I1), a pair's spread, by size and current. Currents above IC 3 at a size are left out. Below threshold the spread is kappa dVT / UT, so it falls slowly with the current as the inversion level rises (design review M3).
+
+Each spread is checked against the model card's own vth0 term, gm/ID at that size and current times A sqrt(2 / WL), with A from continuous/models_global.spice (3.356, 5.856, 10.89 and 5.456 mV um for nfet_01v8, pfet_01v8, pfet_01v8_lvt and nfet_01v8_lvt) and the size product by which the kit multiplies the nfet_01v8 threshold shift (1.21 at 1/20). A spread more than three standard errors (15% at 200 pairs) plus 10% from that figure stops the run, which catches mismatch left off, a shared sample or a slip of sqrt 2. The measured spreads run 0.80 to 1.19 of the model card. pfet_01v8_lvt sits lowest, about 9% under on average, and a 0.5/1 nfet_01v8 highest. Test mismatch-card-8 repeats the comparison by hand for pfet_01v8 2/16 at 100 pA (1.04).
+
+Spreads in % from `make devices`, run on 2026-12-21, with their ratio to the model card at 100 pA:
+
+| device | W/L | 32 pA | 100 pA | 1 nA | against the card |
+|---|---|---|---|---|---|
+| nfet_01v8 | 1/1 | 16.63 | 16.50 | 15.94 | 0.94 |
+| nfet_01v8 | 1/2 | 12.19 | 12.09 | 11.67 | 1.05 |
+| nfet_01v8 | 1/4 | 7.13 | 7.07 | 6.79 | 0.94 |
+| nfet_01v8 | 1/6 | 6.02 | 5.95 | 5.68 | 0.98 |
+| nfet_01v8 | 1/8 | 4.88 | 4.81 | 4.57 | 0.92 |
+| nfet_01v8 | 1/12 | 4.18 | 4.11 | 3.88 | 0.98 |
+| nfet_01v8 | 1/20 | 3.28 | 3.22 | 3.02 | 1.00 |
+| pfet_01v8 | 2/8 | 5.16 | 4.64 | 3.64 | 0.98 |
+| pfet_01v8 | 2/12 | 4.19 | 3.73 | 2.98 | 1.01 |
+| pfet_01v8 | 2/16 | 3.64 | 3.21 | | 1.04 |
+| pfet_01v8 | 2/20 | 3.08 | 2.71 | | 1.00 |
+| pfet_01v8_lvt | 2/1 | 26.07 | 25.76 | 24.34 | 0.99 |
+| pfet_01v8_lvt | 4/1 | 17.11 | 16.94 | 16.12 | 0.87 |
+| pfet_01v8_lvt | 2/8 | 9.00 | 8.56 | 7.28 | 0.91 |
+| pfet_01v8_lvt | 2/12 | 6.96 | 6.57 | 5.55 | 0.88 |
+| pfet_01v8_lvt | 2/20 | 5.73 | 5.34 | 4.50 | 0.95 |
+| pfet_01v8_lvt | 7.75/3.85 | 6.67 | 6.53 | 5.98 | 0.88 |
+| nfet_01v8_lvt | 2/2 | 12.98 | 12.89 | 12.48 | 1.06 |
+
+The other drawn sizes are in build/devices/mismatch-MODEL.tcl. With 200 pairs one spread is known to about 5%, which is as large as the step between neighbouring lengths (pfet_01v8_lvt 2/15 reads lower than 2/20).
+
+A series chain on one gate, such as the ota's input chain or a rectifier chain, behaves below threshold as one device whose specific current is the series sum of its segments'. Each segment's spread is then weighted by its share of the chain's squares, all at the chain's current, and the weighted spreads add in quadrature. The predictions are:
+
+| row | prediction |
+|---|---|
+| ota offset_mc | 3 times the quadrature sum of the input chain's and the mirror chain's spreads at half the nominal pin current, over the pair segment's gm/ID at zero body bias |
+| lpf tau_matching | the master's spread against the tail at the nominal pin current, because tau goes as 1 / gm and gm as the tail current |
+| rectifier symmetry_mc | 1.88% of systematic copy error plus 3 times the chain's spread at 1 nA |
+
+signoff takes a 3sigma figure as the mean plus 3 sigma. The rectifier's copy chain sits at another drain voltage than the diode chain, which leaves a mean asymmetry of 1.5 to 1.9% without mismatch, so its prediction adds the figure measured on the 1/6 chains (1.88% without mismatch at tt and 1 nA). The tool does not predict that term. The ota's mean offset over 300 samples is -0.69 mV, which lowers signoff's figure.
+
+| row | limit | prediction | 40 samples (`signoff run`) | ratio | 300 samples (`make mc`) | ratio |
+|---|---|---|---|---|---|---|
+| ota offset_mc | 10 mV | 6.73 mV | 7.15 mV | 0.94 | 7.07 mV | 0.95 |
+| lpf tau_matching | 0.05 | 0.0331 | 0.0363 | 0.91 | 0.0356 | 0.93 |
+| rectifier symmetry_mc | 15% | 11.34% | 12.25% | 0.93 | 12.22% | 0.93 |
+
+Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 45 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%, and the model card's figures through the same chain weights give 10.02%, so about 8% of the gap is in the chain weights and the rest in the sampling of the stored spreads.
+
+Gate area of the blocks before and after, with the box from `signoff run` (cell area) and a guard ring around every device in both:
+
+| block | gate before (um2) | gate after (um2) | box before (um2) | box after (um2) |
+|---|---|---|---|---|
+| ota | 316 | 220 | 1632 | 1225 |
+| lpf (ota and 29 units) | 316 | 220 | 3180 | 2584 |
+| rectifier | 103 | 55 | 994 | 575 |
+
 ## Design database
 
 | item | value | reason |
 |---|---|---|
-| ota input chains | two 2/20 pfet_01v8_lvt segments under a 4/1 cascode | shortest segment of 10, 15, 20, 25, 30 and 40 um whose Pelgrom offset 3 sigma (10.9 and 5.9 mV um) is within 7 mV, 70% of the 10 mV row; it gives 6.5 mV |
-| ota mirror | two 1/20 nfet_01v8 segments under a 1/1 nfet_01v8 | the gate area of one pair segment, 1 um wide to keep its n+ junctions small at 85 C (doc/lpf.md); the kit bins nfet_01v8 no longer than 20 um |
-| ota master and tail | 2/16 pfet_01v8, and a 2/1 pfet_01v8_lvt dummy on the master's drain | the shortest length at width 2 whose current ratio spread, kappa A_VT sqrt(2 / WL) / UT with A_VT 4.8 mV um, is within 75% of the 5% tau matching row (3.6%); the dummy copies the pair sources' junctions onto the bias node |
+| ota input chains | two 2/12 pfet_01v8_lvt segments under a 4/1 cascode | the pair and mirror lengths of least gate area whose offset 3 sigma, predicted from the measured pair spreads (below), is within 7 mV, 70% of the 10 mV row; it gives 6.73 mV |
+| ota mirror | two 1/12 nfet_01v8 segments under a 1/1 nfet_01v8 | chosen with the input chains; 1 um wide to keep its n+ junctions small at 85 C (doc/lpf.md); the kit bins nfet_01v8 no longer than 20 um, and the template is drawn for two segments |
+| ota master and tail | 2/16 pfet_01v8, and a 2/1 pfet_01v8_lvt dummy on the master's drain | the shortest length at width 2 whose measured current spread at the nominal pin current is within 75% of the 5% tau matching row (3.31% against 3.75%); the dummy copies the pair sources' junctions onto the bias node |
 | filter | 29 MiM units (1.0 pF at tt) | the spec's filter_cap_pf |
 | photoreceptor | 1 coupling and 15 ground units, 2/2 nfet_01v8_lvt amplifier and feedback, IBPR 10 nA | low-threshold devices keep Vprout at 0.79 V at slow and cold |
 | pair halves | 7.75/3.85 pfet_01v8_lvt | 30 um2 of gate from the area table, W/L 2 |
-| rectifier chains | two 1/20 nfet_01v8 segments under a 1/2 top and a 1/1 switch | the least count of 1 um wide 1/20 segments whose Pelgrom asymmetry 3 sigma, 300 kappa A_VT sqrt(2 / WL) / UT with A_VT 5.9 mV um, is within 80% of the 15% row (10.4% at tt); the other rectifier devices are fixed sizes from simulation (doc/rectifier.md) |
+| rectifier chains | two 1/8 nfet_01v8 segments under a 1/2 top and a 1/1 switch | the shortest segments, two of them as the template is drawn, whose asymmetry at 1 nA (1.88% of systematic copy error plus 3 sigma from the measured spreads) is within 80% of the 15% row (11.34% against 12%); the other rectifier devices are fixed sizes from simulation (doc/rectifier.md) |
 | rectifier bias | 50 pA amplifier load, 200 pA enable load | IBDIFF through pfet_01v8 0.5/20 and 0.5/5 mirrors of a 1/1 master |
-| IBTAU | 5, 79 and 135 pA | 1.4 times the highest current for 1 ms (95 pA at ss) and the lowest for 10 ms (5.9 pA at cold) over 1.1, rounded; 79 pA gives 1 ms at tt |
+| IBTAU | 5, 77 and 130 pA | 1.4 times the highest current for 1 ms (92 pA at ss) and the lowest for 10 ms (5.8 pA at cold) over 1.1, rounded; 77 pA gives 1 ms at tt. The ota is sized at this nominal current, which itself follows from the ota's gm, so the sizing repeats until the rounded current settles |
 | IBDIFF | 2 nA | the spec's output_scale_na |
 | IBADAPT | 0.15 pA | tau_a at least 1.5 times 3 ms at every corner |
 
@@ -74,12 +135,12 @@ The sizing stops, and writes nothing, when a tail keeps less than 4 UT + 50 mV w
 
 | corner | Vprout (V) | swing (mV) | ota tail (mV) | pair tail (mV) | 4 UT + 50 mV |
 |---|---|---|---|---|---|
-| tt | 0.587 | 104 | 698 | 731 | 153 |
-| ss | 0.633 | 96 | 446 | 479 | 153 |
-| ff | 0.540 | 114 | 980 | 1021 | 153 |
-| hot | 0.452 | 124 | 913 | 959 | 173 |
-| cold | 0.743 | 81 | 464 | 495 | 130 |
-| slow_cold | 0.789 | 75 | 216 | 246 | 130 |
+| tt | 0.632 | 104 | 677 | 687 | 153 |
+| ss | 0.682 | 96 | 423 | 434 | 153 |
+| ff | 0.583 | 114 | 934 | 943 | 153 |
+| hot | 0.497 | 124 | 877 | 887 | 173 |
+| cold | 0.789 | 81 | 442 | 453 | 130 |
+| slow_cold | 0.838 | 75 | 191 | 202 | 130 |
 
 With nfet_01v8 in the photoreceptor Vprout reached 1.03 V at slow and cold, and the sizing stopped with -21 mV on the ota tail. That is the R1 failure moved from the pairs to the filter, so the photoreceptor issue inherits the low-threshold devices.
 
@@ -87,36 +148,36 @@ The sizing also states the range in which the pixel's drivers can hold a rectifi
 
 | corner | drive range (mV) | diode chain at 2.05 nA (mV) |
 |---|---|---|
-| tt | 103 to 772 | 494 |
-| ss | 103 to 879 | 512 |
-| ff | 103 to 629 | 476 |
-| hot | 123 to 470 | 445 |
-| cold | 80 to 1090 | 553 |
-| slow_cold | 80 to 1174 | 570 |
+| tt | 103 to 836 | 457 |
+| ss | 103 to 925 | 475 |
+| ff | 103 to 741 | 440 |
+| hot | 123 to 582 | 402 |
+| cold | 80 to 1134 | 523 |
+| slow_cold | 80 to 1217 | 540 |
 
-The pair half's source comes from the 2/20 data scaled to the 7.75/3.85 half and lies 26 mV (tt) and 75 mV (85 C) under a plain ngspice run of the half, so the top of the range is conservative (test rectifier-range-8, a listed miss).
+The pair half's source comes from the half's own 7.75/3.85 data and lies within 1.1 mV of a plain ngspice run of the half at 27 and 85 C (test rectifier-range-8). The 2/20 data had put it 26 and 75 mV low. The diode chain sits lower than before because its segments are 1/8 instead of 1/20.
 
 ## Predictions
 
 | figure | model |
 |---|---|
-| ota gm | gm/ID of the input chain (summed squares, 1/20.25) at its IC and body bias, times half the tail current that remains after node leakage; below the table's lowest IC gm/ID keeps its weak-inversion value |
+| ota gm | gm/ID of the input chain (summed squares, 1/12.25) at its IC and body bias, times half the tail current that remains after node leakage; below the table's lowest IC gm/ID keeps its weak-inversion value |
 | tau | C / gm at the photoreceptor level, with and without leakage |
 | tail current after leakage | (pin current less the junctions of the master's drain and its dummy) times the mirror ratio, plus the junctions on the tail node |
 | tau_a | C_couple UT / (IBADAPT - I_leak), with the leakage of a minimum p+ terminal at 10 mV of residual bias |
 | tuning | A.11 at six temporal frequencies from 0.25 / tau to 8 / tau, h1 from tau_a and h2, phi2 from tau, normalised to its peak |
 
-The database from `make sizing` (2026-12-20, with the ota of the filter issue) predicts, at 5, 79 and 135 pA:
+The database from `make sizing` (2026-12-21, with the ota of the mismatch issue) predicts, at 5, 77 and 130 pA:
 
 | corner | ota gm (nS) | tau (ms) | tau_a (ms) | tuning peak (Hz) |
 |---|---|---|---|---|
-| tt | 0.071, 0.99, 1.62 | 14.0, 1.00, 0.61 | 5.8 | 197 |
-| ss | 0.070, 0.98, 1.61 | 16.6, 1.19, 0.72 | 6.8 | 167 |
-| ff | 0.071, 0.99, 1.62 | 11.9, 0.86, 0.53 | 4.9 | 230 |
-| hot | 0.061, 0.88, 1.47 | 16.5, 1.13, 0.68 | 22.3 | 172 |
-| cold | 0.086, 1.08, 1.74 | 11.7, 0.93, 0.58 | 4.5 | 215 |
+| tt | 0.072, 0.997, 1.63 | 13.8, 1.00, 0.61 | 5.8 | 199 |
+| ss | 0.071, 0.986, 1.61 | 16.4, 1.18, 0.72 | 6.8 | 168 |
+| ff | 0.073, 1.006, 1.64 | 11.6, 0.84, 0.52 | 4.9 | 236 |
+| hot | 0.062, 0.882, 1.45 | 16.0, 1.12, 0.68 | 22.3 | 174 |
+| cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.5 | 221 |
 
-With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the extracted ota (`signoff run signoff/ota.toml`, 2026-12-20, before commit) the error is within 3.6% at every corner and setting. The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
+With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the extracted ota (`signoff run signoff/ota.toml`, 2026-12-21, before commit) the error is within 4.0% at every corner and setting. The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
 
 ## Checks against a second method
 
@@ -125,13 +186,16 @@ With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (
 | kappa | two points of the raw tt sweep | within 3% | fit-real-1 |
 | gm | kappa I / (2 UT) with the characterised kappa | within 15% | predict-gm-1 |
 | tau without leakage | C 2 UT / (kappa I) at tt, 79 pA | within 10% | predict-tau-1 |
-| tau with leakage | the same with the tail current after the junctions, at hot, 5 pA | within 10% | predict-tau-2 |
+| tau with leakage | the same with the tail current after the junctions and kappa at the tail's body bias, at hot, 5 pA | within 10% | predict-tau-2 |
 | MiM unit | `signoff sim` of benches/mim_unit.sp at ss and ff | within 1% | size-mim-ss, size-mim-ff |
 | ota tail headroom | the dc bench's tail_headroom_mv at tt, 1.0 V | within 10% | size-headroom-7 |
-| offset 3 sigma | Pelgrom computed in the test | exact | size-ota-4 |
-| tail current spread | Pelgrom computed in the test | exact | size-master-1 |
+| offset 3 sigma | derived in the test from the stored pair spreads | exact | size-ota-6 |
+| tau spread | the stored 2/16 spread at the pin current, in the test | exact | size-master-4 |
 | tau with leakage and the dummy | the tail current by hand, equal to the pin current | within 2% | predict-tau-3 |
-| rectifier asymmetry 3 sigma | Pelgrom computed in the test | exact | rectifier-size-1 |
+| rectifier asymmetry | derived in the test from the stored pair spreads | exact | rectifier-size-1, rectifier-size-7 |
+| rectifier chains' 3 sigma | plain ngspice Monte Carlo of 200 chain pairs at 1 nA | within the sampling bound (25%); 10.98% against 9.46% | mismatch-chain-2 |
+| pair spread | the model card's vth0 term times gm/ID, pfet_01v8 2/16 at 100 pA, by hand | within the sampling bound; 1.04 | mismatch-card-8 |
+| photoreceptor level | the photoreceptor's dc loop in plain ngspice at 27 and 85 C | within 10 mV (2 mV seen) | bench-level-1 |
 | rectifier bias currents | IBDIFF times the ratio of squares, by hand | exact | rectifier-size-5 |
 | rectifier diode level at IBDIFF | plain ngspice run of the chain at 27 and 85 C | within 15 mV | rectifier-range-7 |
-| pair half's source in the drive range | plain ngspice run of the half at 27 and 85 C | within 15 mV; fails at 85 C by 75 mV, a listed miss | rectifier-range-8 |
+| pair half's source in the drive range | plain ngspice run of the half at 27 and 85 C | within 15 mV (1.1 mV seen) | rectifier-range-8 |
