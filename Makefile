@@ -38,12 +38,19 @@ plans: $(PLANS)
 netlists: $(NETLISTS)
 layouts: $(GDS) $(LEFS)
 
+# The list of models and sizes to characterise changes its time only when
+# its text changes, so a template edit that keeps the list (a fault patch)
+# does not characterise every corner again.
+SWEEPS := build/devices/sweeps.txt
+$(SWEEPS): $(TOOL) $(TEMPLATES)
+	tclsh tool/retina sweeps $@ $(TEMPLATES)
+
 # one ngspice run and one run folder for each corner
-build/devices/%.tcl: $(TOOL) $(LIMITS) $(TEMPLATES)
+build/devices/%.tcl: $(TOOL) $(LIMITS) $(SWEEPS)
 	tclsh tool/retina characterise $* $(LIMITS) build/devices $(TEMPLATES)
 
 # one run folder for each device type; gm/ID for the model card comes from tt
-build/devices/mismatch-%.tcl: build/devices/tt.tcl $(TOOL) $(LIMITS) $(TEMPLATES)
+build/devices/mismatch-%.tcl: build/devices/tt.tcl $(TOOL) $(LIMITS) $(SWEEPS)
 	tclsh tool/retina mismatch $* $(LIMITS) build/devices $(TEMPLATES)
 
 $(DATABASE): $(SPEC) $(LIMITS) $(DEVICES) $(MISMATCH) $(TOOL)

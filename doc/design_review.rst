@@ -309,16 +309,18 @@ from ``make devices``, ``signoff run`` and ``make mc`` of 2026-12-21
        and the dense tiler's density before the motion unit is filed.
      - The resized gate areas are 220 um2 for the ota and 55 um2 for a
        rectifier (316 and 103 before). With the photoreceptor core at about
-       50 um2 and the motion unit at about 1110 um2 (sixteen 30 um2 pair
-       halves, their dummies and tails, four single-ending mirrors, four
-       rectifiers and the summing mirror, none of it drawn yet), the pixel
-       holds about 1380 um2 of gate. At today's drawn density (5.6 um2 of
-       box per um2 of gate for the ota, 10.5 for the rectifier) that is
-       about 8800 um2 before the MiM array and routing, so about 10800 um2
-       in all. At a box of twice the gate area it is about 2770 um2, which
-       with the 1350 um2 array and 650 um2 of routing makes about 4770 um2
-       against 5000. The tiler issue must therefore reach about half the
-       gate area in box, and ``retina area`` there restates the budgets.
+       50 um2 and the motion unit at about 1150 um2 (sixteen 30 um2 pair
+       halves, 7.75/1 dummies, four 2/16 tails, four single-ending mirrors
+       and the summing mirror drawn like the rectifier chains, four
+       rectifiers and the masters, none of it sized or drawn yet), the
+       pixel holds about 1420 um2 of gate (about 1940 um2 with the earlier
+       sizes). At today's drawn density (5.6 um2 of box per um2 of gate for
+       the ota, 10.5 for the rectifier) that is about 9000 um2 before the
+       MiM array and routing, so about 11000 um2 in all. At a box of twice
+       the gate area it is about 2830 um2, which with the 1350 um2 array
+       and 650 um2 of routing makes about 4830 um2 against 5000. The tiler
+       issue must therefore reach about twice the gate area in box, and
+       ``retina area`` there restates the budgets.
    * - M3
      - One figure per size cannot describe subthreshold matching, because a
        pair's spread is kappa dVT / UT and moves with the inversion level.

@@ -111,6 +111,32 @@ test characterise-sizes-6 {the tt data hold every drawn size at its own size} -b
     set missing
 } -result {}
 
+test characterise-sweeps-1 {retina sweeps keeps the file and its time when the list is unchanged, and rewrites it on a change} -body {
+    set output [file join [temporaryDirectory] sweeps.txt]
+    file delete $output
+    set retina [file join $::root tool retina]
+    set plan [makeFile "devices {A {model sky130_fd_pr__nfet_01v8 w 3 l 7}}" sweeps_plan.tcl]
+    exec tclsh $retina sweeps $output $plan
+    file mtime $output 1000
+    exec tclsh $retina sweeps $output $plan
+    set kept [file mtime $output]
+    makeFile "devices {A {model sky130_fd_pr__nfet_01v8 w 3 l 9}}" sweeps_plan.tcl
+    exec tclsh $retina sweeps $output $plan
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    list $kept [expr {[file mtime $output] > 1000}] [string match {*sky130_fd_pr__nfet_01v8 3 9*} $text] \
+        [string match {*sky130_fd_pr__nfet_01v8 3 7*} $text]
+} -result {1000 1 1 0}
+
+test characterise-sweeps-2 {a garbled template stops retina sweeps and writes nothing} -body {
+    set output [file join [temporaryDirectory] sweeps_garbled.txt]
+    file delete $output
+    set status [catch {exec tclsh [file join $::root tool retina] sweeps $output \
+        [file join $::root tests cases plan_garbled.tcl] 2>@1} message]
+    list $status [file exists $output]
+} -result {1 0}
+
 # RUN OUTPUT
 
 test characterise-collect-1 {the tt run folder reads} -body {

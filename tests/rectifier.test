@@ -377,6 +377,23 @@ test rectifier-range-8 {the pair half's source at IBDIFF/2 lies within 15 mV of 
     set result
 } -result {1 1}
 
+# The sizing adds a systematic copy error that it does not predict: the
+# figure measured on the 1/6 chains stands in for every length. This case
+# asks that it follow the chosen chains, against the dc bench at tt and
+# 1 nA on the schematic; asymmetry as the row defines it.
+test rectifier-systematic-1 {the systematic asymmetry in the prediction lies within 10% of the dc bench's at tt and 1 nA} -body {
+    set saved $::netlist
+    set ::netlist [file join $::root build cells rectifier.spice]
+    set status [catch {run_deck [file join $::root benches rectifier_dc.sp] 27 input_na=1.0} figures]
+    set ::netlist $saved
+    if {$status} { error $figures }
+    set positive [dict get $figures output_positive_na]
+    set negative [dict get $figures output_negative_na]
+    set bench [expr {200.0 * ($positive - $negative) / ($positive + $negative)}]
+    set tool $::retina::size::asymmetry_systematic_pct
+    list [expr {abs($tool - $bench) <= 0.1 * $bench}] [format %.2f $bench] $tool
+} -match glob -result {1 * *}
+
 # CELL PLAN
 
 test rectifier-plan-1 {the plan gives fourteen devices, the mirror segments at the database's size} -body {

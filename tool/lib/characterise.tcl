@@ -243,19 +243,26 @@ proc ::retina::characterise::sweeps {models sizes} {
 }
 
 # RUN
-proc ::retina::characterise::run {name corner kit models sizes folder} {
+# One ngspice run of a deck in a fresh folder of its own, on one thread;
+# gives the run's status and message.
+proc ::retina::characterise::ngspice_run {folder text} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
     set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [deck $name $corner $kit $models $sizes]
+    puts -nonewline $channel $text
     close $channel
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
     cd $here
+    list $status $message
+}
+
+proc ::retina::characterise::run {name corner kit models sizes folder} {
+    lassign [ngspice_run $folder [deck $name $corner $kit $models $sizes]] status message
     if {$status} {
         fail $name "ngspice failed: [string range $message 0 300] (log in $folder/run.log)"
     }

@@ -197,18 +197,7 @@ proc ::retina::mismatch::deck {model corner kit sizes} {
 }
 
 proc ::retina::mismatch::run {model corner kit sizes folder} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [deck $model $corner $kit $sizes]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    cd $here
+    lassign [::retina::characterise::ngspice_run $folder [deck $model $corner $kit $sizes]] status message
     if {$status} {
         fail "$model: ngspice failed: [string range $message 0 300] (log in $folder/run.log)"
     }

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, from the repository root:
     make          # characterisation, sizing, plans, netlists and layouts, into build/
     make test     # our own tests, then `signoff run` on every block
 
-`.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise). `make mc` runs every mismatch row of every block with 300 fixed-seed samples through `signoff sim` and prints each figure against its limit and the tool's prediction. It is not part of CI and takes about two minutes on 8 cores.
+`.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise). `make mc` runs every mismatch row of every block with 300 fixed-seed samples through `signoff sim` and prints each figure against its limit and the tool's prediction. It is not part of CI and takes about a minute and a half on 8 cores.
 
 The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 

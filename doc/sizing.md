@@ -4,7 +4,7 @@ The tool sizes the pixel from measured device data, not from textbook constants.
 
 ## Corners
 
-The corners come from the locked limits (signoff/ab_pair.limits.toml), read through one tomllib line in python3. The spec file names the corners it wants, and a name the limits lack stops the tool. The slow-and-cold crossing (design review R1) is built from the locked corners as well: process, supply and passives of the lowest-supply ss corner and the temperature of the coldest corner, which gives ss, 1.62 V, -40 C with high R and C.
+The corners come from the locked limits (signoff/ab_pair.limits.toml), read through a short tomllib conversion in python3, which also passes the TOML type of every corner value, so a quoted number such as vdd = "1.8" is refused. The spec file names the corners it wants, and a name the limits lack stops the tool. The slow-and-cold crossing (design review R1) is built from the locked corners as well: process, supply and passives of the lowest-supply ss corner and the temperature of the coldest corner, which gives ss, 1.62 V, -40 C with high R and C.
 
 Each deck loads the kit's FET section of the corner's process and swaps in the corner's own resistor and capacitor parameter files, because the kit's ss and ff sections carry typical passives (design review R4). The deck sets gmin = 1e-15 and runs on one thread.
 
@@ -105,7 +105,7 @@ signoff takes a 3sigma figure as the mean plus 3 sigma. The rectifier's copy cha
 | lpf tau_matching | 0.05 | 0.0331 | 0.0363 | 0.91 | 0.0356 | 0.93 |
 | rectifier symmetry_mc | 15% | 11.34% | 12.25% | 0.93 | 12.22% | 0.93 |
 
-Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 45 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%, and the model card's figures through the same chain weights give 10.02%, so about 8% of the gap is in the chain weights and the rest in the sampling of the stored spreads.
+Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 26 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%, and the model card's figures through the same chain weights give 10.02%, so about 8% of the gap is in the chain weights and the rest in the sampling of the stored spreads.
 
 Gate area of the blocks before and after, with the box from `signoff run` (cell area) and a guard ring around every device in both:
 
