@@ -105,7 +105,7 @@ signoff takes a 3sigma figure as the mean plus 3 sigma. The rectifier's copy cha
 | lpf tau_matching | 0.05 | 0.0331 | 0.0363 | 0.91 | 0.0356 | 0.93 |
 | rectifier symmetry_mc | 15% | 11.34% | 12.25% | 0.93 | 12.22% | 0.93 |
 
-Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 26 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%, and the model card's figures through the same chain weights give 10.02%, so about 8% of the gap is in the chain weights and the rest in the sampling of the stored spreads.
+Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 26 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%. benches/probes/chain_mismatch.tcl (run of 2026-12-21, 1000 pairs each, not part of CI) puts the 1/8 segment's spread at 1 nA at 4.99% against the 4.57% stored from 200 pairs, and the chain's spread at 1.05 times the squares-weighted sum of its segments'. Most of the gap is therefore the 5% sampling error of the stored spreads, which happens to read low at 1/8, and about 5% lies in the chain weights.
 
 Gate area of the blocks before and after, with the box from `signoff run` (cell area) and a guard ring around every device in both:
 
