@@ -175,8 +175,8 @@ proc ::retina::size::ota_gate_area {ota} {
 
 # Follower offset 3 sigma in mV: the spreads of the input chains and of the
 # mirror chains, each at half the pin current, referred to the input by the
-# pair segment's gm/ID. The pair's source sits above its well in the block,
-# which raises gm/ID, so gm/ID at zero body bias errs on the high side.
+# pair segment's gm/ID. The pair's source sits below its well in the block,
+# which raises gm/ID, so gm/ID at zero body bias errs low and the offset high.
 proc ::retina::size::offset_prediction {data tables ota pin} {
     set half [expr {$pin / 2.0}]
     set pair [dict get $ota pair]
