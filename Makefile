@@ -27,7 +27,7 @@ DEVICES := $(addprefix build/devices/,$(addsuffix .tcl,$(CORNERS)))
 MODELS := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
 MISMATCH := $(addprefix build/devices/mismatch-,$(addsuffix .tcl,$(MODELS)))
 
-.PHONY: all devices sizing plans netlists layouts test tests theory signoff sims mc clean
+.PHONY: all devices sizing plans netlists layouts test tests theory signoff area sims mc clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -83,14 +83,22 @@ theory:
 	tclsh tool/retina theory
 
 # A verdict other than PASS or OPEN, or no verdict at all, fails the target,
-# and so does a mismatch prediction under 0.75 of its 40-sample figure.
+# and so does a mismatch prediction under 0.75 of its 40-sample figure, or a
+# block box that differs from signoff's cell area.
 signoff: all
 	@mkdir -p build/log
 	@status=0; for block in $(BLOCKS); do \
 		signoff run signoff/$$block.toml 2>&1 | tee build/log/signoff-$$block.txt; \
 		tail -n 1 build/log/signoff-$$block.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 		tclsh tool/retina predicted $(DATABASE) $$block || status=1; \
-	done; exit $$status
+	done; \
+	tclsh tool/retina area $(foreach block,$(BLOCKS),--report $(block)=build/signoff/$(block)) \
+		plan/area.tcl build/plans build/gds $(BLOCKS) || status=1; \
+	exit $$status
+
+# area of every leaf and block against its budget, and the pixel's table
+area: all
+	tclsh tool/retina area plan/area.tcl build/plans build/gds $(BLOCKS)
 
 # benches that no row judges, printed for the design notes
 sims: all

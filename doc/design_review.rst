@@ -320,7 +320,9 @@ from ``make devices``, ``signoff run`` and ``make mc`` of 2026-12-21
        the gate area it is about 2830 um2, which with the 1350 um2 array
        and 650 um2 of routing makes about 4830 um2 against 5000. The tiler
        issue must therefore reach about twice the gate area in box, and
-       ``retina area`` there restates the budgets.
+       ``retina area`` there restates the budgets. The dense tiler drew the
+       ota at 3.1 um2 of box per um2 of gate and the rectifier at 7.5
+       (doc/area.md), short of the factor of 2 this projection needs.
    * - M3
      - One figure per size cannot describe subthreshold matching, because a
        pair's spread is kappa dVT / UT and moves with the inversion level.
@@ -359,3 +361,37 @@ from ``make devices``, ``signoff run`` and ``make mc`` of 2026-12-21
        rectifier chains' hand figure with a plain Monte Carlo run, which a
        slip of sqrt 2 would put 41% off.
 
+
+Findings of the pixel review
+----------------------------
+
+The fourth review read the plan for the pixel pair. Its findings P1 and P3
+to P5 concern the photoreceptor, the light shield and the pixel, and are
+kept with those issues. P2 is covered by the dense tiler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The leaf budgets added up to about 5440 um2 against the 5000 um2
+       pixel, so every leaf could meet its budget while the binding row
+       failed.
+     - high
+     - Budgets set from 5000 um2 downward in plan/area.tcl, each block
+       plan carrying its own and its leaves' budgets, and ``retina area``
+       failing when the pixel's lines add up to more than 5000 um2.
+     - Tests area-table-1 to area-table-9 (exactly 5000 passes, 5000.005
+       and 5001 fail, a missing line fails) and area-line-4 (a line and
+       its block disagreeing). ``make test`` runs ``retina area`` on the
+       built blocks and compares each box with signoff's cell area (0.000%
+       apart on 2026-12-21). The ota could not reach its 300 um2 line
+       without failing offset_mc (10.12 mV with 2/8 segments), so its line
+       holds its best figure, 630 um2, and the motion unit's line is
+       2170 um2 (doc/area.md). pixel_area_um2 on ab_pair comes with the
+       pixel issue.

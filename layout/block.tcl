@@ -52,75 +52,123 @@ proc ::retina::layout::port_kind {plan net} {
     return "input signal"
 }
 
-# Draws the ota of a plan into its cell and returns the metal of every
-# net that leaves it, by net name.
+# Draws one leaf of a plan into its own cell and returns its record.
+proc ::retina::layout::leaf_cell {cell leaf script} {
+    load $cell
+    select top cell
+    erase *
+    select clear
+    set record [uplevel 1 $script]
+    dict set record name $leaf
+    dict set record cell $cell
+    return $record
+}
+
+# Places the leaves as the plan's tiles say, each cell at its placed box,
+# in the current cell. Returns the placed records by leaf name.
+proc ::retina::layout::tile {plan records} {
+    if {![dict exists $plan tiles]} {
+        return -code error "[dict get $plan cell]: the plan has no tiles"
+    }
+    set placed [::retina::tiler::arrange [dict get $plan tiles] $records]
+    dict for {name record} $placed {
+        lassign [dict get $records $name box] x1 y1
+        lassign [dict get $record box] x2 y2
+        getcell [dict get $record cell] child 0 0 parent [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]]
+    }
+    select clear
+    return $placed
+}
+
+# Metal2 pad of a placed leaf's pin, as a port rectangle.
+proc ::retina::layout::pin_pad {record net} {
+    foreach pin [dict get $record pins] {
+        lassign $pin name x y
+        if {$name eq $net} {
+            return [list m2 [snap [expr {$x - 0.18}]] [snap [expr {$y - 0.18}]] [snap [expr {$x + 0.18}]] [snap [expr {$y + 0.18}]]]
+        }
+    }
+    return -code error "leaf [dict get $record name] has no pin $net"
+}
+
+proc ::retina::layout::pin_point {record net} {
+    lassign [pin_pad $record $net] - x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc ::retina::layout::rail_rect {record net} {
+    lassign [dict get $record box] x1 - x2
+    lassign [dict get $record rails $net] y1 y2
+    list m1 $x1 $y1 $x2 $y2
+}
+
+# The tiler's record of a block for the area report.
+proc ::retina::layout::write_tiles {cell build pitch placed} {
+    set lines [list "# written by the layout of $cell; do not edit" [list cell $cell] [list pitch $pitch] "leaves \{"]
+    dict for {name record} $placed {
+        lappend lines "    [list $name [dict create cell [dict get $record cell] box [dict get $record box]]]"
+    }
+    lappend lines "\}"
+    set path [file join $build gds $cell.tiles.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Draws the ota of a plan into its cell: the mirror under the pair, their
+# cascode and mirror pins joined on metal2. Returns the port metal by net
+# and the placed leaves.
 proc ::retina::layout::ota {plan} {
     set cell [dict get $plan cell]
+    set pair [leaf_cell ${cell}_diffpair diffpair {::retina::layout::diffpair $plan}]
 
-    # LEAVES
-
-    # The mirror is drawn first. The pair chain that drains into the
-    # mirror's western net is then drawn west, to keep the two drain routes
-    # from crossing.
-    load ${cell}_mirror
-    set mirror [::retina::layout::mirror $plan]
-    select top cell
-    lassign [box values] mirror_west mirror_south mirror_east mirror_north
-    set drains [lmap device [dict values [::retina::plan::leaf_devices $plan diffpair]] {dict get $device d}]
-    set west {}
-    dict for {net rectangles} $mirror {
-        set x [::retina::layout::centre [lindex $rectangles 0] x]
-        if {$net in $drains && ($west eq "" || $x < $west_x)} {
-            set west $net
-            set west_x $x
-        }
+    # the mirror's diode chain goes under the pair's drain pin on its net
+    set mirror_devices [::retina::plan::leaf_devices $plan mirror]
+    set pair_pins {}
+    foreach pin [dict get $pair pins] {
+        dict set pair_pins [lindex $pin 0] [lindex $pin 1]
     }
-    load ${cell}_diffpair
-    set pair [::retina::layout::diffpair $plan 1 $west]
-
-    # PLACEMENT
-
-    # nets both leaves reach, pair centred over the mirror and one track
-    # above the mirror's highest pin
-    set shared {}
-    foreach net [dict keys $pair] {
-        if {[dict exists $mirror $net]} {
-            lappend shared $net
-        }
+    set shared [lmap device [dict values $mirror_devices] {
+        set net [dict get $device d]
+        expr {[dict exists $pair_pins $net] ? $net : [continue]}
+    }]
+    set shared [lsort -unique $shared]
+    if {[llength $shared] != 2} {
+        return -code error "$cell: expected two nets from the pair's cascodes into the mirror, found '$shared'"
     }
-    set space $::retina::layout::space
-    set xs [lmap net $shared {::retina::layout::centre [lindex [dict get $pair $net] 0] x}]
-    set dx [expr {($mirror_west + $mirror_east - [::retina::layout::extreme min $xs] \
-                       - [::retina::layout::extreme max $xs]) / 2.0}]
-    set pair_low [::retina::layout::extreme min [lmap net $shared {lindex [dict get $pair $net] 0 2}]]
-    set mirror_high [::retina::layout::extreme max [lmap net $shared {lindex [dict get $mirror $net] 0 4}]]
-    set dx [::retina::layout::snap $dx]
-    set dy [::retina::layout::snap [expr {$mirror_high + $space - $pair_low}]]
+    set diode [dict get [lindex [dict values $mirror_devices] 0] g]
+    set other [lindex [lsearch -all -inline -exact -not $shared $diode] 0]
+    if {$diode ni $shared} {
+        return -code error "$cell: the mirror's gate net $diode is not a pin of the pair"
+    }
+    set east [expr {[dict get $pair_pins $diode] > [dict get $pair_pins $other]}]
+    set mirror [leaf_cell ${cell}_mirror mirror {::retina::layout::mirror $plan $east}]
 
     load $cell
-    getcell ${cell}_mirror child 0 0 parent 0 0
-    getcell ${cell}_diffpair child 0 0 parent $dx $dy
-    select clear
-    dict for {net rectangles} $pair {
-        dict set pair $net [lmap rectangle $rectangles {::retina::layout::shifted $rectangle $dx $dy}]
+    set placed [tile $plan [dict create diffpair $pair mirror $mirror]]
+    set pair [dict get $placed diffpair]
+    set mirror [dict get $placed mirror]
+
+    # ROUTES: down from the pair's pin, then along to the mirror's
+    foreach net $shared {
+        lassign [pin_point $pair $net] x1 y1
+        lassign [pin_point $mirror $net] x2 y2
+        m2_wire $x1 $y1 $x1 $y2
+        m2_wire $x1 $y2 $x2 $y2
     }
 
-    # ROUTES
-
-    # straight down where the mirror's metal lies under the pair's pin,
-    # otherwise down to its height and across
-    foreach net $shared {
-        set from [lindex [dict get $pair $net] 0]
-        set to [lindex [dict get $mirror $net] 0]
-        set x [::retina::layout::centre $from x]
-        set y [::retina::layout::centre $to y]
-        ::retina::layout::vwire m1 $x [::retina::layout::centre $from y] $y
-        if {$x < [lindex $to 1] || $x > [lindex $to 3]} {
-            dict lappend mirror $net [::retina::layout::hwire m1 $x [::retina::layout::centre $to x] $y]
+    set ports {}
+    foreach net [dict get $plan ports] {
+        foreach record [list $pair $mirror] {
+            if {[dict exists [dict get $record rails] $net]} {
+                dict lappend ports $net [rail_rect $record $net]
+            } elseif {$net in [lmap pin [dict get $record pins] {lindex $pin 0}]} {
+                dict lappend ports $net [pin_pad $record $net]
+            }
         }
     }
-
-    return [dict merge $mirror $pair]
+    list $ports $placed
 }
 
 # Labels every port of the plan on the first piece of its metal.

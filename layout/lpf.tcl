@@ -5,7 +5,8 @@ set plan_path [expr {[info exists ::env(RETINA_PLAN)] ? $::env(RETINA_PLAN) : "b
 set build [expr {[info exists ::env(RETINA_BUILD)] ? $::env(RETINA_BUILD) : "build"}]
 
 source [file join $here .. tool lib plan.tcl]
-foreach file {leaf/draw.tcl leaf/diffpair.tcl leaf/mirror.tcl leaf/mim.tcl block.tcl} {
+source [file join $here .. tool lib tiler.tcl]
+foreach file {leaf/draw.tcl leaf/dense.tcl leaf/diffpair.tcl leaf/mirror.tcl leaf/mim.tcl block.tcl} {
     source [file join $here $file]
 }
 
@@ -19,9 +20,26 @@ proc stack {x y} {
     }
 }
 
+# Columns of the MiM array that give the least box with the ota on top.
+proc array_columns {count pitch ring ota_width ota_height} {
+    set best ""
+    for {set columns 1} {$columns <= $count} {incr columns} {
+        set rows [expr {($count + $columns - 1) / $columns}]
+        set width [::retina::layout::grid_up [expr {2 * $ring + $columns * $pitch}]]
+        set height [::retina::layout::grid_up [expr {2 * $ring + $rows * $pitch}]]
+        set area [expr {max($width, $ota_width) * ($height + $ota_height)}]
+        if {$best eq "" || $area < $best_area - 1e-9} {
+            set best $columns
+            set best_area $area
+        }
+    }
+    return $best
+}
+
 proc build_lpf {plan_path build} {
     set plan [::retina::plan::read $plan_path]
     set cell [dict get $plan cell]
+    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build gds $cell.tiles.tcl]
     units microns
     snap internal
     drc off
@@ -30,6 +48,7 @@ proc build_lpf {plan_path build} {
     if {[dict size $instances] != 1 || [dict get [lindex [dict values $instances] 0] cell] ne "ota"} {
         return -code error "$cell: expected one instance, of the ota"
     }
+    set instance_name [lindex [dict keys $instances] 0]
     set instance [lindex [dict values $instances] 0]
     set joined [dict get $instance pins]
     set capacitors [::retina::plan::leaf_devices $plan mim]
@@ -40,33 +59,7 @@ proc build_lpf {plan_path build} {
     if {[dict get $capacitor w] != [dict get $capacitor l]} {
         return -code error "$cell: the MiM unit must be square"
     }
-
-    # OTA, with its own ports
-    set ota_plan [dict get $plan subcells ota]
-    set ota [::retina::layout::ota $ota_plan]
-    ::retina::layout::ports $ota_plan $ota
-    select top cell
-    lassign [box values] ota_west ota_south ota_east ota_north
-
-    # MIM ARRAY
-    ::retina::layout::mim_unit ${cell}_mim_unit [dict get $capacitor w]
-    load ${cell}_mim
-    set array [::retina::layout::mim_array ${cell}_mim_unit [dict get $capacitor count] 0]
-    lassign [dict get $array ring] ring_west ring_south ring_east ring_north
-
-    # PLACEMENT: array east of the ota, bottoms level, clear of its metal3
-    load $cell
-    getcell ota child 0 0 parent 0 0
-    set dx [::retina::layout::snap [expr {$ota_east + 2.0 - $ring_west}]]
-    set dy [::retina::layout::snap [expr {$ota_south - $ring_south}]]
-    getcell ${cell}_mim child 0 0 parent $dx $dy
-    select clear
-    foreach key {top bottom} {
-        dict set array $key [lmap rectangle [dict get $array $key] {::retina::layout::shifted $rectangle $dx $dy}]
-    }
-    set ring_west [expr {$ring_west + $dx}]
-    set ring_south [expr {$ring_south + $dy}]
-    set ring_north [expr {$ring_north + $dy}]
+    set leaf [dict get $capacitor leaf]
 
     # net of the ota's port in this cell
     set on {}
@@ -79,55 +72,94 @@ proc build_lpf {plan_path build} {
         }
     }
 
-    # FEEDBACK: the input gate bar across to the output drain on metal1
+    # OTA, with its own ports
+    set ota_plan [dict get $plan subcells ota]
+    lassign [::retina::layout::ota $ota_plan] ota_ports ota_leaves
+    ::retina::layout::ports $ota_plan $ota_ports
+    set boxes [lmap record [dict values $ota_leaves] {dict get $record box}]
+    set ota_box [list [::retina::layout::extreme min [lmap box $boxes {lindex $box 0}]] \
+        [::retina::layout::extreme min [lmap box $boxes {lindex $box 1}]] \
+        [::retina::layout::extreme max [lmap box $boxes {lindex $box 2}]] \
+        [::retina::layout::extreme max [lmap box $boxes {lindex $box 3}]]]
+    lassign $ota_box ox1 oy1 ox2 oy2
+    set ota [dict create box $ota_box pins {} rails {} wells {} cell ota name $instance_name]
+
+    # MIM ARRAY, its keep-out ring inside the leaf's box
+    set side [dict get $capacitor w]
+    set unit_pitch [::retina::layout::snap [expr {$side + $::retina::layout::mim_space}]]
+    set ring [expr {$::retina::layout::mim_keepout - $::retina::layout::mim_space / 2.0}]
+    set columns [array_columns [dict get $capacitor count] $unit_pitch $ring [expr {$ox2 - $ox1}] [expr {$oy2 - $oy1}]]
+    ::retina::layout::mim_unit ${cell}_mim_unit $side
+    load ${cell}_mim
+    set array [::retina::layout::mim_array ${cell}_mim_unit [dict get $capacitor count] $columns]
+    lassign [dict get $array ring] rx1 ry1 rx2 ry2
+    set mim [dict create box [::retina::layout::leaf_box $rx1 $ry1 $rx2 $ry2] pins {} rails {} wells {} \
+        cell ${cell}_mim name $leaf]
+
+    # TILES: the array under the ota
+    load $cell
+    set placed [::retina::layout::tile $plan [dict create $instance_name $ota $leaf $mim]]
+    lassign [dict get $placed $instance_name box] px1 py1
+    set dx [expr {$px1 - $ox1}]
+    set dy [expr {$py1 - $oy1}]
+    lassign [dict get $placed $leaf box] mx1 my1
+    set top_pins [lmap rectangle [dict get $array top] {::retina::layout::shifted $rectangle $mx1 $my1}]
+    set ring_top [expr {$my1 + $ry2}]
+
+    set shifted {}
+    dict for {net rectangles} $ota_ports {
+        dict set shifted $net [lmap rectangle $rectangles {::retina::layout::shifted $rectangle $dx $dy}]
+    }
+
+    # OUTPUT AND FEEDBACK: the ota's output and inverting input each climb
+    # to metal4 and join the north top plate pin over the ota
     set output [dict get $capacitor top]
     set ports [dict get $on $output]
     if {[llength $ports] != 2} {
         return -code error "$cell: expected the ota's output and inverting input on $output, found '$ports'"
     }
-    set kinds [lmap port $ports {lindex [::retina::layout::port_kind $ota_plan $port] 0}]
-    set drive [lindex $ports [lsearch $kinds output]]
-    set sense [lindex $ports [lsearch $kinds input]]
-    set from [lindex [dict get $ota $sense] 0]
-    set to [lindex [dict get $ota $drive] end]
-    set x [::retina::layout::centre $to x]
-    set y [::retina::layout::centre $from y]
-    ::retina::layout::hwire m1 [::retina::layout::centre $from x] $x $y
-    ::retina::layout::vwire m1 $x $y [::retina::layout::centre $to y]
-
-    # OUTPUT: metal stack at the output drain, metal4 east onto the top plate
-    set y [::retina::layout::centre $to y]
-    stack $x $y
-    set top [lindex [dict get $array top] 0]
+    set north_pin [lindex $top_pins end]
+    set px [::retina::layout::centre $north_pin x]
+    set py [lindex $north_pin 4]
     set half 0.25
-    ::retina::layout::rect m4 [expr {$x - $half}] [expr {$y - $half}] \
-        [::retina::layout::centre $top x] [expr {$y + $half}]
-    ::retina::layout::rect m4 [expr {[::retina::layout::centre $top x] - $half}] [expr {min($y, [lindex $top 2]) - $half}] \
-        [expr {[::retina::layout::centre $top x] + $half}] [expr {max($y, [lindex $top 4]) + $half}]
-
-    # GROUND: the ota's ground bar on metal2 east into the ring's metal3
-    set ground [dict get $capacitor bottom]
-    set bar [lindex [dict get $ota [dict get $on $ground]] 0]
-    set y [::retina::layout::centre $bar y]
-    set x [expr {[lindex $bar 3] - 0.3}]
-    ::retina::layout::via1 $x $y
-    set landing [expr {$ring_west + 0.36}]
-    ::retina::layout::hwire m2 $x $landing $y
-    ::retina::layout::rect m2 [expr {$landing - 0.2}] [expr {$y - 0.2}] [expr {$landing + 0.2}] [expr {$y + 0.2}]
-    ::retina::layout::rect via2 [expr {$landing - 0.14}] [expr {$y - 0.14}] [expr {$landing + 0.14}] [expr {$y + 0.14}]
-    if {$y < $ring_south + 0.2 || $y > $ring_north - 0.2} {
-        return -code error "$cell: the ground bar at y $y misses the MiM ring"
+    set ys {}
+    foreach port $ports {
+        set pad [lindex [dict get $shifted $port] 0]
+        set x [::retina::layout::centre $pad x]
+        set y [::retina::layout::centre $pad y]
+        if {$y - $ring_top < 1.6} {
+            return -code error "$cell: the ota's $port pin lies within capm.11 reach of the array"
+        }
+        stack $x $y
+        ::retina::layout::rect m4 [expr {min($x, $px) - $half}] [expr {$y - $half}] [expr {max($x, $px) + $half}] [expr {$y + $half}]
+        lappend ys $y
     }
+    ::retina::layout::rect m4 [expr {$px - $half}] [expr {$py - $half}] [expr {$px + $half}] \
+        [expr {[::retina::layout::extreme max $ys] + $half}]
+
+    # GROUND: the ota's ground rail down to the ring's metal3
+    set ground [dict get $capacitor bottom]
+    set rail [lindex [dict get $shifted [lindex [dict get $on $ground] 0]] 0]
+    set y [::retina::layout::centre $rail y]
+    set x [expr {[lindex $rail 1] + 1.0}]
+    if {$x > $mx1 + $rx2 - 0.5} {
+        return -code error "$cell: the ground rail misses the MiM ring"
+    }
+    ::retina::layout::via1 $x $y
+    ::retina::layout::rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    ::retina::layout::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    ::retina::layout::rect m3 [expr {$x - 0.2}] [expr {$ring_top - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
     # PORTS
     set pins {}
     dict for {port net} $joined {
         if {![dict exists $pins $net]} {
-            dict set pins $net [dict get $ota $port]
+            dict set pins $net [dict get $shifted $port]
         }
     }
     ::retina::layout::ports $plan $pins
     ::retina::layout::write_views $cell $build
+    ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed
 }
 
 if {[catch {build_lpf $plan_path $build} message]} {

@@ -5,18 +5,22 @@ set plan_path [expr {[info exists ::env(RETINA_PLAN)] ? $::env(RETINA_PLAN) : "b
 set build [expr {[info exists ::env(RETINA_BUILD)] ? $::env(RETINA_BUILD) : "build"}]
 
 source [file join $here .. tool lib plan.tcl]
-foreach file {leaf/draw.tcl leaf/diffpair.tcl leaf/mirror.tcl block.tcl} {
+source [file join $here .. tool lib tiler.tcl]
+foreach file {leaf/draw.tcl leaf/dense.tcl leaf/diffpair.tcl leaf/mirror.tcl block.tcl} {
     source [file join $here $file]
 }
 
 proc build_ota {plan_path build} {
     set plan [::retina::plan::read $plan_path]
+    set cell [dict get $plan cell]
+    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build gds $cell.tiles.tcl]
     units microns
     snap internal
     drc off
-    set pins [::retina::layout::ota $plan]
-    ::retina::layout::ports $plan $pins
-    ::retina::layout::write_views [dict get $plan cell] $build
+    lassign [::retina::layout::ota $plan] ports placed
+    ::retina::layout::ports $plan $ports
+    ::retina::layout::write_views $cell $build
+    ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed
 }
 
 if {[catch {build_ota $plan_path $build} message]} {

@@ -5,7 +5,8 @@ set plan_path [expr {[info exists ::env(RETINA_PLAN)] ? $::env(RETINA_PLAN) : "b
 set build [expr {[info exists ::env(RETINA_BUILD)] ? $::env(RETINA_BUILD) : "build"}]
 
 source [file join $here .. tool lib plan.tcl]
-foreach file {leaf/draw.tcl leaf/mirror.tcl leaf/rectifier.tcl block.tcl} {
+source [file join $here .. tool lib tiler.tcl]
+foreach file {leaf/draw.tcl leaf/dense.tcl leaf/mirror.tcl leaf/rectifier.tcl block.tcl} {
     source [file join $here $file]
 }
 
@@ -15,80 +16,48 @@ proc build_rectifier {plan_path build} {
 
     # Old views go before anything is drawn, so that a run that stops
     # leaves none behind.
-    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef]
+    file delete [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build gds $cell.tiles.tcl]
     units microns
     snap internal
     drc off
 
-    # nets the two leaves share
-    set devices [::retina::plan::leaf_devices $plan rectifier]
-    set roles [::retina::layout::by_role $devices]
-    foreach {role terminal name} {sense g input sense s ground pass d output inverter d enable} {
-        set $name [dict get $devices [::retina::layout::only $roles $role rectifier] $terminal]
-    }
+    # LEAVES: the control leaf's east pins meet the mirror's on the same
+    # grid lines
+    set mirror [::retina::layout::leaf_cell ${cell}_mirror mirror {::retina::layout::mirror $plan}]
+    set control [::retina::layout::leaf_cell ${cell}_control control {::retina::layout::rectifier $plan control}]
 
-    # LEAVES
-
-    # the input track of the rectifier leaf runs on at the mirror's gate bar
-    load ${cell}_mirror
-    set mirror [::retina::layout::mirror $plan]
-    foreach net [list $input $output $enable $ground] {
-        if {![dict exists $mirror $net]} {
-            return -code error "$cell: the mirror does not reach $net"
-        }
-    }
-    set bar [::retina::layout::centre [lindex [dict get $mirror $input] 0] y]
-    load ${cell}_rectifier
-    set leaf [::retina::layout::rectifier $plan $bar]
-
-    # PLACEMENT
-
-    # The mirror is placed east of the n row, ground bars in line and under
-    # the p row. Its diode exit stands clear of the inverter's drain riser.
-    set space $::retina::layout::space
-    set clear $::retina::layout::clear
-    set wire $::retina::layout::wire
-    set dx [::retina::layout::snap [expr {[lindex [dict get $leaf $ground] 0 3] + $space + $clear \
-                                               - [lindex [dict get $mirror $ground] 0 1]}]]
     load $cell
-    getcell ${cell}_rectifier child 0 0 parent 0 0
-    getcell ${cell}_mirror child 0 0 parent $dx 0
-    select clear
-    dict for {net rectangles} $mirror {
-        dict set mirror $net [lmap rectangle $rectangles {::retina::layout::shifted $rectangle $dx 0}]
+    set placed [::retina::layout::tile $plan [dict create control $control mirror $mirror]]
+    set control [dict get $placed control]
+    set mirror [dict get $placed mirror]
+
+    # ROUTES: straight along where the pins share a line, else along the
+    # control pin's line and down
+    set nets [lsort -unique [lmap pin [dict get $mirror pins] {lindex $pin 0}]]
+    foreach net $nets {
+        if {$net ni [lmap pin [dict get $control pins] {lindex $pin 0}]} {
+            return -code error "$cell: the mirror's pin $net has no pin on the control leaf"
+        }
+        lassign [::retina::layout::pin_point $control $net] x1 y1
+        lassign [::retina::layout::pin_point $mirror $net] x2 y2
+        ::retina::layout::m2_wire $x1 $y1 $x2 $y1
+        ::retina::layout::m2_wire $x2 $y1 $x2 $y2
     }
-
-    # ROUTES
-
-    # ground bars end to end
-    lassign [lindex [dict get $leaf $ground] 0] layer x1 y1 x2 y2
-    ::retina::layout::rect m1 $x2 $y1 [lindex [dict get $mirror $ground] 0 1] $y2
-
-    # input track east to the diode exit, which rises to meet it
-    set from [lindex [dict get $leaf $input] 0]
-    set to [lindex [dict get $mirror $input] 0]
-    set x [expr {[lindex $to 1] + $wire / 2.0}]
-    set y [::retina::layout::centre $from y]
-    ::retina::layout::hwire m1 [expr {[lindex $from 3] - $wire / 2.0}] $x $y
-    ::retina::layout::vwire m1 $x [::retina::layout::centre $to y] $y
-
-    # output drain of the mirror up to the output track, which is never lower
-    set from [lindex [dict get $mirror $output] 0]
-    set to [lindex [dict get $leaf $output] 0]
-    set x [::retina::layout::centre $from x]
-    set y [::retina::layout::centre $to y]
-    ::retina::layout::vwire m1 $x [::retina::layout::centre $from y] $y
-    ::retina::layout::hwire m1 [::retina::layout::centre $to x] $x $y
-
-    # switch bar of the mirror on to the start of the enable run
-    set from [lindex [dict get $mirror $enable] 0]
-    set to [lindex [dict get $leaf $enable] 0]
-    ::retina::layout::hwire m2 [expr {[lindex $to 1] + $wire / 2.0}] [::retina::layout::centre $from x] \
-        [::retina::layout::centre $from y]
 
     # PORTS
-    ::retina::layout::ports $plan [dict merge $leaf $mirror]
+    set ports {}
+    foreach net [dict get $plan ports] {
+        foreach record [list $control $mirror] {
+            if {[dict exists [dict get $record rails] $net]} {
+                dict lappend ports $net [::retina::layout::rail_rect $record $net]
+            } elseif {$net in [lmap pin [dict get $record pins] {lindex $pin 0}]} {
+                dict lappend ports $net [::retina::layout::pin_pad $record $net]
+            }
+        }
+    }
+    ::retina::layout::ports $plan $ports
     ::retina::layout::write_views $cell $build
+    ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed
 }
 
 if {[catch {build_rectifier $plan_path $build} message]} {

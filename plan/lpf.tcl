@@ -15,3 +15,7 @@ instances {
 devices {
     CF {leaf mim role unit model sky130_fd_pr__cap_mim_m3_1 w @unit_side l @unit_side count @units top OUT bottom VSS}
 }
+
+# the MiM array under the ota; areas in um2
+tiles {{mim} {OTA}}
+budget {lpf 1250 mim 800 OTA 630}

@@ -42,7 +42,7 @@ test netlist-1 {every device of the ota lands with its plan sizes and nets} -bod
         }
     }
     list $status $seen $wrong
-} -result {0 15 {}}
+} -result {0 17 {}}
 
 test netlist-2 {the subcircuit line carries the ports in plan order} -body {
     lassign [run_retina netlist [file join $cases plan_pair.tcl] [file join $out pair.spice]] status

@@ -29,9 +29,9 @@ test plan-good-1 {the pair case reads, nf defaults to 1} -body {
     list [dict get $plan cell] [dict get $plan devices MN nf] [dict get $plan devices MP w]
 } -result {pairtest 1 2.5}
 
-test plan-good-2 {the ota plan reads with fifteen devices} -body {
+test plan-good-2 {the ota plan reads with seventeen devices, two of them end dummies} -body {
     dict size [dict get [::retina::plan::read [file join $::root build plans ota.tcl]] devices]
-} -result 15
+} -result 17
 
 test plan-good-3 {leaf_devices picks one leaf in plan order} -body {
     dict keys [::retina::plan::leaf_devices [::retina::plan::read [file join $::root build plans ota.tcl]] mirror]

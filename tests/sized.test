@@ -162,7 +162,7 @@ test sized-write-2 {a folder in place of the plan fails} -body {
 
 # RETINA PLAN
 
-test sized-plan-1 {the ota plan carries the database sizes on all fifteen devices} -body {
+test sized-plan-1 {the ota plan carries the database sizes on all seventeen devices, the end dummies at the pair's width and the dummy's length} -body {
     set path [file join $sized_out ota.tcl]
     file delete $path
     lassign [run_plan plan [file join $::root plan ota.tcl] [file join $::root build sizing ab_pixel.tcl] $path] code
@@ -171,13 +171,17 @@ test sized-plan-1 {the ota plan carries the database sizes on all fifteen device
         MN1A mirror_bottom MN1B mirror_bottom MN1T mirror_top MN2A mirror_bottom MN2B mirror_bottom MN2T mirror_top}
     set differ {}
     dict for {name fields} [dict get [::retina::plan::read $path] devices] {
-        set part [dict get $ota [dict get $parts $name]]
+        if {$name in {ME1 ME2}} {
+            set part [dict create model [dict get $ota pair model] w [dict get $ota pair w] l [dict get $ota dummy l]]
+        } else {
+            set part [dict get $ota [dict get $parts $name]]
+        }
         foreach key {model w l} {
             if {[dict get $fields $key] ne [dict get $part $key]} { lappend differ $name.$key }
         }
     }
     list $code [dict size [dict get [::retina::plan::read $path] devices]] $differ
-} -result {0 15 {}}
+} -result {0 17 {}}
 
 test sized-plan-2 {a missing database exits 1 and writes nothing} -body {
     set path [file join $sized_out nodatabase.tcl]

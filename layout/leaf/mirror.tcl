@@ -1,17 +1,18 @@
-if {[info commands ::retina::layout::row] eq ""} {
-    source [file join [file dirname [info script]] draw.tcl]
+if {[info commands ::retina::layout::strip] eq ""} {
+    source [file join [file dirname [info script]] dense.tcl]
 }
 
 # MIRROR
 
-# Split-length n-type mirror, diode chain west, drawn in the current cell.
-# A chain may end in a switch whose gate is on a net of its own, shared by
-# both switches. Returns the metal of every net that leaves the leaf, as
-# lists of {layer x1 y1 x2 y2} by net name.
-proc ::retina::layout::mirror {plan} {
-    variable space
-    variable clear
-    variable wire
+# Split-length n-type mirror on one strip, diode chain west, the ground
+# contact between the chains, drawn in the current cell. A chain may end in
+# a switch whose gate is on a net of its own, shared by both switches.
+# Returns the leaf record: box, pins on the grid, the ground rail.
+proc ::retina::layout::mirror {plan {diode_east 0}} {
+    variable bar_clear
+    variable bar_height
+    variable margin
+    variable diff_space
 
     set devices [::retina::plan::leaf_devices $plan mirror]
 
@@ -75,59 +76,105 @@ proc ::retina::layout::mirror {plan} {
     }
     lassign $chains west_chain east_chain
 
-    # rings stand on y 0, where the ground bar runs
-    set order [concat [lreverse $west_chain] $east_chain]
-    set placed [row $devices $order 0.0 0.0 south]
-    set row [lmap name $order {dict get $placed $name}]
-    set west_end [lindex $row 0]
-    set east_end [lindex $row end]
+    # STRIP
 
-    # ground bar under the rings, sources dropped onto it
-    foreach geometry $row {
-        tie_side $geometry south
+    # one diffusion: diode drain, diode chain, ground, output chain, output
+    # One diffusion: diode drain, diode chain, ground, output chain, output.
+    # Where the width changes the strip breaks, and the node gets a contact
+    # on each side, joined on li.
+    set output [dict get $devices [lindex $east_chain end] d]
+    set sequence [concat [lreverse $west_chain] [list ""] $east_chain]
+    if {$diode_east} {
+        set sequence [lreverse $sequence]
+        set ends [list $output $diode]
+    } else {
+        set ends [list $diode $output]
     }
-    set west [edge $west_end west]
-    set east [edge $east_end east]
-    set pins [dict create $ground [list [rect m1 $west [expr {-0.115 - $wire}] $east 0.115]]]
-    for {set i 1} {$i < [llength $row]} {incr i} {
-        set left [lindex $row [expr {$i - 1}]]
-        set right [lindex $row $i]
-        set y [jumper $left $right]
-        if {$i == [llength $west_chain]} {
-            vwire m1 [expr {([edge $left east] + [edge $right west]) / 2.0}] $y 0.0
+    set islands {}
+    set items [list [list c [lindex $ends 0]]]
+    set last ""
+    foreach name $sequence {
+        if {$name eq ""} {
+            lappend items [list c $ground]
+            continue
         }
+        set w [dict get $devices $name w]
+        if {$last ne "" && $w != $last && [lindex $items end 0] eq "g"} {
+            set device [dict get $devices $name]
+            set before [lindex $items end 1]
+            set node [expr {[dict get $devices $before d] in [list [dict get $device s] [dict get $device d]] \
+                ? [dict get $devices $before d] : [dict get $devices $before s]}]
+            lappend items [list c $node]
+            lappend islands [list $last $items]
+            set items [list [list c $node]]
+        } elseif {$last ne "" && $w != $last} {
+            lappend islands [list $last $items]
+            set items [list [lindex $items end]]
+        }
+        lappend items [list g $name [dict get $devices $name model] [dict get $devices $name l]]
+        set last $w
     }
+    lappend items [list c [lindex $ends 1]]
+    lappend islands [list $last $items]
 
-    # gates and diode drain to a bar above the row
-    set bar [expr {[extreme max [lmap geometry $row {edge $geometry north}]] + $clear}]
-    set gated [lmap geometry $row {
-        expr {[dict get $geometry name] in $switches ? [continue] : $geometry}
-    }]
-    foreach geometry $gated {
-        gate_stub $geometry north $bar
+    set low_bar 0.67
+    set y [expr {[llength $switches] > 0 ? $low_bar + $bar_clear + $bar_height : 0.75}]
+    set x 0.5
+    set strips {}
+    foreach island $islands {
+        lassign $island w items
+        set part [strip n $x $y $w $items]
+        lappend strips $part
+        set x [expr {[dict get $part x2] + $diff_space}]
     }
-    set x [expr {$west - $clear}]
-    set y [exit_stub $west_end west $x]
-    vwire m1 $x $y $bar
-    dict set pins $diode [list [hwire m1 $x [dict get [lindex $gated end] x] $bar]]
+    set strip [merged $strips]
+    foreach {left right} [lrange [concat {*}[lmap part $strips {list $part $part}]] 1 end-1] {
+        set a [lindex [dict get $left contacts] end]
+        set b [lindex [dict get $right contacts] 0]
+        rect li [lindex $a 1] $y [lindex $b 1] [expr {$y + 0.17}]
+    }
+    set w [extreme min [lmap island $islands {lindex $island 0}]]
+    set x1 [dict get $strip x1]
+    set x2 [dict get $strip x2]
+    set pins {}
 
-    # The switch gates drop from their lower contacts onto a metal2 bar over
-    # the ground bar. Above the row it would have to cross the diode net's
-    # bar and run along its gate contacts.
+    # diode gates north, the bar on to the diode contact
+    set end [contact_x $strip $diode]
+    set gated [lmap name [dict keys $devices] {expr {$name in $switches ? [continue] : $name}}]
+    set low [poly_bar $strip north $gated [expr {$end + ($diode_east ? 0.165 : -0.165)}]]
+    poly_contact $end $low
+    rect li [expr {$end - 0.085}] [expr {[dict get $strip y1] + 0.1}] [expr {$end + 0.085}] [expr {$low + 0.22}]
+    set top [expr {$low + $bar_height}]
+
+    # switch gates south
     if {[llength $switches] > 0} {
-        set y [expr {-$wire / 2.0}]
-        foreach geometry [list $west_end $east_end] {
-            via1 [dict get $geometry x] [dict get $geometry bottom]
-            vwire m2 [dict get $geometry x] [dict get $geometry bottom] $y
-        }
-        dict set pins $enable [list [hwire m2 [dict get $west_end x] [dict get $east_end x] $y]]
+        set low [poly_bar $strip south $switches]
+        set x [gate_x $strip [lindex $west_chain end]]
+        poly_contact $x $low
+        lappend pins [south_pin $enable $x $low]
     }
 
-    # output drain up past the gate bar
-    set x [expr {$east + $clear}]
-    set y [exit_stub $east_end east $x]
-    set high [expr {$bar + $wire + $space}]
-    vwire m1 $x $y $high
-    dict set pins [dict get $devices [dict get $east_end name] d] [list [vwire m1 $x $high $high]]
-    return $pins
+    # BOX AND RAIL
+
+    set box [leaf_box 0 0 [expr {$x2 + 0.5}] [expr {$top + $margin}]]
+    lassign $box bx1 by1 bx2 by2
+    set rail [rail p $bx1 $bx2 [expr {$by1 + 0.33}]]
+    set ground_x [lindex [contact_x $strip $ground] 0]
+    rect li [expr {$ground_x - 0.085}] [expr {[lindex $rail 0] + 0.15}] [expr {$ground_x + 0.085}] $y
+
+    # PINS
+
+    set y_pin [on_grid [expr {$y + $w / 2.0}]]
+    if {$y_pin < $y + 0.1 || $y_pin > $y + $w - 0.1} {
+        set y_pin [grid_up [expr {$y + 0.1}]]
+    }
+    foreach net [list $diode $output] {
+        set x [contact_x $strip $net]
+        mcon $x $y_pin
+        set inward [expr {($net eq $diode) != $diode_east}]
+        set gx [expr {$inward ? [grid_up $x] : [grid_down $x]}]
+        lappend pins [pin_stub $net $x $y_pin $gx $y_pin]
+    }
+    dict create box $box pins $pins rails [list $ground $rail] wells {} \
+        units {} devices [dict keys $devices]
 }

@@ -8,7 +8,7 @@ namespace eval ::retina::plan {
         sky130_fd_pr__cap_mim_m3_1  {type c wmin 2 lmin 2}
     }
     variable plan_keys {cell kit ports nets devices}
-    variable optional_keys {instances}
+    variable optional_keys {instances tiles budget}
     # terminals in the kit's subcircuit order
     variable device_keys {
         transistor {leaf role model w l nf d g s b}
@@ -231,7 +231,73 @@ proc ::retina::plan::check {plan where {cells {}}} {
             fail $where "net '$net' reaches no device"
         }
     }
+    check_tiles $plan $where
+    check_budget $plan $where
     return $plan
+}
+
+# leaves of the devices, then instances, each once
+proc ::retina::plan::parts {plan} {
+    set parts {}
+    dict for {name device} [dict get $plan devices] {
+        set leaf [dict get $device leaf]
+        if {$leaf ni $parts} {
+            lappend parts $leaf
+        }
+    }
+    if {[dict exists $plan instances]} {
+        lappend parts {*}[dict keys [dict get $plan instances]]
+    }
+    return $parts
+}
+
+# Rows of leaves and instances, south to north, each row west to east.
+# Every part of the plan is placed exactly once.
+proc ::retina::plan::check_tiles {plan where} {
+    if {![dict exists $plan tiles]} return
+    set tiles [dict get $plan tiles]
+    if {[catch {llength $tiles} rows] || $rows == 0} {
+        fail $where "key tiles: expected rows of leaf and instance names"
+    }
+    set parts [parts $plan]
+    set placed {}
+    foreach row $tiles {
+        if {[catch {llength $row} count] || $count == 0} {
+            fail $where "key tiles: a row is empty or not a list"
+        }
+        foreach name $row {
+            if {$name ni $parts} {
+                fail $where "key tiles: '$name' is neither a leaf nor an instance of the plan"
+            }
+            if {$name in $placed} {
+                fail $where "key tiles: '$name' is placed twice"
+            }
+            lappend placed $name
+        }
+    }
+    foreach name $parts {
+        if {$name ni $placed} {
+            fail $where "key tiles: '$name' is not placed"
+        }
+    }
+}
+
+# Area budgets in um2 of the cell and of its parts.
+proc ::retina::plan::check_budget {plan where} {
+    if {![dict exists $plan budget]} return
+    set budget [dict get $plan budget]
+    if {[catch {dict size $budget}]} {
+        fail $where "key budget: expected names and areas in um2"
+    }
+    set names [concat [list [dict get $plan cell]] [parts $plan]]
+    dict for {name area} $budget {
+        if {$name ni $names} {
+            fail $where "key budget: '$name' is neither the cell nor one of its parts"
+        }
+        if {![is_number $area] || $area <= 0} {
+            fail $where "key budget: '$area' for $name is not a positive area"
+        }
+    }
 }
 
 proc ::retina::plan::read {path} {

@@ -3,7 +3,8 @@ namespace eval ::retina::size {
     variable pfet sky130_fd_pr__pfet_01v8
     variable nfet sky130_fd_pr__nfet_01v8
 
-    # ota offset 3 sigma is sized to this share of its 10 mV row
+    # ota offset 3 sigma is sized to this share of its 10 mV row. A share
+    # of 0.85 (2/8 segments) read 10.1 mV on the dense layout.
     variable offset_share 0.7
     variable offset_row_mv 10
     variable pair_width 2
@@ -20,7 +21,7 @@ namespace eval ::retina::size {
     variable mirror_top {model sky130_fd_pr__nfet_01v8 w 1 l 1}
     variable segments 2
     # tail and master share of the 5% tau matching row
-    variable tau_matching_share 0.75
+    variable tau_matching_share 0.85
     variable tau_matching_row 0.05
     variable bias_width 2
     variable bias_lengths {4 6 8 10 12 16 20}

@@ -104,6 +104,11 @@ proc ::retina::sized::write_plan {plan path source} {
         lappend lines "    [list $name $device]"
     }
     lappend lines "\}"
+    foreach key {tiles budget} {
+        if {[dict exists $plan $key]} {
+            lappend lines "" [list $key [dict get $plan $key]]
+        }
+    }
     write_text $path "[join $lines \n]\n"
 }
 

@@ -1,0 +1,361 @@
+namespace eval ::retina::tiler {
+    variable pitch 0.46         ;# abutment grid, um
+    variable step 0.005         ;# manufacturing grid, um
+    variable tolerance 1e-4     ;# edge comparisons, um
+    variable centroid_slack 1e-6   ;# beyond the centroid limit, um
+    variable edges {west south east north}
+}
+
+proc ::retina::tiler::fail {message} {
+    return -code error -errorcode {RETINA TILER} $message
+}
+
+# Tcl also reads 0x10, 010, inf and nan as numbers, so the text is matched
+# first and the value bounded after.
+proc ::retina::tiler::is_number {value} {
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    expr {abs(double($value)) <= 1e9}
+}
+
+proc ::retina::tiler::numbers {values count} {
+    if {[catch {llength $values} length] || $length != $count} {
+        return 0
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Figures in messages, with the float noise and trailing zeros left off.
+proc ::retina::tiler::show {value} {
+    set text [string trimright [string trimright [format %.4f $value] 0] .]
+    expr {$text eq "-0" ? "0" : $text}
+}
+
+# Shifted coordinates are kept to 1e-6 um so that records stay readable.
+proc ::retina::tiler::tidy {value} {
+    set text [string trimright [string trimright [format %.6f $value] 0] .]
+    expr {$text eq "-0" ? "0" : $text}
+}
+
+# RECORD
+
+proc ::retina::tiler::check_record {leaf} {
+    variable tolerance
+    if {[catch {dict size $leaf}]} {
+        fail "a leaf record is not a dict of name, box, pins, rails and wells"
+    }
+    if {![dict exists $leaf name] || [string trim [dict get $leaf name]] eq ""} {
+        fail "a leaf record has no name"
+    }
+    set name [dict get $leaf name]
+    if {![dict exists $leaf box]} {
+        fail "leaf $name has no box"
+    }
+
+    set box [dict get $leaf box]
+    if {![numbers $box 4]} {
+        fail "leaf $name: box '$box' is not four numbers x1 y1 x2 y2"
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 - $x1 <= $tolerance || $y2 - $y1 <= $tolerance} {
+        fail "leaf $name: box $box is empty or inverted"
+    }
+
+    # pins
+    set pins [expr {[dict exists $leaf pins] ? [dict get $leaf pins] : {}}]
+    if {[catch {llength $pins}]} {
+        fail "leaf $name: pins '$pins' are not a list of net x y"
+    }
+    foreach pin $pins {
+        if {[catch {llength $pin} length] || $length != 3 || ![numbers [lrange $pin 1 2] 2]} {
+            fail "leaf $name: pin '$pin' is not a net and a point x y"
+        }
+        lassign $pin net x y
+        if {$x < $x1 - $tolerance || $x > $x2 + $tolerance
+                || $y < $y1 - $tolerance || $y > $y2 + $tolerance} {
+            fail "leaf $name: pin $net at [show $x] [show $y] lies outside the box"
+        }
+    }
+
+    # rails and wells
+    foreach key {rails wells} what {rail well} {
+        set spans [expr {[dict exists $leaf $key] ? [dict get $leaf $key] : {}}]
+        if {[catch {dict size $spans}]} {
+            fail "leaf $name: $key '$spans' are not a dict of names and y spans"
+        }
+        dict for {label span} $spans {
+            set title [expr {$what eq "rail" ? "rail $label" : $label}]
+            if {![numbers $span 2] || [lindex $span 1] - [lindex $span 0] <= $tolerance} {
+                fail "leaf $name: $title spans '$span', not y1 y2 with y1 below y2"
+            }
+            lassign $span low high
+            if {$low < $y1 - $tolerance || $high > $y2 + $tolerance} {
+                fail "leaf $name: $title at y [show $low] to [show $high] lies outside the box in y"
+            }
+        }
+    }
+    return $leaf
+}
+
+proc ::retina::tiler::off_pitch {value pitch} {
+    variable tolerance
+    expr {abs($value - round($value / $pitch) * $pitch) > $tolerance}
+}
+
+proc ::retina::tiler::on_pitch {leaf {pitch ""}} {
+    variable edges
+    if {$pitch eq ""} {
+        set pitch $::retina::tiler::pitch
+    }
+    if {![is_number $pitch] || $pitch <= 0} {
+        fail "the pitch '$pitch' is not a positive number of um"
+    }
+    check_record $leaf
+    set name [dict get $leaf name]
+
+    foreach edge $edges value [dict get $leaf box] {
+        if {[off_pitch $value $pitch]} {
+            fail "leaf $name: $edge edge at [show $value] um is off the [show $pitch] um pitch"
+        }
+    }
+    if {[dict exists $leaf pins]} {
+        foreach pin [dict get $leaf pins] {
+            lassign $pin net x y
+            if {[off_pitch $x $pitch] || [off_pitch $y $pitch]} {
+                fail "leaf $name: pin $net at [show $x] [show $y] is off the [show $pitch] um pitch"
+            }
+        }
+    }
+    return $leaf
+}
+
+proc ::retina::tiler::shift {leaf dx dy} {
+    check_record $leaf
+    if {![is_number $dx] || ![is_number $dy]} {
+        fail "leaf [dict get $leaf name]: shift '$dx $dy' is not two numbers"
+    }
+
+    lassign [dict get $leaf box] x1 y1 x2 y2
+    dict set leaf box [list [tidy [expr {$x1 + $dx}]] [tidy [expr {$y1 + $dy}]] \
+        [tidy [expr {$x2 + $dx}]] [tidy [expr {$y2 + $dy}]]]
+    if {[dict exists $leaf pins]} {
+        set moved {}
+        foreach pin [dict get $leaf pins] {
+            lassign $pin net x y
+            lappend moved [list $net [tidy [expr {$x + $dx}]] [tidy [expr {$y + $dy}]]]
+        }
+        dict set leaf pins $moved
+    }
+    foreach key {rails wells} {
+        if {![dict exists $leaf $key]} continue
+        set moved {}
+        dict for {label span} [dict get $leaf $key] {
+            lassign $span low high
+            dict set moved $label [list [tidy [expr {$low + $dy}]] [tidy [expr {$high + $dy}]]]
+        }
+        dict set leaf $key $moved
+    }
+    return $leaf
+}
+
+# ABUTMENT
+
+proc ::retina::tiler::gap_words {gap} {
+    expr {$gap < 0 ? "overlap of [show [expr {-$gap}]] um" : "gap of [show $gap] um"}
+}
+
+proc ::retina::tiler::span_miss {first second} {
+    lassign $first low1 high1
+    lassign $second low2 high2
+    expr {max(abs($low1 - $low2), abs($high1 - $high2))}
+}
+
+proc ::retina::tiler::check_list {leaves what} {
+    if {[catch {llength $leaves} count]} {
+        fail "$what: the leaf records do not form a list"
+    }
+    if {$count == 0} {
+        fail "$what: no leaf records"
+    }
+    foreach leaf $leaves {
+        check_record $leaf
+    }
+}
+
+proc ::retina::tiler::abut_row {leaves} {
+    variable tolerance
+    check_list $leaves "row"
+
+    foreach west [lrange $leaves 0 end-1] east [lrange $leaves 1 end] {
+        set a [dict get $west name]
+        set b [dict get $east name]
+        lassign [dict get $west box] -   wy1 wx2 wy2
+        lassign [dict get $east box] ex1 ey1 -   ey2
+        set gap [expr {$ex1 - $wx2}]
+        if {abs($gap) > $tolerance} {
+            fail "leaves $a and $b do not abut: [gap_words $gap]"
+        }
+        if {min($wy2, $ey2) - max($wy1, $ey1) <= $tolerance} {
+            fail "leaves $a and $b do not abut: their boxes share no span in y"
+        }
+
+        # A net or well drawn in only one of the two is left alone.
+        foreach key {rails wells} {
+            if {![dict exists $west $key] || ![dict exists $east $key]} continue
+            set spans [dict get $east $key]
+            dict for {label span} [dict get $west $key] {
+                if {![dict exists $spans $label]} continue
+                set miss [span_miss $span [dict get $spans $label]]
+                if {$miss <= $tolerance} continue
+                if {$key eq "rails"} {
+                    fail "rails $label of $a and $b miss by [show $miss] um"
+                }
+                fail "$label of $a and $b misses by [show $miss] um"
+            }
+        }
+    }
+    return
+}
+
+proc ::retina::tiler::stack {leaves} {
+    variable tolerance
+    check_list $leaves "stack"
+
+    foreach south [lrange $leaves 0 end-1] north [lrange $leaves 1 end] {
+        set a [dict get $south name]
+        set b [dict get $north name]
+        lassign [dict get $south box] sx1 -   sx2 sy2
+        lassign [dict get $north box] nx1 ny1 nx2
+        set gap [expr {$ny1 - $sy2}]
+        if {abs($gap) > $tolerance} {
+            fail "leaves $a and $b do not abut: [gap_words $gap]"
+        }
+        if {min($sx2, $nx2) - max($sx1, $nx1) <= $tolerance} {
+            fail "leaves $a and $b do not abut: their boxes share no span in x"
+        }
+    }
+    return
+}
+
+# COMMON CENTROID
+
+proc ::retina::tiler::centroid {units {limit ""}} {
+    variable step
+    variable centroid_slack
+    if {$limit eq ""} {
+        set limit $step
+    }
+    if {![is_number $limit] || $limit < 0} {
+        fail "centroid limit '$limit' is not a number of um at or above zero"
+    }
+    if {[catch {llength $units} count]} {
+        fail "centroid: the units do not form a list of side x y weight"
+    }
+    if {$count == 0} {
+        fail "centroid: no units"
+    }
+
+    # weighted sums by side
+    set sums {}
+    foreach unit $units {
+        if {[catch {llength $unit} length] || $length != 4 || ![numbers [lrange $unit 1 3] 3]} {
+            fail "centroid: unit '$unit' is not side x y weight"
+        }
+        lassign $unit side x y weight
+        if {$weight <= 0} {
+            fail "centroid: unit '$unit' has a weight that is not positive"
+        }
+        if {![dict exists $sums $side]} {
+            dict set sums $side {0.0 0.0 0.0}
+        }
+        lassign [dict get $sums $side] sx sy sw
+        dict set sums $side [list [expr {$sx + $weight * $x}] [expr {$sy + $weight * $y}] \
+            [expr {$sw + $weight}]]
+    }
+    if {[dict size $sums] != 2} {
+        fail "centroid: expected units of exactly two sides, got [dict size $sums] ([join [dict keys $sums] {, }])"
+    }
+
+    set centres {}
+    dict for {side sum} $sums {
+        lassign $sum sx sy sw
+        dict set centres $side [list [expr {$sx / $sw}] [expr {$sy / $sw}]]
+    }
+    lassign [dict keys $centres] first second
+    lassign [dict get $centres $first] x1 y1
+    lassign [dict get $centres $second] x2 y2
+    set miss [expr {max(abs($x1 - $x2), abs($y1 - $y2))}]
+    if {$miss > $limit + $centroid_slack} {
+        fail [format "centroid of side %s at %.3f %.3f and of side %s at %.3f %.3f differ by %.3f um" \
+            $first $x1 $y1 $second $x2 $y2 $miss]
+    }
+    return $centres
+}
+
+# PLACEMENT
+
+proc ::retina::tiler::arrange {tiles leaves} {
+    if {[catch {llength $tiles} rows] || $rows == 0} {
+        fail "tiles: expected rows of leaf names, south to north"
+    }
+    set index 0
+    foreach row $tiles {
+        incr index
+        if {[catch {llength $row} count] || $count == 0} {
+            fail "tiles: row $index is empty or not a list"
+        }
+    }
+    if {[catch {dict size $leaves}]} {
+        fail "the drawn leaves are not a dict of names and records"
+    }
+
+    # every tiled name drawn once, every drawn leaf tiled
+    set tiled {}
+    foreach row $tiles {
+        foreach name $row {
+            if {![dict exists $leaves $name]} {
+                fail "tiles name leaf '$name', which was not drawn"
+            }
+            if {$name in $tiled} {
+                fail "tiles name leaf '$name' twice"
+            }
+            lappend tiled $name
+        }
+    }
+    dict for {name leaf} $leaves {
+        if {$name ni $tiled} {
+            fail "leaf '$name' was drawn but is not in tiles"
+        }
+        on_pitch $leaf
+        if {[dict get $leaf name] ne $name} {
+            fail "the record drawn as leaf '$name' is named '[dict get $leaf name]'"
+        }
+    }
+
+    # rows from the origin, each on the last one's highest north edge
+    set placed {}
+    set base 0.0
+    foreach row $tiles {
+        set x 0.0
+        set top $base
+        set line {}
+        foreach name $row {
+            set leaf [dict get $leaves $name]
+            lassign [dict get $leaf box] x1 y1
+            set leaf [shift $leaf [expr {$x - $x1}] [expr {$base - $y1}]]
+            lassign [dict get $leaf box] - - x y2
+            set top [expr {max($top, $y2)}]
+            lappend line $leaf
+            dict set placed $name $leaf
+        }
+        abut_row $line
+        set base $top
+    }
+    return $placed
+}

@@ -17,9 +17,9 @@ plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and 
 
 - Every unit is a 4.84 um tile. Metal 3 and metal 4 fill the tile, so abutted units share one bottom plate and one top plate. The capm squares are 0.84 um apart (capm.2a), which is the only rule that sets the pitch.
 - The bottom plate reaches 0.72 um past the outer capm edges on every side, a keep-out ring that holds no junction. Unrelated metal 3 must stay 1.34 um from the capm (capm.11), 0.62 um past the ring.
-- The follower's feedback joins the inverting input's gate bar to the output drain on metal 1. A via stack at the output drain takes OUT up to metal 4 and across to the top plate. The ota's ground bar reaches the ring's metal 3 through metal 2.
+- The follower's feedback and the output both reach the top plate on metal 4 through a via stack at each of the ota's OUT and INN pins. The ota's ground rail reaches the ring's metal 3 through metal 2.
 
-The block is 2584 um2 since the mismatch issue shortened the ota's chains (3180 um2 before), with the array 29.6 by 24.8 um. The ota still has a guard ring around every device and takes most of the width, so the tiler issue must shrink it to meet the 1250 um2 budget of the standalone filter.
+The block is drawn by the dense tiler with the array under the ota (doc/area.md). Its MiM array takes 10 columns so that it fits the ota's width, and the ota's OUT and INN pins each climb to metal 4 and join the top plate over the ota, clear of the capm.11 distance. The block is 1460 um2, the array with its ring 747 um2 of it. That is over the 1250 um2 of the standalone filter, because the ota is 626 um2 (doc/ota.md). With a ring around every device it was 2584 um2.
 
 ## Leakage at hot
 

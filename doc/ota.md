@@ -19,9 +19,10 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 
 | device | model | W/L (um) | drain, gate, source |
 |---|---|---|---|
-| MB | pfet_01v8 | 2/16 | IBIAS, IBIAS, VDD |
+| MB | pfet_01v8 | 2/10 | IBIAS, IBIAS, VDD |
 | MBD | pfet_01v8_lvt | 2/1 | IBIAS, VDD, IBIAS (tied-off dummy) |
-| MT | pfet_01v8 | 2/16 | TAIL, IBIAS, VDD |
+| MT | pfet_01v8 | 2/10 | TAIL, IBIAS, VDD |
+| ME1, ME2 | pfet_01v8_lvt | 2/1 | VDD, VDD, VDD (end dummies of the pair row) |
 | MP1A, MP1S | pfet_01v8_lvt | 2/12 each | chain TAIL to SP1, gate INP |
 | MP1D | pfet_01v8_lvt | 4/1 | X, INP, SP1 |
 | MP2A, MP2S | pfet_01v8_lvt | 2/12 each | chain TAIL to SP2, gate INN |
@@ -31,9 +32,9 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 | MN1T | nfet_01v8 | 1/1 | X, X, MN1 |
 | MN2T | nfet_01v8 | 1/1 | OUT, X, MN2 |
 
-The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/16 so that their current ratio, which sets the filter's tau, spreads by about 3.3%. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
+The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/10, the shortest whose current ratio, which sets the filter's tau, is predicted to spread by at most 85% of the 5% row (4.2%). They were 2/16 at a 75% share until the tiler issue. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
 
-All pfet wells are tied to VDD. The layout is 1225 um2 (1632 um2 with the 2/20 and 1/20 segments), with a guard ring around every device. It is not yet tiled on a pitch, and its area is well over what the pixel's budget allows for the filter's devices, so the tiler issue must shrink it.
+All pfet wells are tied to VDD. The layout is drawn by the dense tiler (doc/area.md). The p-type leaf holds one nwell, the VDD tap rail along its bottom, the bias row (tail, master and junction dummy on one strip, the cascodes as two fingers each) and the pair row above it. The pair row holds MP1A, MP2A, MP2S and MP1S in ABBA order, each on its own strip where no node is shared, with ME1 and ME2 at the ends. The n-type leaf is one strip: output drain, the output chain, the ground contact, the diode chain and the diode drain, all six gates on one poly bar. The block is 626 um2 with 200 um2 of gate (1225 um2 with a ring around every device). It misses the 300 um2 line of the area table, because the 2/8 segments that would have halved the gate area read 10.12 mV on offset_mc.
 
 ## Benches
 

@@ -30,7 +30,7 @@ In the pixel, IBDIFF is the pairs' bias line, so the rectifiers add no port. Eac
 
 ## Cell plan and layout
 
-plan/rectifier.tcl names the fourteen devices (the expected count of two segments is stated in the template). The mirror leaf (layout/leaf/mirror.tcl) draws both chains in one row with their switches, whose gates go down onto a metal-2 bar over the ground bar. The rectifier leaf (layout/leaf/rectifier.tcl) draws the three n-type control devices in a row beside the mirror and the three p-type devices in one well above. layout/rectifier.tcl joins them. The block is 575 um2 with 80 fF of wiring capacitance since the chains went to 1/8 segments (994 um2 and 115 fF with 1/20). The chains' segments in one row set the length, and the tiler issue will fold them.
+plan/rectifier.tcl names the fourteen devices (the expected count of two segments is stated in the template). The dense mirror leaf (layout/leaf/mirror.tcl) draws both chains and their switches on one strip around the ground contact, the chain gates on one poly bar north and the switch gates on one bar south. The control leaf (layout/leaf/rectifier.tcl) draws the sense device and the inverter on one n strip, the pass device beside them, and the load and enable load on one p strip under the supply rail beside the master. Its enable, input and output pins stand at its east edge on the grid lines of the mirror's pins, so layout/rectifier.tcl joins them with straight metal-2 runs, and the two ground rails join by abutment. Where a plan gives a chain segment another width (the rectifier_mirror fault), the strip breaks at that node and both sides get a contact, joined on li. The block is 414 um2 (575 um2 with a ring around every device).
 
 ## Holding the input
 

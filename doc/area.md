@@ -1,0 +1,56 @@
+# Area
+
+The pixel's binding row holds ab_pixel less its photodiode to at most 5000 um2. Its budget is split from that figure downward in plan/area.tcl, and each block plan carries the budgets of the block and of its leaves. `tclsh tool/retina area plan/area.tcl build/plans build/gds ota lpf rectifier` (also `make area`) prints every leaf and block against its budget and the sum of the pixel's lines against the limit. It fails when a block or leaf has no budget, when the lines add up to more than 5000 um2, when a line's parts add up to more than the line, or when a line and the block it names disagree on the budget. A box over its budget is printed as such and does not fail the command.
+
+## Dense leaves
+
+Every leaf is drawn on one or two diffusion strips per device type, with no ring around any device:
+
+- **Strips.** Series devices share one strip. A node that only two series gates reach has no contact. Gates on one net join on a poly bar beside the strip, with one poly contact.
+- **Wells and taps.** A p-type leaf has one nwell over its whole box and a tap strip under its VDD rail. An n-type leaf has a substrate tap strip under its VSS rail.
+- **Rails.** The rails are metal1 bars 0.48 um wide whose centre lines lie 0.33 um inside the box, across the full width. Leaves placed side by side therefore join their rails by abutment (VSS of the rectifier's control and mirror leaves).
+- **Pitch.** Leaf boxes and pins sit on a 0.46 um grid. A pin is a metal2 pad on a grid point.
+- **Tiler.** The tiler places the leaves as the plan's `tiles` key says (rows south to north, leaves west to east). It stops on a leaf whose box edge or pin is off the grid, naming the leaf and the edge, and on neighbours whose rails or nwell miss (tool/lib/tiler.tcl, tests tiler-pitch-1 to tiler-arrange-12).
+
+### Pair placement
+
+The ota's input units sit in ABBA order along one row, with a tied-off dummy of the unit's width at each end (ME1, ME2 in the plan). With one chain per input the units are the chain's two segments. With two halves per input (the pixel's doubled pairs) each half is split into two units of half the width, one row per half, the second row mirrored. The outer gaps of a row are made equal (the shared tail contact is widened to the width of a strip break), so both sides have the same centroid. The layout computes the centroid of each side from the placed gate areas and stops when they differ by more than 5 nm (tests tiler-centroid-1 to tiler-centroid-11). The doubled form has no cell of its own yet (see Open items).
+
+## Areas
+
+From `retina area` after `make all` and the `signoff run` of each block, 2026-12-21. Gate area is the sum of W L over the transistors, the dummies included. The block boxes are the GDS bounding boxes, and they equal signoff's CELL.area_um2 to 0.000% (the `--report` comparison that `make test` runs).
+
+| block or leaf | devices | gate (um2) | box (um2) | budget (um2) |
+|---|---|---|---|---|
+| ota | 17 | 200 | 626.2 | 630 |
+| ota diffpair | 11 | 150 | 478.4 | 480 |
+| ota mirror | 6 | 50 | 146.0 | 150 |
+| lpf | 17 + 29 MiM units | 200 | 1460.5 | 1250 (over by 210) |
+| lpf MiM array with its ring | 29 units | 464 of plate | 747.2 | 800 |
+| rectifier | 14 | 55 | 413.9 | 420 |
+| rectifier control | 6 | 17 | 170.6 | 175 |
+| rectifier mirror | 8 | 38 | 133.3 | 135 |
+
+With a ring around every device the boxes had been 1225 um2 (ota, 220 um2 of gate), 2584 um2 (lpf) and 575 um2 (rectifier).
+
+### The pixel's table
+
+| line | budget (um2) | drawn |
+|---|---|---|
+| MiM array with its keep-out ring | 1350 | not drawn |
+| photoreceptor core | 200 | not drawn |
+| filter ota | 630 | 626.2 (ota) |
+| motion unit | 2170 | four rectifiers 1655.7 of it |
+| routing outside the array | 650 | not drawn |
+| total | 5000 | |
+
+## The ota's budget
+
+The table's line for the ota was 300 um2. To reach it the ota was first resized to 2/8 input and mirror segments and a 2/10 master and tail (148 um2 of gate, offset 3 sigma predicted at 8.3 mV). On the dense layout that ota read offset_mc 10.12 mV against the 10 mV row, gm_error 20.1% at hot and 5 pA, dc_gain 40.48 dB and offset 1.92 mV (`signoff run signoff/ota.toml`, 2026-12-21). The offset row failed, so the segments went back to 2/12. The master and tail keep 2/10, whose predicted tau spread is 4.2% against the 5% row. That ota has 200 um2 of gate and a 626 um2 box. Its pair row, four 12 um units between two dummies, sets the width (54.7 um), and the bias row under it uses about half of it.
+
+So the ota keeps its best figure as its budget (630 um2), and the 330 um2 difference comes out of the motion unit's line, which leaves 2170 um2 and the total at 5000 um2. Four rectifiers at today's 414 um2 already take 1656 um2 of that, which leaves about 510 um2 for four doubled pairs, their mirrors, the summing mirror and the masters. The pixel is therefore not expected to meet its row at today's density, and the pixel issue must draw the motion unit at well above the ota's density. The same holds for the standalone lpf, which is 1460 um2 against its 1250 um2 line, because the array fits the ota's width at 10 columns and the ota is 2.1 times its first budget.
+
+## Open items
+
+- The doubled pair (two halves per input) is drawn by the same leaf code, but no plan or cell of it is built, so it has not been through LVS.
+- The lpf and the ota are over their lines of the plan's table (1250 and 300 um2).
