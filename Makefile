@@ -5,15 +5,17 @@ MAKEFLAGS += --jobs=$(shell nproc)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCKS := ota lpf rectifier
+# cells built for layout and LVS only, judged in a block's configuration
+CELLS := doubled_pair
 SPEC := spec/ab_pixel.spec
 LIMITS := signoff/ab_pair.limits.toml
 DATABASE := build/sizing/ab_pixel.tcl
 
 TOOL := tool/retina $(wildcard tool/lib/*.tcl)
 TEMPLATES := $(addprefix plan/,$(addsuffix .tcl,$(BLOCKS)))
-PLANS := $(addprefix build/plans/,$(addsuffix .tcl,$(BLOCKS)))
-NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS)))
-GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
+PLANS := $(addprefix build/plans/,$(addsuffix .tcl,$(BLOCKS) $(CELLS)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(BLOCKS) $(CELLS)))
+GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS) $(CELLS)))
 LEFS := $(addprefix build/lef/,$(addsuffix .lef,$(BLOCKS)))
 LEAVES := $(wildcard layout/leaf/*.tcl)
 
@@ -67,7 +69,7 @@ build/cells/%.spice: build/plans/%.tcl $(TOOL)
 	tclsh tool/retina netlist $< $@
 
 # Magic writes the GDS and the LEF in one run
-build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl layout/block.tcl $(LEAVES) tool/lib/plan.tcl
+build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl layout/block.tcl $(LEAVES) tool/lib/plan.tcl tool/lib/tiler.tcl
 	@mkdir -p build/gds build/lef build/log
 	RETINA_PLAN=$< RETINA_BUILD=build $(MAGIC) layout/$*.tcl > build/log/magic-$*.log 2>&1 \
 		|| { tail -n 30 build/log/magic-$*.log; exit 1; }
@@ -93,12 +95,12 @@ signoff: all
 		tclsh tool/retina predicted $(DATABASE) $$block || status=1; \
 	done; \
 	tclsh tool/retina area $(foreach block,$(BLOCKS),--report $(block)=build/signoff/$(block)) \
-		plan/area.tcl build/plans build/gds $(BLOCKS) || status=1; \
+		--report doubled_pair=build/signoff/ota plan/area.tcl build/plans build/gds $(BLOCKS) $(CELLS) || status=1; \
 	exit $$status
 
 # area of every leaf and block against its budget, and the pixel's table
 area: all
-	tclsh tool/retina area plan/area.tcl build/plans build/gds $(BLOCKS)
+	tclsh tool/retina area plan/area.tcl build/plans build/gds $(BLOCKS) $(CELLS)
 
 # benches that no row judges, printed for the design notes
 sims: all

@@ -393,5 +393,8 @@ kept with those issues. P2 is covered by the dense tiler.
        apart on 2026-12-21). The ota could not reach its 300 um2 line
        without failing offset_mc (10.12 mV with 2/8 segments), so its line
        holds its best figure, 630 um2, and the motion unit's line is
-       2170 um2 (doc/area.md). pixel_area_um2 on ab_pair comes with the
-       pixel issue.
+       2170 um2. Four rectifiers (414 um2 each) and four doubled pairs
+       (561 um2 each) drawn today would fill about 3900 um2 of that line,
+       so the pixel row is not expected to hold at this density
+       (doc/area.md). pixel_area_um2 on ab_pair comes with the pixel
+       issue.

@@ -24,6 +24,7 @@ lines {
         about {about 70 devices with dummies: pair halves, tails, single-ending and summing mirrors, four rectifiers and their masters; 2500 less what the ota takes past its 300}
         parts {
             rectifier {count 4 budget 420 block rectifier}
+            doubled_pair {count 4 budget 120 block doubled_pair}
         }
     }
     routing {

@@ -131,3 +131,26 @@ test layout-rectifier-3 {a missing rectifier plan stops Magic with an error} -bo
     lassign [run_script rectifier.tcl [file join $cases none.tcl] $build] status output
     list $status [string match {*cannot read the cell plan*} $output]
 } -result {1 1}
+
+# DOUBLED PAIR
+
+test layout-pair-1 {the doubled pair plan gives a GDS and a LEF with its eight ports} -body {
+    set build [file join [temporaryDirectory] layout-pair]
+    lassign [run_script doubled_pair.tcl [file join $::root build plans doubled_pair.tcl] $build] status
+    set pins {}
+    foreach {line name} [lef_pins [file join $build lef doubled_pair.lef]] { lappend pins $name }
+    list $status [file exists [file join $build gds doubled_pair.gds]] [lsort $pins]
+} -result {0 1 {DA1 DA2 DB1 DB2 IBIAS INA INB VDD}}
+
+test layout-pair-2 {a doubled pair with three end dummies stops Magic naming the count} -body {
+    set folder [makeDirectory layout-pair-plan]
+    set channel [open [file join $::root build plans doubled_pair.tcl]]
+    set text [read $channel]
+    close $channel
+    set path [file join $folder doubled_pair.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^\s*ME4 .*$} $text {}]
+    close $channel
+    lassign [run_script doubled_pair.tcl $path [file join [temporaryDirectory] layout-pair-three]] status output
+    list $status [string match {*expected 4 end dummies, found 3*} $output]
+} -result {1 1}

@@ -221,16 +221,16 @@ test size-ota-6 {the offset prediction derived from the stored device figures by
 
 # MASTER AND TAIL
 
-test size-master-1 {master and tail are the shortest whose spread at the pin current holds 4.25%} -body {
+test size-master-1 {master and tail are the shortest whose spread at the pin current holds 3.75%} -body {
     set ota [::retina::size::ota_devices $corner_data(tt) $tables $pin]
     set longer {}
     set shortest ""
     foreach length $::retina::size::bias_lengths {
         set spread [::retina::mismatch::spread $tables sky130_fd_pr__pfet_01v8 2 $length $pin]
-        if {$spread <= 0.0425 && $shortest eq ""} { set shortest $length }
+        if {$spread <= 0.0375 && $shortest eq ""} { set shortest $length }
     }
     list [expr {[dict get $ota master l] == $shortest}] [expr {[dict get $ota tail l] == $shortest}] \
-        [expr {[dict get $ota tail_spread] <= 0.0425}] [dict get $ota dummy model] [dict get $ota dummy w]
+        [expr {[dict get $ota tail_spread] <= 0.0375}] [dict get $ota dummy model] [dict get $ota dummy w]
 } -result {1 1 1 sky130_fd_pr__pfet_01v8_lvt 2}
 
 test size-master-2 {a share just under the chosen spread moves to a longer master} -body {

@@ -87,14 +87,25 @@ proc ::retina::layout::unit_items {units private} {
     set items {}
     set gaps {}
     set last ""
-    foreach unit $units {
+    foreach unit $units next [lrange $units 1 end] {
         lassign $unit name device
         set s [dict get $device s]
         set d [dict get $device d]
+        if {$last eq "" && $next ne ""} {
+            # the first unit turns its shared net towards the second
+            set after [list [dict get [lindex $next 1] s] [dict get [lindex $next 1] d]]
+            set last [expr {$s in $after ? $d : $s}]
+            set start 1
+        } else {
+            set start 0
+        }
         if {$last eq $d} {
             lassign [list $d $s] first second
         } else {
             lassign [list $s $d] first second
+        }
+        if {$start} {
+            set last ""
         }
         set gate [list g $name [dict get $device model] [dict get $device l]]
         if {$last eq ""} {
@@ -118,24 +129,29 @@ proc ::retina::layout::unit_items {units private} {
     list $items $gaps
 }
 
-# Draws items that may hold breaks as separate strips. A contact that
-# follows a gate within a strip gets the given span. Returns the strips.
+# Draws items that may hold breaks as separate strips. A contact between
+# two gates of one strip gets the given span. Returns the strips.
 proc ::retina::layout::broken_strip {type x y w items span} {
     variable diff_space
+    set parts {{}}
+    foreach item $items {
+        if {$item eq "break"} {
+            lappend parts {}
+        } else {
+            lset parts end [concat [lindex $parts end] [list $item]]
+        }
+    }
     set strips {}
-    set part {}
-    foreach item [concat $items break] {
-        if {$item ne "break"} {
-            if {[lindex $item 0] eq "c" && [llength $part] > 0 && [lindex $part end 0] eq "g"} {
-                lappend item $span
+    foreach part $parts {
+        for {set i 1} {$i < [llength $part] - 1} {incr i} {
+            if {[lindex $part $i 0] eq "c" && [lindex $part [expr {$i - 1}] 0] eq "g"
+                && [lindex $part [expr {$i + 1}] 0] eq "g"} {
+                lset part $i [concat [lindex $part $i] [list $span]]
             }
-            lappend part $item
-            continue
         }
         set strip [strip $type $x $y $w $part]
         lappend strips $strip
         set x [expr {[dict get $strip x2] + $diff_space}]
-        set part {}
     }
     return $strips
 }
@@ -246,9 +262,16 @@ proc ::retina::layout::diffpair {plan} {
     set bias_items [list [list c $tail_net] [list g $tail [dict get $devices $tail model] [dict get $devices $tail l]] \
         [list c $supply] [list g $master [dict get $devices $master model] [dict get $devices $master l]]]
     if {[llength $dummies] > 0} {
-        # the low-threshold dummy keeps 0.42 um from the master's gate
+        # The dummy shares the master's drain on a contact as long as the
+        # pair row's tail contact, so the bias node carries the same
+        # junctions as the tail node. The low-threshold dummy keeps at
+        # least 0.42 um from the master's gate.
+        lassign [lindex $rows 0] units_a units_b
+        set order [list [lindex $units_a 0] [lindex $units_b 0] [lindex $units_b 1] [lindex $units_a 1]]
+        lassign [unit_items $order $private] - gaps
+        set tail_span [expr {[lindex $gaps 0] ne [lindex $gaps 2] ? 2 * (0.04 + 0.17 + 0.055) + $diff_space : 0.28}]
         set name [lindex $dummies 0]
-        lappend bias_items [list c $bias 0.45] [list g $name [dict get $devices $name model] [dict get $devices $name l]]
+        lappend bias_items [list c $bias [expr {max(0.45, $tail_span)}]] [list g $name [dict get $devices $name model] [dict get $devices $name l]]
     }
     lappend bias_items [list c $bias]
     foreach widths [list [dict get $devices $tail w] [dict get $devices $master w]] {
@@ -413,13 +436,23 @@ proc ::retina::layout::diffpair {plan} {
         }
     }
 
-    # input gates: side a north, side b south; pins on the bars
+    # Input gates: side a north, side b south, pins on the bars. Each side's
+    # contacts stand at one x in every row, over a unit of that side in the
+    # row where the side sits in the middle, so the rows join on metal2.
     set gate_pins {}
+    set first_strip [dict get [lindex $pair_rows 0] strip]
+    set last_row [lindex $pair_rows end]
+    if {$halves == 1} {
+        set x_a [gate_x $first_strip [lindex [dict get [lindex $pair_rows 0] names_a] 0]]
+    } else {
+        set x_a [gate_x [dict get $last_row strip] [lindex [dict get $last_row names_a] 1]]
+    }
+    set x_b [gate_x $first_strip [lindex [dict get [lindex $pair_rows 0] names_b] 0]]
     foreach row $pair_rows {
         set strip [dict get $row strip]
-        foreach {side names direction} [list $side_a [dict get $row names_a] north $side_b [dict get $row names_b] south] {
+        foreach {side names direction x} [list $side_a [dict get $row names_a] north $x_a \
+                $side_b [dict get $row names_b] south $x_b] {
             set low [poly_bar $strip $direction $names]
-            set x [gate_x $strip [lindex $names 0]]
             poly_contact $x $low
             set y_pad [expr {$low + 0.135}]
             mcon $x $y_pad
@@ -468,6 +501,34 @@ proc ::retina::layout::diffpair {plan} {
         set gx [on_grid $x]
         set gy [expr {$side eq $side_a ? [grid_up [expr {$y + 0.2}]] : [grid_down [expr {$y - 0.2}]]}]
         lappend pins [pin_stub $side $x $y $gx $gy]
+        foreach point [lrange $points 1 end] {
+            lassign $point px py
+            via1 $px $py
+            m2_wire $gx $gy $px $gy
+            m2_wire $px $gy $px $py
+        }
+    }
+
+    # drains of chains that end in no cascode: a pin on each row's first
+    # contact of the net, above the row's tracks
+    foreach row $pair_rows {
+        set strip [dict get $row strip]
+        set y_row [dict get $row y]
+        set gy [grid_up [expr {$y_row + 1.54}]]
+        foreach chains [dict values $sides] {
+            foreach chain $chains {
+                set last [lindex $chain end]
+                if {[dict get $devices $last role] eq "casc"} continue
+                set net [dict get $devices $last d]
+                if {[catch {contact_x $strip $net} xs]} continue
+                if {$gy + 0.3 > $y_row + $w_pair} {
+                    return -code error "diffpair: units of width $w_pair leave no room for the drain pin of $net"
+                }
+                set x [lindex $xs 0]
+                mcon $x $gy
+                lappend pins [pin_stub $net $x $gy [on_grid $x] $gy]
+            }
+        }
     }
 
     # end dummies to the supply rail on metal2

@@ -20,8 +20,9 @@ namespace eval ::retina::size {
     variable mirror_lengths {4 5 6 8 10 12 15 20}
     variable mirror_top {model sky130_fd_pr__nfet_01v8 w 1 l 1}
     variable segments 2
-    # tail and master share of the 5% tau matching row
-    variable tau_matching_share 0.85
+    # tail and master share of the 5% tau matching row; at 0.85 (2/10) the
+    # dense lpf read 5.2% over 40 samples
+    variable tau_matching_share 0.75
     variable tau_matching_row 0.05
     variable bias_width 2
     variable bias_lengths {4 6 8 10 12 16 20}

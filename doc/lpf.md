@@ -61,27 +61,29 @@ tau_matching runs the tau bench over 40 mismatch samples at tt and judges sigma/
 
 ## Results
 
-From `signoff run signoff/lpf.toml` on the extracted netlist, run on 2026-12-21 with the ota of the mismatch issue (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA. Each cell gives the measured tau and, after the slash, the tool's prediction.
+From `signoff run signoff/lpf.toml` on the RC-extracted netlist of the dense layout, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
 
-| corner | 5 pA (long) | 77 pA (nominal) | 130 pA (short) | worst tau_error |
-|---|---|---|---|---|
-| tt | 14.65 / 13.82 ms | 1.043 / 0.998 ms | 0.638 / 0.612 ms | 6.0% |
-| ss | 17.33 / 16.40 ms | 1.231 / 1.180 ms | 0.751 / 0.722 ms | 5.7% |
-| ff | 12.35 / 11.58 ms | 0.883 / 0.839 ms | 0.540 / 0.516 ms | 6.6% |
-| hot | 17.97 / 16.04 ms | 1.171 / 1.120 ms | 0.708 / 0.680 ms | 12.1% |
-| cold | 12.20 / 11.50 ms | 0.945 / 0.902 ms | 0.591 / 0.565 ms | 6.2% |
+| corner | 5 pA (long) | 130 pA (short) | worst tau_error |
+|---|---|---|---|
+| tt | 14.73 ms | 0.639 ms | 6.5% |
+| ss | 17.42 ms | 0.753 ms | 6.2% |
+| ff | 12.42 ms | 0.541 ms | 7.2% |
+| hot | 15.25 ms | 0.706 ms | 4.9% |
+| cold | 12.27 ms | 0.592 ms | 6.7% |
 
 | row | limit | result | where |
 |---|---|---|---|
-| tau_short | at most 1 ms | 0.751 ms | ss |
-| tau_long | at least 10 ms | 12.20 ms | cold |
-| tau_long_180 (stretch) | at least 180 ms | 12.20 ms, unmet | cold |
-| tau_error | at most 25% | 12.1% | hot, 5 pA |
-| tau_matching | sigma/mean at most 5% | 3.63% | tt, 40 samples |
-| output_noise | at most 1000 uV | 101.0 uV (tt 92.1) | hot |
-| step_overshoot | at most 5% | 0% up and down | every corner |
+| tau_short | at most 1 ms | 0.753 ms | ss |
+| tau_long | at least 10 ms | 12.27 ms | cold |
+| tau_long_180 (stretch) | at least 180 ms | 12.27 ms, unmet | cold |
+| tau_error | at most 25% | 7.2% | ff, 5 pA |
+| tau_matching | sigma/mean at most 5% | 3.70% | tt, 40 samples |
+| output_noise | at most 1000 uV | 101.7 uV (tt 92.4) | hot |
+| step_overshoot | at most 5% | 0.001% | ss and cold |
 
-Every measured tau lies 4 to 12% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out: extraction puts 91 fF on OUT at tt, 67 fF of it to VSS, mainly the top plate's metal 4 over the shared metal-3 plate between the units. That is 9% of the array.
+The worst tau_error at hot fell from 12.1% on the ringed layout to 4.9%, because the dense layout leaves less junction on the tail and bias nodes. The step bench at hot takes about 4 minutes on the RC netlist, which holds most of the block's 247 s of spec runs.
+
+Every measured tau lies 4 to 7% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units (signoff gives the block 181 fF of wiring).
 
 The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 44 to 48% at every corner and setting.
 

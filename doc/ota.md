@@ -19,9 +19,9 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 
 | device | model | W/L (um) | drain, gate, source |
 |---|---|---|---|
-| MB | pfet_01v8 | 2/10 | IBIAS, IBIAS, VDD |
+| MB | pfet_01v8 | 2/16 | IBIAS, IBIAS, VDD |
 | MBD | pfet_01v8_lvt | 2/1 | IBIAS, VDD, IBIAS (tied-off dummy) |
-| MT | pfet_01v8 | 2/10 | TAIL, IBIAS, VDD |
+| MT | pfet_01v8 | 2/16 | TAIL, IBIAS, VDD |
 | ME1, ME2 | pfet_01v8_lvt | 2/1 | VDD, VDD, VDD (end dummies of the pair row) |
 | MP1A, MP1S | pfet_01v8_lvt | 2/12 each | chain TAIL to SP1, gate INP |
 | MP1D | pfet_01v8_lvt | 4/1 | X, INP, SP1 |
@@ -32,9 +32,9 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 | MN1T | nfet_01v8 | 1/1 | X, X, MN1 |
 | MN2T | nfet_01v8 | 1/1 | OUT, X, MN2 |
 
-The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/10, the shortest whose current ratio, which sets the filter's tau, is predicted to spread by at most 85% of the 5% row (4.2%). They were 2/16 at a 75% share until the tiler issue. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
+The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/16 so that their current ratio, which sets the filter's tau, spreads by about 3.3%. A 2/10 pair (4.2% predicted) read 5.24% on the dense lpf, over the 5% row. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
 
-All pfet wells are tied to VDD. The layout is drawn by the dense tiler (doc/area.md). The p-type leaf holds one nwell, the VDD tap rail along its bottom, the bias row (tail, master and junction dummy on one strip, the cascodes as two fingers each) and the pair row above it. The pair row holds MP1A, MP2A, MP2S and MP1S in ABBA order, each on its own strip where no node is shared, with ME1 and ME2 at the ends. The n-type leaf is one strip: output drain, the output chain, the ground contact, the diode chain and the diode drain, all six gates on one poly bar. The block is 626 um2 with 200 um2 of gate (1225 um2 with a ring around every device). It misses the 300 um2 line of the area table, because the 2/8 segments that would have halved the gate area read 10.12 mV on offset_mc.
+All pfet wells are tied to VDD. The layout is drawn by the dense tiler (doc/area.md). The p-type leaf holds one nwell, the VDD tap rail along its bottom, the bias row and the pair row above it. In the bias row the tail, the master and the junction dummy share one strip, and each cascode is two fingers. The pair row holds MP1A, MP2A, MP2S and MP1S in ABBA order with ME1 and ME2 at the ends. MP1A and MP2A share one tail contact, widened to 0.8 um so that both sides see equal gaps, and the dummy shares the master's drain on a contact of the same length, so the bias node carries the tail node's junctions. The n-type leaf is one strip of six gates (output drain, output chain, ground contact, diode chain, diode drain) under one poly bar. The block is 626 um2 with 224 um2 of gate (1225 um2 with a ring around every device). It misses the 300 um2 line of the area table, because the 2/8 segments that would have halved the gate area read 10.12 mV on offset_mc.
 
 ## Benches
 
@@ -52,19 +52,19 @@ gm is the short-circuit transconductance, read as the current into 1 F on OUT. T
 
 ## Results
 
-From `signoff run signoff/ota.toml` on the extracted netlist, run on 2026-12-21 with the 2/12 and 1/12 segments of the mismatch issue (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
+From `signoff run signoff/ota.toml` on the RC-extracted netlist of the dense layout, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| dc_gain | at least 40 dB | 54.5, 57.4, 57.8 dB | 41.4 dB | hot, 5 pA |
-| offset | at most 2 mV | 0.14, 0.56, 0.91 mV | 1.22 mV | hot, 1.0 V |
-| offset_mc | 3 sigma at most 10 mV | signoff judges 7.15 mV | | tt, 0.7 V, 40 samples |
-| input_noise | at most 1000 uV | 217 uV | 259 uV | hot |
-| gm_error | at most 25% | 1.9, 2.4, 2.6% | 4.0% | hot, 5 pA |
+| dc_gain | at least 40 dB | 54.8, 57.9, 58.4 dB | 43.0 dB | hot, 5 pA |
+| offset | at most 2 mV | 0.13, 0.53, 0.86 mV | 1.27 mV | hot, 1.0 V |
+| offset_mc | 3 sigma at most 10 mV | signoff judges 7.52 mV | | tt, 0.7 V, 40 samples |
+| input_noise | at most 1000 uV | 215 uV | 256 uV | hot |
+| gm_error | at most 25% | 1.7, 2.4, 2.6% | 13.6% | hot, 5 pA |
 
-The shorter segments cost gain and offset: with the 2/20 and 1/20 segments the worst gain was 44.8 dB and the worst offset 0.64 mV. The gain at hot and 5 pA now keeps 1.4 dB over its row. signoff takes offset_mc as the mean plus 3 sigma. Over the 40 samples the mean is -0.88 mV and sigma 2.68 mV, so the lower side, mean less 3 sigma, reaches -8.90 mV, which is inside the row as well. Over 300 samples in `make mc` the two sides are -8.45 and +7.07 mV.
+signoff takes offset_mc as the mean plus 3 sigma. The predicted figure is 6.73 mV (ratio 0.89). The 300-sample run of `make mc` was not repeated for the dense layout.
 
-At hot and 5 pA gm is 4.0% off its prediction. With the first, wider mirror it was 0.041 nS against 0.066 nS (38.5%), because the n+ drain junctions of the split mirror took most of each 2.5 pA branch. The follower step of `make sims` was not run again for this design.
+At hot and 5 pA gm is 13.6% above its prediction, against 4.0% on the ringed layout. The prediction counts one drawn source or drain, 0.29 um long, for each device on the tail and bias nodes, and the dense layout shares and widens those diffusions instead. With two separate tail contacts gm read 22.0% above, and with the shared tail contact but a shorter dummy contact 16.1%, so most of the gap is the balance of the tail node's junctions against the bias node's. The filter's tau at the same setting lies 4.9% from its prediction (doc/lpf.md). The follower step of `make sims` was not run again for this design.
 
 ## Hand and second-simulation checks
 

@@ -101,13 +101,13 @@ signoff takes a 3sigma figure as the mean plus 3 sigma. The rectifier's copy cha
 
 | row | limit | prediction | 40 samples (`signoff run`) | ratio | 300 samples (`make mc`) | ratio |
 |---|---|---|---|---|---|---|
-| ota offset_mc | 10 mV | 6.73 mV | 7.15 mV | 0.94 | 7.07 mV | 0.95 |
-| lpf tau_matching | 0.05 | 0.0331 | 0.0363 | 0.91 | 0.0356 | 0.93 |
-| rectifier symmetry_mc | 15% | 11.34% | 12.25% | 0.93 | 12.22% | 0.93 |
+| ota offset_mc | 10 mV | 6.73 mV | 7.52 mV | 0.89 | 6.82 mV | 0.99 |
+| lpf tau_matching | 0.05 | 0.0331 | 0.0370 | 0.89 | 0.0344 | 0.96 |
+| rectifier symmetry_mc | 15% | 11.34% | 11.12% | 1.02 | 12.16% | 0.93 |
 
-Both runs are of 2026-12-21 on the extracted netlists. `make mc` took 1 min 26 s on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. The 3 sigma parts alone run lower: the ota's sigma over 300 samples is 2.59 mV against 2.24 mV predicted, and the rectifier chains' 3 sigma is 10.84% against 9.46%. A plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98%. benches/probes/chain_mismatch.tcl (run of 2026-12-21, 1000 pairs each, not part of CI) puts the 1/8 segment's spread at 1 nA at 4.99% against the 4.57% stored from 200 pairs, and the chain's spread at 1.05 times the squares-weighted sum of its segments'. Most of the gap is therefore the 5% sampling error of the stored spreads, which happens to read low at 1/8, and about 5% lies in the chain weights.
+Both runs are of 2026-12-21 on the RC-extracted netlists of the dense layouts of the tiler issue. `make mc` took 2 min on 8 cores. Every prediction holds the 0.75 that `make test` asks of the 40-sample figure and the 0.92 that `make mc` asks of the 300-sample one. On the ringed layouts of the mismatch issue the 300-sample figures had been 7.07 mV, 0.0356 and 12.22%. The 3 sigma parts alone run lower than measured: a plain Monte Carlo run of 200 rectifier chain pairs (test mismatch-chain-2) gives 10.98% against 9.46% predicted. benches/probes/chain_mismatch.tcl (run of 2026-12-21, 1000 pairs each, not part of CI) puts the 1/8 segment's spread at 1 nA at 4.99% against the 4.57% stored from 200 pairs, and the chain's spread at 1.05 times the squares-weighted sum of its segments'. Most of the gap is therefore the 5% sampling error of the stored spreads, which happens to read low at 1/8, and about 5% lies in the chain weights.
 
-Gate area of the blocks before and after, with the box from `signoff run` (cell area) and a guard ring around every device in both:
+Gate area of the blocks at the mismatch issue, with the box from `signoff run` (cell area) and a guard ring around every device in both. The dense layouts of the tiler issue are in doc/area.md (ota 626 um2, lpf 1460 um2, rectifier 414 um2).
 
 | block | gate before (um2) | gate after (um2) | box before (um2) | box after (um2) |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Gate area of the blocks before and after, with the box from `signoff run` (cell 
 
 | item | value | reason |
 |---|---|---|
-| ota input chains | two 2/12 pfet_01v8_lvt segments under a 4/1 cascode | the pair and mirror lengths of least gate area whose offset 3 sigma, predicted from the measured pair spreads (below), is within 7 mV, 70% of the 10 mV row; it gives 6.73 mV |
+| ota input chains | two 2/12 pfet_01v8_lvt segments under a 4/1 cascode | the pair and mirror lengths of least gate area whose offset 3 sigma, predicted from the measured pair spreads (below), is within 7 mV, 70% of the 10 mV row; it gives 6.73 mV. At an 85% share the sizing gave 2/8 segments, which read 10.12 mV on the dense layout (doc/area.md) |
 | ota mirror | two 1/12 nfet_01v8 segments under a 1/1 nfet_01v8 | chosen with the input chains; 1 um wide to keep its n+ junctions small at 85 C (doc/lpf.md); the kit bins nfet_01v8 no longer than 20 um, and the template is drawn for two segments |
 | ota master and tail | 2/16 pfet_01v8, and a 2/1 pfet_01v8_lvt dummy on the master's drain | the shortest length at width 2 whose measured current spread at the nominal pin current is within 75% of the 5% tau matching row (3.31% against 3.75%); the dummy copies the pair sources' junctions onto the bias node |
 | filter | 29 MiM units (1.0 pF at tt) | the spec's filter_cap_pf |
@@ -177,7 +177,7 @@ The database from `make sizing` (2026-12-21, with the ota of the mismatch issue)
 | hot | 0.062, 0.882, 1.45 | 16.0, 1.12, 0.68 | 22.3 | 174 |
 | cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.5 | 221 |
 
-With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the extracted ota (`signoff run signoff/ota.toml`, 2026-12-21, before commit) the error is within 4.0% at every corner and setting. The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
+With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the RC-extracted dense ota (`signoff run signoff/ota.toml`, 2026-12-21) the error is within 3.4% at every corner and setting but one, hot at 5 pA, where it is 13.6% (doc/ota.md). The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
 
 ## Checks against a second method
 
