@@ -49,10 +49,13 @@ Findings of the first review
        junctions starved its diode side (tau 27 ms against 15 ms). The
        mirror is now 1 um wide and a tied-off dummy copies the tail node's
        junctions onto the master's drain (doc/lpf.md), which leaves 5.8% of
-       the lowest IBTAU to leakage at hot. lpf tau_error is at most 10.8%
-       (hot, 5 pA) and ota gm_error at most 3.6% on the extracted
-       netlists, and the mim_halved fault is caught by tau_error (41 to
-       45%) in ``signoff run signoff/lpf.toml``.
+       the lowest IBTAU to leakage at hot. On the dense layouts of the
+       tiler issue (RC extraction, 2026-12-21) lpf tau_error is at most
+       7.2% (4.9% at hot and 5 pA, 10.8% before) and the mim_halved fault
+       is caught by tau_error in ``signoff run signoff/lpf.toml``. The ota's
+       gm_error at hot and 5 pA rose from 3.6% to 13.6%, because the dense
+       tail and bias nodes are no longer the per-device sources and drains
+       that the prediction counts (doc/ota.md).
    * - R3
      - A bias voltage cannot hold tau_a across corners (10 us at hot).
      - high
@@ -181,8 +184,10 @@ follower's offset at 5 pA, from plain ngspice runs of the dc bench's extracted
 netlists with the bias changed in a copy of the deck (not a committed bench), is -2.0, -2.7
 and -3.7 mV at hot for 0.4, 0.7 and 1.0 V, and below 0.9 mV at tt and cold.
 The offset row is judged at the nominal setting, so this fails no row. The
-remaining offset at hot comes from the p+ junctions along each input chain,
-which the tiler issue can halve by drawing each chain on one shared diffusion.
+remaining offset at hot comes from the p+ junctions along each input chain.
+The dense tiler keeps each chain's inner node without a contact on one side
+only, because the ABBA order splits the other side's segments, and these
+low-bias probes were not repeated on the dense ota.
 
 Cases of the second review
 --------------------------

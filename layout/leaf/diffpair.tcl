@@ -274,12 +274,10 @@ proc ::retina::layout::diffpair {plan} {
         lappend bias_items [list c $bias [expr {max(0.45, $tail_span)}]] [list g $name [dict get $devices $name model] [dict get $devices $name l]]
     }
     lappend bias_items [list c $bias]
-    foreach widths [list [dict get $devices $tail w] [dict get $devices $master w]] {
-        if {$widths != [dict get $devices $tail w]} {
-            return -code error "diffpair: $master and $tail must be equally wide"
-        }
-    }
     set w_bias [dict get $devices $tail w]
+    if {[dict get $devices $master w] != $w_bias} {
+        return -code error "diffpair: $master and $tail must be equally wide"
+    }
     set bias_x [expr {$x0 + 2.0}]
     set bias_strip [strip p $bias_x $y_bias $w_bias $bias_items]
     set east [dict get $bias_strip x2]
@@ -478,7 +476,6 @@ proc ::retina::layout::diffpair {plan} {
             rect poly [lindex [dict get $row_strip gates [lindex [dict get $first_row names_b] end]] 0] $low $b2 $high
         } else {
             set low [poly_bar $strip north [list ${name}_a ${name}_b]]
-            set x [expr {($a2 + $b1) / 2.0}]
             set x [gate_x $strip ${name}_b]
             poly_contact $x $low
             set y_from [expr {$low + 0.135}]
