@@ -78,7 +78,6 @@ proc ::retina::layout::mirror {plan {diode_east 0}} {
 
     # STRIP
 
-    # one diffusion: diode drain, diode chain, ground, output chain, output
     # One diffusion: diode drain, diode chain, ground, output chain, output.
     # Where the width changes the strip breaks, and the node gets a contact
     # on each side, joined on li.
