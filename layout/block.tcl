@@ -158,9 +158,20 @@ proc ::retina::layout::ota {plan} {
         m2_wire $x1 $y2 $x2 $y2
     }
 
+    list [leaf_ports $plan $placed {diffpair mirror}] $placed
+}
+
+# Port metal by net: the rails and pin pads of the placed leaves that
+# carry each port of the plan, the leaves taken in the order given, so the
+# first piece (the one labelled) is the first leaf's.
+proc ::retina::layout::leaf_ports {plan placed {order ""}} {
+    if {$order eq ""} {
+        set order [dict keys $placed]
+    }
     set ports {}
     foreach net [dict get $plan ports] {
-        foreach record [list $pair $mirror] {
+        foreach name $order {
+            set record [dict get $placed $name]
             if {[dict exists [dict get $record rails] $net]} {
                 dict lappend ports $net [rail_rect $record $net]
             } elseif {$net in [lmap pin [dict get $record pins] {lindex $pin 0}]} {
@@ -168,7 +179,7 @@ proc ::retina::layout::ota {plan} {
             }
         }
     }
-    list $ports $placed
+    return $ports
 }
 
 # Labels every port of the plan on the first piece of its metal.

@@ -20,15 +20,7 @@ proc build_pair {plan_path build} {
     set pair [::retina::layout::leaf_cell ${cell}_diffpair diffpair {::retina::layout::diffpair $plan}]
     load $cell
     set placed [::retina::layout::tile $plan [dict create diffpair $pair]]
-    set pair [dict get $placed diffpair]
-    set ports {}
-    foreach net [dict get $plan ports] {
-        if {[dict exists [dict get $pair rails] $net]} {
-            dict lappend ports $net [::retina::layout::rail_rect $pair $net]
-        } else {
-            dict lappend ports $net [::retina::layout::pin_pad $pair $net]
-        }
-    }
+    set ports [::retina::layout::leaf_ports $plan $placed]
     ::retina::layout::ports $plan $ports
     ::retina::layout::write_views $cell $build
     ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed

@@ -45,16 +45,7 @@ proc build_rectifier {plan_path build} {
     }
 
     # PORTS
-    set ports {}
-    foreach net [dict get $plan ports] {
-        foreach record [list $control $mirror] {
-            if {[dict exists [dict get $record rails] $net]} {
-                dict lappend ports $net [::retina::layout::rail_rect $record $net]
-            } elseif {$net in [lmap pin [dict get $record pins] {lindex $pin 0}]} {
-                dict lappend ports $net [::retina::layout::pin_pad $record $net]
-            }
-        }
-    }
+    set ports [::retina::layout::leaf_ports $plan $placed]
     ::retina::layout::ports $plan $ports
     ::retina::layout::write_views $cell $build
     ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed
