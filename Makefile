@@ -29,7 +29,7 @@ DEVICES := $(addprefix build/devices/,$(addsuffix .tcl,$(CORNERS)))
 MODELS := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
 MISMATCH := $(addprefix build/devices/mismatch-,$(addsuffix .tcl,$(MODELS)))
 
-.PHONY: all devices sizing plans netlists layouts test tests theory signoff area sims mc clean
+.PHONY: all devices sizing plans netlists layouts test tests theory signoff area sims mc check-shield check-capm10 clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -76,7 +76,7 @@ build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl layout/block.tcl
 
 # TESTS
 
-test: tests signoff
+test: tests signoff check-shield check-capm10
 
 tests: netlists
 	tclsh tests/all.tcl
@@ -97,6 +97,24 @@ signoff: all
 	tclsh tool/retina area $(foreach block,$(BLOCKS),--report $(block)=build/signoff/$(block)) \
 		--report doubled_pair=build/signoff/ota plan/area.tcl build/plans build/gds $(BLOCKS) $(CELLS) || status=1; \
 	exit $$status
+
+# LIGHT SHIELD AND CAPM.10
+
+# Metal3 over every junction outside the photodiodes, on each built cell.
+check-shield: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "check-shield: PYTHON_EXE is not set"; exit 1; }
+	@status=0; for cell in $(BLOCKS) $(CELLS); do \
+		"$(PYTHON_EXE)" tool/check_shield.py build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+# The DRC decks that signoff runs leave rule capm.10 out, so this check
+# stands in for it. A cell whose plan holds a MiM device must show capm.
+check-capm10: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "check-capm10: PYTHON_EXE is not set"; exit 1; }
+	@status=0; for cell in $(BLOCKS) $(CELLS); do \
+		if grep -q cap_mim build/plans/$$cell.tcl; then capm=present; else capm=absent; fi; \
+		"$(PYTHON_EXE)" tool/check_capm10.py build/gds/$$cell.gds $$cell --capm $$capm || status=1; \
+	done; exit $$status
 
 # area of every leaf and block against its budget, and the pixel's table
 area: all

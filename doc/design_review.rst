@@ -50,9 +50,11 @@ Findings of the first review
        mirror is now 1 um wide and a tied-off dummy copies the tail node's
        junctions onto the master's drain (doc/lpf.md), which leaves 5.8% of
        the lowest IBTAU to leakage at hot. On the dense layouts of the
-       tiler issue (RC extraction, 2026-12-21) lpf tau_error is at most
-       7.2% (4.9% at hot and 5 pA, 10.8% before) and the mim_halved fault
-       is caught by tau_error in ``signoff run signoff/lpf.toml``. The ota's
+       tiler issue (RC extraction, 2026-12-21) lpf tau_error was at most
+       7.2% (4.9% at hot and 5 pA, 10.8% before), and with the light
+       shield it is 8.8% at ff and 5.2% at hot (3.6% at hot and 5 pA),
+       and the mim_halved fault is caught by tau_error in
+       ``signoff run signoff/lpf.toml``. The ota's
        gm_error at hot and 5 pA rose from 3.6% to 13.6%, because the dense
        tail and bias nodes are no longer the per-device sources and drains
        that the prediction counts (doc/ota.md).
@@ -78,10 +80,18 @@ Findings of the first review
      - high
      - MiM arrays over field or metal 2 only, an own KLayout capm.10 check
        with a 'tool:' row, and the area row held on ab_pixel.
-     - Placement: the filter's MiM array sits beside the ota over field,
-       with a 0.72 um keep-out ring of metal 3 and no junction under it
-       (layout/lpf.tcl, doc/lpf.md). Nothing checks capm.10 yet: the own
-       KLayout check and its 'tool:' row come with the shield issue.
+     - The filter's MiM array sits under the ota over field, with a
+       0.72 um ring of metal 3 and no junction under it (doc/lpf.md).
+       tool/check_capm10.py reports every nwell, diff, tap, poly, li1 or
+       met1 edge inside capm or on its outline, and ``make test`` runs it
+       on every built cell (``make check-capm10``: the filter's 29
+       capacitors have no edge under them, 2026-12-21). The row
+       ``capm10:drc`` in signoff/pending holds the 'tool:' reason. Tests
+       capm10-1 to capm10-10 and capm10-input-1 to capm10-input-7, a hand
+       count of 8 edges (capm10-7), and capm10-magic-1, where Magic's DRC
+       reports nothing on a poly edge under capm that the own check
+       reports (Magic's rules have no capm.10). The area row on ab_pixel
+       comes with the pixel issue.
    * - R6
      - CI would take about 95 CPU minutes with one run a figure.
      - medium
@@ -372,7 +382,8 @@ Findings of the pixel review
 
 The fourth review read the plan for the pixel pair. Its findings P1 and P3
 to P5 concern the photoreceptor, the light shield and the pixel, and are
-kept with those issues. P2 is covered by the dense tiler.
+kept with those issues. P2 is covered by the dense tiler and P5 by the
+light shield.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +414,22 @@ kept with those issues. P2 is covered by the dense tiler.
        so the pixel row is not expected to hold at this density
        (doc/area.md). pixel_area_um2 on ab_pair comes with the pixel
        issue.
+   * - P5
+     - The dense tiler closed the area before the capm.11 rings were drawn,
+       and the coverage check's photodiode branches had neither a test
+       case nor a block with a photodiode.
+     - medium
+     - The tiler draws the shield with the rings: a MiM array on VSS is
+       joined to the shield by a frame out to its box, and one on another
+       net must hold 1.34 um from capm to its box edge. The shield issue
+       adds photodiode cases. The photoreceptor issue runs the shield and
+       capm.10 checks on its block in CI.
+     - Tests tiler-shield-1 to tiler-shield-10 (a plate on another net one
+       grid step short of capm.11 reach fails, on the west and the north)
+       and shield-photodiode-1 to shield-photodiode-8 (a parent diffusion
+       across the photodiode's edge, metal 3 one grid step into the
+       opening, a stray metal 1 of the photodiode, the cathode contact).
+       ``make check-shield`` reports 100% coverage on the ota, the filter,
+       the rectifier and the doubled pair (doc/shield.md, 2026-12-21). The
+       photoreceptor block's run comes with its issue. The shield's cost in
+       area and wiring capacitance is in doc/shield.md.

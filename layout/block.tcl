@@ -1,3 +1,8 @@
+namespace eval ::retina::layout {
+    variable placements {}          ;# cells the tiler placed, by parent
+    variable shield_net VSS
+}
+
 proc ::retina::layout::shifted {rectangle dx dy} {
     lassign $rectangle layer x1 y1 x2 y2
     list $layer [::retina::layout::snap [expr {$x1 + $dx}]] [::retina::layout::snap [expr {$y1 + $dy}]] \
@@ -55,6 +60,7 @@ proc ::retina::layout::port_kind {plan net} {
 # Draws one leaf of a plan into its own cell and returns its record.
 proc ::retina::layout::leaf_cell {cell leaf script} {
     load $cell
+    forget $cell
     select top cell
     erase *
     select clear
@@ -70,14 +76,97 @@ proc ::retina::layout::tile {plan records} {
     if {![dict exists $plan tiles]} {
         return -code error "[dict get $plan cell]: the plan has no tiles"
     }
+    variable placements
+    set parent [cellname list self]
     set placed [::retina::tiler::arrange [dict get $plan tiles] $records]
+    dict set placements $parent {}
     dict for {name record} $placed {
         lassign [dict get $records $name box] x1 y1
         lassign [dict get $record box] x2 y2
-        getcell [dict get $record cell] child 0 0 parent [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]]
+        set dx [snap [expr {$x2 - $x1}]]
+        set dy [snap [expr {$y2 - $y1}]]
+        getcell [dict get $record cell] child 0 0 parent $dx $dy
+        dict lappend placements $parent [list [dict get $record cell] $dx $dy]
     }
     select clear
     return $placed
+}
+
+# Rectangles of one metal that the layout procedures painted in a cell and
+# in the cells the tiler placed in it, in the cell's coordinates.
+proc ::retina::layout::drawn_metal {cell layer {dx 0} {dy 0} {deep 1}} {
+    variable drawn
+    variable placements
+    set rectangles {}
+    if {[dict exists $drawn $cell]} {
+        foreach rectangle [dict get $drawn $cell] {
+            lassign $rectangle kind x1 y1 x2 y2
+            if {$kind ne $layer} continue
+            lappend rectangles [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    if {$deep && [dict exists $placements $cell]} {
+        foreach placement [dict get $placements $cell] {
+            lassign $placement child cx cy
+            lappend rectangles {*}[drawn_metal $child $layer [expr {$dx + $cx}] [expr {$dy + $cy}]]
+        }
+    }
+    return $rectangles
+}
+
+# LIGHT SHIELD
+
+# Metal3 over every junction of the placed leaves, on the shield's net, and
+# a via stack from each covered leaf's rail of that net up to it. A block
+# whose shield meets no rail of the net (the doubled pair, whose devices
+# are all on VDD) carries the net as a port on the shield itself. Returns
+# the ports with that piece added.
+proc ::retina::layout::shield {plan placed ports} {
+    variable shield_net
+    set cell [dict get $plan cell]
+    set net $shield_net
+    if {$net ni [dict get $plan ports]} {
+        return -code error "$cell: the shield's net $net is not a port of the plan"
+    }
+    set rectangles [::retina::tiler::shield $placed $net]
+
+    # other nets' metal3 in this cell must keep its spacing
+    foreach other [drawn_metal $cell m3 0 0 0] {
+        lassign $other ox1 oy1 ox2 oy2
+        foreach rectangle $rectangles {
+            lassign $rectangle x1 y1 x2 y2
+            if {$ox1 < $x2 + 0.3 && $ox2 > $x1 - 0.3 && $oy1 < $y2 + 0.3 && $oy2 > $y1 - 0.3} {
+                return -code error "$cell: metal3 at $other lies within 0.3 um of the shield"
+            }
+        }
+    }
+    foreach rectangle $rectangles {
+        rect m3 {*}$rectangle
+    }
+
+    # TIES
+    set ties 0
+    set own 0
+    dict for {name record} $placed {
+        set role [::retina::tiler::shield_role $record]
+        if {$role eq "own"} {
+            set own 1
+        }
+        if {$role ne "cover" || ![dict exists [dict get $record rails] $net]} continue
+        lassign [rail_rect $record $net] - x1 y1 x2 y2
+        lassign [::retina::tiler::tie [list $x1 $y1 $x2 $y2] [drawn_metal $cell m2]] x y
+        via1 $x $y
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        incr ties
+    }
+    if {$ties == 0 && !$own} {
+        if {[dict exists $ports $net]} {
+            return -code error "$cell: port $net has metal in the leaves but no rail to tie the shield to"
+        }
+        dict set ports $net [list [list m3 {*}[lindex $rectangles 0]]]
+    }
+    return $ports
 }
 
 # Metal2 pad of a placed leaf's pin, as a port rectangle.
@@ -158,7 +247,8 @@ proc ::retina::layout::ota {plan} {
         m2_wire $x1 $y2 $x2 $y2
     }
 
-    list [leaf_ports $plan $placed {diffpair mirror}] $placed
+    set ports [leaf_ports $plan $placed {diffpair mirror}]
+    list [shield $plan $placed $ports] $placed
 }
 
 # Port metal by net: the rails and pin pads of the placed leaves that

@@ -21,6 +21,7 @@ proc build_pair {plan_path build} {
     load $cell
     set placed [::retina::layout::tile $plan [dict create diffpair $pair]]
     set ports [::retina::layout::leaf_ports $plan $placed]
+    set ports [::retina::layout::shield $plan $placed $ports]
     ::retina::layout::ports $plan $ports
     ::retina::layout::write_views $cell $build
     ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed

@@ -20,18 +20,25 @@ proc stack {x y} {
     }
 }
 
-# Columns of the MiM array that give the least box with the ota on top.
+# Columns of the MiM array that give the least box with the ota on top,
+# among those that leave room east of the array, under the ota, for the
+# output's climb to metal4 (capm.11 reach past the ring and the stack).
 proc array_columns {count pitch ring ota_width ota_height} {
+    set room [expr {$::retina::tiler::capm_reach - $::retina::layout::mim_keepout + 0.5 + $::retina::layout::pitch}]
     set best ""
     for {set columns 1} {$columns <= $count} {incr columns} {
         set rows [expr {($count + $columns - 1) / $columns}]
         set width [::retina::layout::grid_up [expr {2 * $ring + $columns * $pitch}]]
         set height [::retina::layout::grid_up [expr {2 * $ring + $rows * $pitch}]]
-        set area [expr {max($width, $ota_width) * ($height + $ota_height)}]
+        if {$width + $room > $ota_width} break
+        set area [expr {$ota_width * ($height + $ota_height)}]
         if {$best eq "" || $area < $best_area - 1e-9} {
             set best $columns
             set best_area $area
         }
+    }
+    if {$best eq ""} {
+        return -code error "lpf: not even one column of MiM units leaves room for the output's climb under the ota"
     }
     return $best
 }
@@ -82,7 +89,7 @@ proc build_lpf {plan_path build} {
         [::retina::layout::extreme max [lmap box $boxes {lindex $box 2}]] \
         [::retina::layout::extreme max [lmap box $boxes {lindex $box 3}]]]
     lassign $ota_box ox1 oy1 ox2 oy2
-    set ota [dict create box $ota_box pins {} rails {} wells {} cell ota name $instance_name]
+    set ota [dict create box $ota_box pins {} rails {} wells {} cell ota name $instance_name shield own]
 
     # MIM ARRAY, its keep-out ring inside the leaf's box
     set side [dict get $capacitor w]
@@ -93,8 +100,10 @@ proc build_lpf {plan_path build} {
     load ${cell}_mim
     set array [::retina::layout::mim_array ${cell}_mim_unit [dict get $capacitor count] $columns]
     lassign [dict get $array ring] rx1 ry1 rx2 ry2
+    set keepout $::retina::layout::mim_keepout
+    set capm [list [expr {$rx1 + $keepout}] [expr {$ry1 + $keepout}] [expr {$rx2 - $keepout}] [expr {$ry2 - $keepout}]]
     set mim [dict create box [::retina::layout::leaf_box $rx1 $ry1 $rx2 $ry2] pins {} rails {} wells {} \
-        cell ${cell}_mim name $leaf]
+        cell ${cell}_mim name $leaf shield [list plate [dict get $capacitor bottom] [list $rx1 $ry1 $rx2 $ry2] $capm]]
 
     # TILES: the array under the ota
     load $cell
@@ -103,55 +112,43 @@ proc build_lpf {plan_path build} {
     set dx [expr {$px1 - $ox1}]
     set dy [expr {$py1 - $oy1}]
     lassign [dict get $placed $leaf box] mx1 my1
-    set top_pins [lmap rectangle [dict get $array top] {::retina::layout::shifted $rectangle $mx1 $my1}]
-    set ring_top [expr {$my1 + $ry2}]
 
     set shifted {}
     dict for {net rectangles} $ota_ports {
         dict set shifted $net [lmap rectangle $rectangles {::retina::layout::shifted $rectangle $dx $dy}]
     }
 
-    # OUTPUT AND FEEDBACK: the ota's output and inverting input each climb
-    # to metal4 and join the north top plate pin over the ota
+    # OUTPUT AND FEEDBACK: the ota's output and inverting input drop on
+    # metal2 under the array's first row and run east past it, where the
+    # climb to metal4 lies over no junction and out of capm.11 reach, and a
+    # metal4 strap joins the top plate. A climb inside the ota would need a
+    # hole in the shield over its well.
     set output [dict get $capacitor top]
     set ports [dict get $on $output]
     if {[llength $ports] != 2} {
         return -code error "$cell: expected the ota's output and inverting input on $output, found '$ports'"
     }
-    set north_pin [lindex $top_pins end]
-    set px [::retina::layout::centre $north_pin x]
-    set py [lindex $north_pin 4]
+    lassign [lindex [dict get $placed $leaf shield] 3] cx1 cy1 cx2 cy2
+    set trunk [::retina::layout::snap [expr {$my1 + $ry1 + $::retina::layout::mim_keepout + ($unit_pitch - $::retina::layout::mim_space) / 2.0}]]
     set half 0.25
-    set ys {}
+    set climb [::retina::layout::grid_up [expr {$cx2 + $::retina::tiler::capm_reach + $half}]]
+    lassign [dict get $placed $instance_name box] - oy1 ox2
+    if {$climb + $half > $ox2 || $trunk + $half > $oy1 - 0.3} {
+        return -code error "$cell: no room east of the array for the output's climb at [::retina::tiler::show $climb] um"
+    }
     foreach port $ports {
         set pad [lindex [dict get $shifted $port] 0]
         set x [::retina::layout::centre $pad x]
         set y [::retina::layout::centre $pad y]
-        if {$y - $ring_top < 1.6} {
-            return -code error "$cell: the ota's $port pin lies within capm.11 reach of the array"
-        }
-        stack $x $y
-        ::retina::layout::rect m4 [expr {min($x, $px) - $half}] [expr {$y - $half}] [expr {max($x, $px) + $half}] [expr {$y + $half}]
-        lappend ys $y
+        ::retina::layout::m2_wire $x $y $x $trunk
+        ::retina::layout::m2_wire $x $trunk $climb $trunk
     }
-    ::retina::layout::rect m4 [expr {$px - $half}] [expr {$py - $half}] [expr {$px + $half}] \
-        [expr {[::retina::layout::extreme max $ys] + $half}]
+    stack $climb $trunk
+    ::retina::layout::rect m4 [expr {$cx2 - 1.0}] [expr {$trunk - $half}] [expr {$climb + $half}] [expr {$trunk + $half}]
 
-    # GROUND: the ota's ground rail down to the ring's metal3
-    set ground [dict get $capacitor bottom]
-    set rail [lindex [dict get $shifted [lindex [dict get $on $ground] 0]] 0]
-    set y [::retina::layout::centre $rail y]
-    set x [expr {[lindex $rail 1] + 1.0}]
-    if {$x > $mx1 + $rx2 - 0.5} {
-        return -code error "$cell: the ground rail misses the MiM ring"
-    }
-    ::retina::layout::via1 $x $y
-    ::retina::layout::rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    ::retina::layout::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    ::retina::layout::rect m3 [expr {$x - 0.2}] [expr {$ring_top - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set pins [::retina::layout::shield $plan $placed {}]
 
     # PORTS
-    set pins {}
     dict for {port net} $joined {
         if {![dict exists $pins $net]} {
             dict set pins $net [dict get $shifted $port]

@@ -46,6 +46,7 @@ proc build_rectifier {plan_path build} {
 
     # PORTS
     set ports [::retina::layout::leaf_ports $plan $placed]
+    set ports [::retina::layout::shield $plan $placed $ports]
     ::retina::layout::ports $plan $ports
     ::retina::layout::write_views $cell $build
     ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed

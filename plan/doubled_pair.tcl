@@ -1,13 +1,15 @@
 # Cell plan of one doubled pair of the pixel's motion unit: each input
 # device split into two halves with drains of their own. The halves come
 # from the database's pair_half section; the master and tail are drawn at
-# fixed sizes until the pixel sizes its IBDIFF tails.
+# fixed sizes until the pixel sizes its IBDIFF tails. VSS reaches no device
+# here and is carried by the light shield alone.
 
 cell doubled_pair
 kit sky130A
 sizing pair_half
-ports {VDD IBIAS INA INB DA1 DA2 DB1 DB2}
+ports {VDD VSS IBIAS INA INB DA1 DA2 DB1 DB2}
 nets {TAIL}
+shield VSS
 
 devices {
     MB  {leaf diffpair role master model sky130_fd_pr__pfet_01v8 w 2 l 16 nf 1 d IBIAS g IBIAS s VDD b VDD}

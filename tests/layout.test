@@ -134,13 +134,13 @@ test layout-rectifier-3 {a missing rectifier plan stops Magic with an error} -bo
 
 # DOUBLED PAIR
 
-test layout-pair-1 {the doubled pair plan gives a GDS and a LEF with its eight ports} -body {
+test layout-pair-1 {the doubled pair plan gives a GDS and a LEF with its nine ports, VSS on the shield} -body {
     set build [file join [temporaryDirectory] layout-pair]
     lassign [run_script doubled_pair.tcl [file join $::root build plans doubled_pair.tcl] $build] status
     set pins {}
     foreach {line name} [lef_pins [file join $build lef doubled_pair.lef]] { lappend pins $name }
     list $status [file exists [file join $build gds doubled_pair.gds]] [lsort $pins]
-} -result {0 1 {DA1 DA2 DB1 DB2 IBIAS INA INB VDD}}
+} -result {0 1 {DA1 DA2 DB1 DB2 IBIAS INA INB VDD VSS}}
 
 test layout-pair-2 {a doubled pair with three end dummies stops Magic naming the count} -body {
     set folder [makeDirectory layout-pair-plan]

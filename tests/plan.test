@@ -140,6 +140,15 @@ test plan-net-2 {a declared net that reaches no device fails} -body {
     read_edited net2 "nets {MID}" "nets {MID SPARE}"
 } -returnCodes error -match glob -result {*cell pairtest: net 'SPARE' reaches no device}
 
+test plan-net-5 {a port that only the light shield carries passes} -body {
+    set plan [read_edited net5 "ports {VDD VSS IN OUT}" "ports {VDD VSS IN OUT LS}\nshield LS"]
+    dict get $plan shield
+} -result LS
+
+test plan-net-6 {a shield net that is not a port fails} -body {
+    read_edited net6 "nets {MID}" "nets {MID}\nshield MID"
+} -returnCodes error -match glob -result {*key shield: 'MID' is not a port of the plan}
+
 test plan-net-3 {a net named twice fails} -body {
     read_edited net3 "nets {MID}" "nets {MID OUT}"
 } -returnCodes error -match glob -result {*key nets: net 'OUT' is named twice}

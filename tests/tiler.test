@@ -381,3 +381,88 @@ test tiler-arrange-11 {a record filed under another name fails} -body {
 test tiler-arrange-12 {drawn leaves that are not a dict fail} -body {
     ::retina::tiler::arrange [dict get $tiler_cell tiles] {pair_a}
 } -returnCodes error -result {the drawn leaves are not a dict of names and records}
+
+# LIGHT SHIELD
+
+# A MiM leaf 20.24 x 11.04 um: its ring 0.3 um inside the box and its capm
+# 0.72 um inside the ring, so 1.02 um from every box edge.
+proc tiler_plate {net {capm {1.02 1.02 19.22 10.02}}} {
+    dict create name mim box {0 0 20.24 11.04} pins {} rails {} wells {} \
+        shield [list plate $net {0.3 0.3 19.94 10.74} $capm]
+}
+
+test tiler-shield-1 {a leaf with rails is covered to its box} -body {
+    ::retina::tiler::shield [dict create mirror [tiler_mirror]] VSS
+} -result {{0 0 36.8 5.52}}
+
+test tiler-shield-2 {a plate on the shield's net gets a frame from its ring to its box} -body {
+    set area 0
+    foreach piece [::retina::tiler::shield [dict create mim [tiler_plate VSS]] VSS] {
+        lassign $piece x1 y1 x2 y2
+        set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    # box less ring: 20.24 * 11.04 - 19.64 * 10.44 = 223.4496 - 205.0416
+    format %.4f $area
+} -result 18.4080
+
+test tiler-shield-3 {a plate on another net with capm.11 reach inside its box draws nothing} -body {
+    ::retina::tiler::shield [dict create mim [tiler_plate VFB {1.34 1.34 18.9 9.7}]] VSS
+} -result {}
+
+test tiler-shield-4 {a plate on another net one step short of capm.11 reach on the west fails} -body {
+    ::retina::tiler::shield [dict create mim [tiler_plate VFB {1.335 1.34 18.9 9.7}]] VSS
+} -returnCodes error -result {leaf mim: its capm lies 1.335 um from the west edge of the box, under the 1.34 um that capm.11 asks of the shield on VSS}
+
+test tiler-shield-5 {a plate on another net one step short on the north fails} -body {
+    ::retina::tiler::shield [dict create mim [tiler_plate VFB {1.34 1.34 18.9 9.705}]] VSS
+} -returnCodes error -result {leaf mim: its capm lies 1.335 um from the north edge of the box, under the 1.34 um that capm.11 asks of the shield on VSS}
+
+test tiler-shield-6 {a block with its own shield and a photodiode add nothing} -body {
+    ::retina::tiler::shield [dict create ota {name ota box {0 0 4.6 4.6} shield own} \
+        photodiode {name photodiode box {4.6 0 14.72 10.12} shield open}] VSS
+} -result {}
+
+test tiler-shield-7 {a leaf with no rails and no role fails} -body {
+    ::retina::tiler::shield [dict create filler {name filler box {0 0 4.6 4.6} rails {}}] VSS
+} -returnCodes error -result {leaf filler has no rails and names no shield role}
+
+test tiler-shield-8 {a garbled role fails} -body {
+    ::retina::tiler::shield [dict create mim [dict replace [tiler_plate VSS] shield {plate VSS {0 0 1}}]] VSS
+} -returnCodes error -result {leaf mim: shield role 'plate VSS {0 0 1}' is not cover, own, open or plate NET RING CAPM}
+
+test tiler-shield-9 {a capm outside its ring fails} -body {
+    ::retina::tiler::shield [dict create mim [tiler_plate VSS {0.2 1.02 19.22 10.02}]] VSS
+} -returnCodes error -result {leaf mim: the capm must lie in the ring and the ring in the box}
+
+test tiler-shield-10 {a shift moves the ring and the capm with the box} -body {
+    dict get [::retina::tiler::shift [tiler_plate VSS] 0.46 0.92] shield
+} -result {plate VSS {0.76 1.22 20.4 11.66} {1.48 1.94 19.68 10.94}}
+
+# TIES
+
+# The rail runs 0 to 9.2 um at y 0.09 to 0.57; a tie needs its 0.2 um pad
+# and 0.14 um of metal2 space, so it reaches 0.34 um each way.
+test tiler-tie-1 {a clear rail gets its tie one pitch in from the west end} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {}
+} -result {0.92 0.33}
+
+test tiler-tie-2 {metal2 exactly at spacing from the first point leaves it free} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {{1.26 0 1.62 0.36}}
+} -result {0.92 0.33}
+
+# The pad at 1.84 would still reach 1.5, inside the blocked metal2's 1.62.
+test tiler-tie-3 {metal2 one step inside the spacing moves the tie to the first clear point} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {{1.255 0 1.62 0.36}}
+} -result {2.3 0.33}
+
+test tiler-tie-4 {metal2 above the rail within reach in y blocks too} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {{0.8 0.665 1.0 1.0}}
+} -result {1.38 0.33}
+
+test tiler-tie-5 {metal2 over the whole rail leaves no tie} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {{0 0 9.2 0.66}}
+} -returnCodes error -result {tie: no point of the rail at y 0.33 from 0 to 9.2 um is clear of metal2}
+
+test tiler-tie-6 {a garbled blocked rectangle fails} -body {
+    ::retina::tiler::tie {0 0.09 9.2 0.57} {{0 0 9.2}}
+} -returnCodes error -result {tie: blocked metal2 '0 0 9.2' is not four numbers x1 y1 x2 y2}

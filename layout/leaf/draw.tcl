@@ -1,6 +1,7 @@
 namespace eval ::retina::layout {
     variable grid 0.005
     variable pad 0.36               ;# metal around a via1
+    variable drawn {}               ;# metal2 and metal3 painted, by cell
 }
 
 # SHAPES
@@ -14,7 +15,18 @@ proc ::retina::layout::rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
         [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
-    list $layer {*}[box values]
+    set rectangle [list $layer {*}[box values]]
+    if {$layer in {m2 m3}} {
+        variable drawn
+        dict lappend drawn [cellname list self] $rectangle
+    }
+    return $rectangle
+}
+
+# A cell about to be drawn again keeps no record of its old metal.
+proc ::retina::layout::forget {cell} {
+    variable drawn
+    dict unset drawn $cell
 }
 
 proc ::retina::layout::via1 {x y} {

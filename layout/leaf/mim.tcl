@@ -24,6 +24,7 @@ proc ::retina::layout::mim_unit {name side} {
     set caller [cellname list self]
 
     load $name
+    forget $name
     select top cell
     erase *
     select clear

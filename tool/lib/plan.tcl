@@ -8,7 +8,7 @@ namespace eval ::retina::plan {
         sky130_fd_pr__cap_mim_m3_1  {type c wmin 2 lmin 2}
     }
     variable plan_keys {cell kit ports nets devices}
-    variable optional_keys {instances tiles budget}
+    variable optional_keys {instances tiles budget shield}
     # terminals in the kit's subcircuit order
     variable device_keys {
         transistor {leaf role model w l nf d g s b}
@@ -224,6 +224,15 @@ proc ::retina::plan::check {plan where {cells {}}} {
                 lappend used $net
             }
         }
+    }
+
+    # a port that only the light shield carries
+    if {[dict exists $plan shield]} {
+        set shield [dict get $plan shield]
+        if {$shield ni [dict get $plan ports]} {
+            fail $where "key shield: '$shield' is not a port of the plan"
+        }
+        lappend used $shield
     }
 
     foreach net $known {

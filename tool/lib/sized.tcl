@@ -104,7 +104,7 @@ proc ::retina::sized::write_plan {plan path source} {
         lappend lines "    [list $name $device]"
     }
     lappend lines "\}"
-    foreach key {tiles budget} {
+    foreach key {tiles budget shield} {
         if {[dict exists $plan $key]} {
             lappend lines "" [list $key [dict get $plan $key]]
         }

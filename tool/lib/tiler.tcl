@@ -4,6 +4,9 @@ namespace eval ::retina::tiler {
     variable tolerance 1e-4     ;# edge comparisons, um
     variable centroid_slack 1e-6   ;# beyond the centroid limit, um
     variable edges {west south east north}
+    variable capm_reach 1.34    ;# capm to unrelated metal3 (capm.11), um
+    variable tie_pad 0.2        ;# half side of the metal2 pad of a shield tie, um
+    variable metal2_space 0.14
 }
 
 proc ::retina::tiler::fail {message} {
@@ -160,6 +163,16 @@ proc ::retina::tiler::shift {leaf dx dy} {
             dict set moved $label [list [tidy [expr {$low + $dy}]] [tidy [expr {$high + $dy}]]]
         }
         dict set leaf $key $moved
+    }
+    if {[dict exists $leaf shield] && [lindex [dict get $leaf shield] 0] eq "plate"} {
+        lassign [dict get $leaf shield] role net ring capm
+        set moved [list $role $net]
+        foreach rectangle [list $ring $capm] {
+            lassign $rectangle rx1 ry1 rx2 ry2
+            lappend moved [list [tidy [expr {$rx1 + $dx}]] [tidy [expr {$ry1 + $dy}]] \
+                [tidy [expr {$rx2 + $dx}]] [tidy [expr {$ry2 + $dy}]]]
+        }
+        dict set leaf shield $moved
     }
     return $leaf
 }
@@ -358,4 +371,122 @@ proc ::retina::tiler::arrange {tiles leaves} {
         set base $top
     }
     return $placed
+}
+
+# LIGHT SHIELD
+
+# How a leaf takes the shield, from its record: cover (junctions under the
+# whole box, the default for a leaf with rails), own (a block that carries
+# its own shield), open (a photodiode) or plate NET RING CAPM (a MiM array
+# with its bottom plate ring and the extent of its capm).
+proc ::retina::tiler::shield_role {leaf} {
+    variable tolerance
+    set name [dict get $leaf name]
+    if {![dict exists $leaf shield]} {
+        if {[dict exists $leaf rails] && [dict size [dict get $leaf rails]] > 0} {
+            return cover
+        }
+        fail "leaf $name has no rails and names no shield role"
+    }
+    set role [dict get $leaf shield]
+    if {$role in {cover own open}} {
+        return $role
+    }
+    if {[catch {llength $role} length] || $length != 4 || [lindex $role 0] ne "plate"
+            || ![numbers [lindex $role 2] 4] || ![numbers [lindex $role 3] 4]} {
+        fail "leaf $name: shield role '$role' is not cover, own, open or plate NET RING CAPM"
+    }
+    lassign [dict get $leaf box] x1 y1 x2 y2
+    lassign [lindex $role 2] rx1 ry1 rx2 ry2
+    lassign [lindex $role 3] cx1 cy1 cx2 cy2
+    if {$rx1 < $x1 - $tolerance || $ry1 < $y1 - $tolerance || $rx2 > $x2 + $tolerance || $ry2 > $y2 + $tolerance
+            || $cx1 < $rx1 - $tolerance || $cy1 < $ry1 - $tolerance || $cx2 > $rx2 + $tolerance || $cy2 > $ry2 + $tolerance} {
+        fail "leaf $name: the capm must lie in the ring and the ring in the box"
+    }
+    return $role
+}
+
+# Metal3 rectangles of the shield on net over the placed leaves. A plate on
+# the shield's net is joined to its neighbours by a frame from its ring out
+# to its box. A plate on another net must hold capm.11 reach inside its box,
+# so that a neighbour's shield at the box edge stays clear of its capm.
+proc ::retina::tiler::shield {placed net} {
+    variable tolerance
+    variable capm_reach
+    if {[catch {dict size $placed}] || [dict size $placed] == 0} {
+        fail "shield: no placed leaves"
+    }
+    set rectangles {}
+    dict for {name leaf} $placed {
+        check_record $leaf
+        set role [shield_role $leaf]
+        lassign [dict get $leaf box] x1 y1 x2 y2
+        switch -- [lindex $role 0] {
+            cover {
+                lappend rectangles [list $x1 $y1 $x2 $y2]
+            }
+            plate {
+                lassign $role - plate ring capm
+                lassign $ring rx1 ry1 rx2 ry2
+                if {$plate eq $net} {
+                    foreach piece [list [list $x1 $y1 $x2 $ry1] [list $x1 $ry2 $x2 $y2] \
+                                       [list $x1 $ry1 $rx1 $ry2] [list $rx2 $ry1 $x2 $ry2]] {
+                        lassign $piece px1 py1 px2 py2
+                        if {$px2 - $px1 > $tolerance && $py2 - $py1 > $tolerance} {
+                            lappend rectangles $piece
+                        }
+                    }
+                    continue
+                }
+                lassign $capm cx1 cy1 cx2 cy2
+                foreach edge {west south east north} reach [list [expr {$cx1 - $x1}] [expr {$cy1 - $y1}] \
+                                                              [expr {$x2 - $cx2}] [expr {$y2 - $cy2}]] {
+                    if {$reach < $capm_reach - $tolerance} {
+                        fail "leaf $name: its capm lies [show $reach] um from the $edge edge of the box, under the [show $capm_reach] um that capm.11 asks of the shield on $net"
+                    }
+                }
+            }
+        }
+    }
+    return $rectangles
+}
+
+# The first point of the pitch grid along a rail, from its west end, where
+# the metal2 pad of a shield tie keeps its spacing to every blocked metal2
+# rectangle. A rail is x1 y1 x2 y2; returns x y of the tie.
+proc ::retina::tiler::tie {rail blocked {pitch ""}} {
+    variable tie_pad
+    variable metal2_space
+    variable tolerance
+    if {$pitch eq ""} {
+        set pitch $::retina::tiler::pitch
+    }
+    if {![numbers $rail 4]} {
+        fail "tie: rail '$rail' is not four numbers x1 y1 x2 y2"
+    }
+    foreach rectangle $blocked {
+        if {![numbers $rectangle 4]} {
+            fail "tie: blocked metal2 '$rectangle' is not four numbers x1 y1 x2 y2"
+        }
+    }
+    lassign $rail x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set reach [expr {$tie_pad + $metal2_space}]
+    set first [expr {int(ceil(($x1 + $tie_pad + $pitch) / $pitch - 1e-6))}]
+    for {set index $first} {$index * $pitch <= $x2 - $tie_pad - $pitch + $tolerance} {incr index} {
+        set x [expr {$index * $pitch}]
+        set free 1
+        foreach rectangle $blocked {
+            lassign $rectangle bx1 by1 bx2 by2
+            if {$bx1 < $x + $reach - $tolerance && $bx2 > $x - $reach + $tolerance
+                    && $by1 < $y + $reach - $tolerance && $by2 > $y - $reach + $tolerance} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return [list [tidy $x] [tidy $y]]
+        }
+    }
+    fail "tie: no point of the rail at y [show $y] from [show $x1] to [show $x2] um is clear of metal2"
 }

@@ -9,11 +9,11 @@ We prove the flow on the pixel's own circuits first. The first block is `ota`, t
 On a fresh machine of the project's kind, from the repository root:
 
     make          # characterisation, sizing, plans, netlists and layouts, into build/
-    make test     # our own tests, then `signoff run` on every block
+    make test     # our own tests, `signoff run` on every block, and the shield and capm.10 checks
 
 `.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise). `make mc` runs every mismatch row of every block with 300 fixed-seed samples through `signoff sim` and prints each figure against its limit and the tool's prediction. It is not part of CI and takes about a minute and a half on 8 cores.
 
-The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples, and last `retina area`, which prints every leaf and block against its area budget, checks the pixel's budgets against its 5000 um2 row and compares each block's box with the cell area that signoff reports (doc/area.md). `make area` prints the same table without the comparison. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples, and last `retina area`, which prints every leaf and block against its area budget, checks the pixel's budgets against its 5000 um2 row and compares each block's box with the cell area that signoff reports (doc/area.md). `make area` prints the same table without the comparison. `make test` also runs `make check-shield`, which fails when metal 3 leaves any diffusion, tap or nwell of a built cell uncovered or any metal lies over a photodiode's opening, and `make check-capm10`, the project's check of rule capm.10, which the DRC that signoff runs does not make (doc/shield.md). Both run KLayout's Python through `$PYTHON_EXE`. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
@@ -21,7 +21,7 @@ The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.1
 |---|---|
 | spec | the pixel's spec file, read by `retina size` |
 | plan | cell plan templates: devices, nets, tiles and area budgets of each cell, with sizes named in the design database; plan/area.tcl holds the pixel's area table |
-| tool | `tool/retina`, the Tcl tool: `characterise`, `mismatch`, `corners`, `size`, `plan`, `netlist`, `theory`, `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches, `predicted` and `mc` for the mismatch predictions, and `area` for the area table (tool/lib/tiler.tcl holds the tiler's pitch, abutment and centroid checks) |
+| tool | `tool/retina`, the Tcl tool: `characterise`, `mismatch`, `corners`, `size`, `plan`, `netlist`, `theory`, `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches, `predicted` and `mc` for the mismatch predictions, and `area` for the area table (tool/lib/tiler.tcl holds the tiler's pitch, abutment and centroid checks and plans the light shield); the KLayout scripts check_shield.py and check_capm10.py, gds_boxes.py for the area report and net_caps.py, which sums each net's extracted wiring capacitance |
 | layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells |
 | benches | ngspice decks that signoff runs on the extracted netlists; benches/probes holds design probes that CI does not run |
 | signoff | sign-off configurations, the locked limits and the pending list |
@@ -33,4 +33,4 @@ Built files (device data, the design database, plans, netlists, GDS, LEF, sign-o
 
 ## Status
 
-The ota, the low-pass filter and the rectifier are drawn by the dense tiler: one well and one tap strip for each device type in a leaf, series devices on shared diffusion, the ota's input units in ABBA order with a dummy at each end, and every leaf and pin on a 0.46 um pitch (doc/area.md). All three are clean in DRC, LVS, RC extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists. The ota's cut_spacing fault is caught by drc, the filter's mim_halved fault by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (doc/lpf.md). The pixel's doubled pair is built as a cell of its own (doubled_pair) and passes DRC, LVS and extraction in the ota's configuration. The ota (626 um2) and the standalone filter (1460 um2) are over the 300 and 1250 um2 lines of the plan's area table, because the ota could not halve its gate area without failing its offset row, and the motion unit as drawn today would not fit its line either (doc/area.md). The mismatch rows are predicted from the kit's own mismatch, measured at every drawn size (doc/sizing.md). The photoreceptor and the pixel pair are not built yet, and signoff/pending names every part that is still open.
+The ota, the low-pass filter and the rectifier are drawn by the dense tiler: one well and one tap strip for each device type in a leaf, series devices on shared diffusion, the ota's input units in ABBA order with a dummy at each end, and every leaf and pin on a 0.46 um pitch (doc/area.md). Each carries a metal-3 light shield on VSS over every junction (doc/shield.md). All three are clean in DRC, LVS, RC extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists. The ota's cut_spacing fault is caught by drc and its shield_removed fault by `make check-shield`, the filter's mim_halved fault by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (doc/lpf.md). The pixel's doubled pair is built as a cell of its own (doubled_pair) and passes DRC, LVS and extraction in the ota's configuration. The ota (629.5 um2) and the standalone filter (1460 um2) are over the 300 and 1250 um2 lines of the plan's area table, because the ota could not halve its gate area without failing its offset row, and the motion unit as drawn today would not fit its line either (doc/area.md). The mismatch rows are predicted from the kit's own mismatch, measured at every drawn size (doc/sizing.md). The photoreceptor and the pixel pair are not built yet, and signoff/pending names every part that is still open.

@@ -20,21 +20,21 @@ The doubled form is built as its own cell, doubled_pair (plan/doubled_pair.tcl: 
 
 ## Areas
 
-From `retina area` after `make all` and the `signoff run` of each block, 2026-12-21. Gate area is the sum of W L over the transistors, the dummies included. The block boxes are the GDS bounding boxes, and they equal signoff's CELL.area_um2 to 0.000% (the `--report` comparison that `make test` runs).
+From `retina area` after `make all` and the `signoff run` of each block with the light shield, 2026-12-21. Gate area is the sum of W L over the transistors, the dummies included. The block boxes are the GDS bounding boxes, and they equal signoff's CELL.area_um2 to 0.000% (the `--report` comparison that `make test` runs).
 
 | block or leaf | devices | gate (um2) | box (um2) | budget (um2) |
 |---|---|---|---|---|
-| ota | 17 | 224 | 626.2 | 630 |
+| ota | 17 | 224 | 629.5 | 630 |
 | ota diffpair | 11 | 174 | 478.4 | 480 |
 | ota mirror | 6 | 50 | 146.0 | 150 |
 | lpf | 17 + 29 MiM units | 224 | 1460.5 | 1250 (over by 210) |
 | lpf MiM array with its ring | 29 units | 464 of plate | 747.2 | 800 |
-| rectifier | 14 | 55 | 413.9 | 420 |
+| rectifier | 14 | 55 | 418.1 | 420 |
 | rectifier control | 6 | 17 | 170.6 | 175 |
 | rectifier mirror | 8 | 38 | 133.3 | 135 |
 | doubled_pair | 10 | 199 | 561.2 | 120 (over by 441) |
 
-With a ring around every device the boxes had been 1225 um2 (ota, 220 um2 of gate), 2584 um2 (lpf) and 575 um2 (rectifier). The doubled pair's width is set by its 2/16 master and tail in the bias row (its pair rows are 22 um long in a 36 um box).
+The shield fills each leaf box with metal 3, so the ota's and the rectifier's boxes are now their leaf boxes. They were 626.2 and 413.9 um2 before it (doc/shield.md). With a ring around every device the boxes had been 1225 um2 (ota, 220 um2 of gate), 2584 um2 (lpf) and 575 um2 (rectifier). The doubled pair's width is set by its 2/16 master and tail in the bias row (its pair rows are 22 um long in a 36 um box).
 
 ### The pixel's table
 
@@ -42,14 +42,14 @@ With a ring around every device the boxes had been 1225 um2 (ota, 220 um2 of gat
 |---|---|---|
 | MiM array with its keep-out ring | 1350 | not drawn |
 | photoreceptor core | 200 | not drawn |
-| filter ota | 630 | 626.2 (ota) |
-| motion unit | 2170 | four rectifiers 1655.7, four doubled pairs 2244.7 |
+| filter ota | 630 | 629.5 (ota) |
+| motion unit | 2170 | four rectifiers 1672.5, four doubled pairs 2244.7 |
 | routing outside the array | 650 | not drawn |
 | total | 5000 | |
 
 ## The ota's budget
 
-The table's line for the ota was 300 um2. To reach it the ota was first resized to 2/8 input and mirror segments and a 2/10 master and tail (148 um2 of gate, offset 3 sigma predicted at 8.3 mV). On the dense layout that ota read offset_mc 10.12 mV against the 10 mV row, gm_error 20.1% at hot and 5 pA, dc_gain 40.48 dB and offset 1.92 mV (`signoff run signoff/ota.toml`, 2026-12-21). The offset row failed, so the segments went back to 2/12. That ota, with the 2/16 master and tail that the tau matching row needs (a 2/10 pair read 5.24% against 5%), has 224 um2 of gate and a 626 um2 box. Its pair row, four 12 um units between two dummies, sets the width (54.7 um), and the bias row under it uses about half of it.
+The table's line for the ota was 300 um2. To reach it the ota was first resized to 2/8 input and mirror segments and a 2/10 master and tail (148 um2 of gate, offset 3 sigma predicted at 8.3 mV). On the dense layout that ota read offset_mc 10.12 mV against the 10 mV row, gm_error 20.1% at hot and 5 pA, dc_gain 40.48 dB and offset 1.92 mV (`signoff run signoff/ota.toml`, 2026-12-21). The offset row failed, so the segments went back to 2/12. That ota, with the 2/16 master and tail that the tau matching row needs (a 2/10 pair read 5.24% against 5%), has 224 um2 of gate and a 626 um2 box (629.5 um2 with the shield). Its pair row, four 12 um units between two dummies, sets the width (54.7 um), and the bias row under it uses about half of it.
 
 So the ota keeps its best figure as its budget (630 um2), and the 330 um2 difference comes out of the motion unit's line, which leaves 2170 um2 and the total at 5000 um2. Four rectifiers at their 420 um2 take 1680 um2 of that, and the four doubled pairs get the 120 um2 each that remains before the mirrors and the summing mirror. The doubled pair draws 561 um2, so the motion unit as drawn today comes to about 3900 um2 against its 2170, and the pixel is not expected to meet its row at today's density. The pixel issue must draw the motion unit far denser (the pair's master moves to the array edge, and its tail can share the pair rows' width). The same holds for the standalone lpf, which is 1460 um2 against its 1250 um2 line, because the array fits the ota's width at 10 columns and the ota is 2.1 times its first budget.
 

@@ -13,13 +13,14 @@ The low-pass filter is the ota run as a unity-gain follower into an array of MiM
 
 ## Cell plan and layout
 
-plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and one capacitor entry with a unit count from the design database's filter section. `retina netlist` writes the ota's subcircuit first and one line for each unit, so LVS compares unit by unit. layout/lpf.tcl draws the ota with its leaves, builds the array from the unit leaf (layout/leaf/mim.tcl) and places it east of the ota, over field only, never over a device (rule capm.10).
+plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and one capacitor entry with a unit count from the design database's filter section. `retina netlist` writes the ota's subcircuit first and one line for each unit, so LVS compares unit by unit. layout/lpf.tcl draws the ota with its leaves, builds the array from the unit leaf (layout/leaf/mim.tcl) and places it under the ota, over field only, never over a device (rule capm.10).
 
 - Every unit is a 4.84 um tile. Metal 3 and metal 4 fill the tile, so abutted units share one bottom plate and one top plate. The capm squares are 0.84 um apart (capm.2a), which is the only rule that sets the pitch.
 - The bottom plate reaches 0.72 um past the outer capm edges on every side, a keep-out ring that holds no junction. Unrelated metal 3 must stay 1.34 um from the capm (capm.11), 0.62 um past the ring.
-- The follower's feedback and the output both reach the top plate on metal 4 through a via stack at each of the ota's OUT and INN pins. The ota's ground rail reaches the ring's metal 3 through metal 2.
+- The ota's OUT and INN pins drop on metal 2 under the array's first row and run east of the array, where one via stack climbs to metal 4, 1.34 um clear of the capm and over no junction. A metal 4 strap joins it to the top plate.
+- The ring is on VSS. The light shield over the ota meets it through a metal 3 frame out to the array's box, so the ring, the frame and the shield are one shape and reach VSS through the ota's shield tie (doc/shield.md).
 
-The block is drawn by the dense tiler with the array under the ota (doc/area.md). Its MiM array takes 10 columns so that it fits the ota's width, and the ota's OUT and INN pins each climb to metal 4 and join the top plate over the ota, clear of the capm.11 distance. The block is 1460 um2, the array with its ring 747 um2 of it. That is over the 1250 um2 of the standalone filter, because the ota is 626 um2 (doc/ota.md). With a ring around every device it was 2584 um2.
+The block is drawn by the dense tiler with the array under the ota (doc/area.md). Its MiM array takes 10 columns so that it fits the ota's width, and the climb uses the room east of the array under the wider ota. The block is 1460 um2, the array with its ring 747 um2 of it. That is over the 1250 um2 of the standalone filter, because the ota is 629.5 um2 (doc/ota.md). With a ring around every device it was 2584 um2.
 
 ## Leakage at hot
 
@@ -61,29 +62,29 @@ tau_matching runs the tau bench over 40 mismatch samples at tt and judges sigma/
 
 ## Results
 
-From `signoff run signoff/lpf.toml` on the RC-extracted netlist of the dense layout, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
+From `signoff run signoff/lpf.toml` on the RC-extracted netlist of the dense layout with the light shield, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
 
 | corner | 5 pA (long) | 130 pA (short) | worst tau_error |
 |---|---|---|---|
-| tt | 14.73 ms | 0.639 ms | 6.5% |
-| ss | 17.42 ms | 0.753 ms | 6.2% |
-| ff | 12.42 ms | 0.541 ms | 7.2% |
-| hot | 15.25 ms | 0.706 ms | 4.9% |
-| cold | 12.27 ms | 0.592 ms | 6.7% |
+| tt | 14.92 ms | 0.648 ms | 7.9% |
+| ss | 17.61 ms | 0.762 ms | 7.3% |
+| ff | 12.61 ms | 0.550 ms | 8.8% |
+| hot | 15.46 ms | 0.716 ms | 5.2% |
+| cold | 12.43 ms | 0.600 ms | 8.1% |
 
 | row | limit | result | where |
 |---|---|---|---|
-| tau_short | at most 1 ms | 0.753 ms | ss |
-| tau_long | at least 10 ms | 12.27 ms | cold |
-| tau_long_180 (stretch) | at least 180 ms | 12.27 ms, unmet | cold |
-| tau_error | at most 25% | 7.2% | ff, 5 pA |
+| tau_short | at most 1 ms | 0.762 ms | ss |
+| tau_long | at least 10 ms | 12.43 ms | cold |
+| tau_long_180 (stretch) | at least 180 ms | 12.43 ms, unmet | cold |
+| tau_error | at most 25% | 8.8% | ff, 5 pA |
 | tau_matching | sigma/mean at most 5% | 3.70% | tt, 40 samples |
-| output_noise | at most 1000 uV | 101.7 uV (tt 92.4) | hot |
-| step_overshoot | at most 5% | 0.001% | ss and cold |
+| output_noise | at most 1000 uV | 101.0 uV (tt 91.7) | hot |
+| step_overshoot | at most 5% | 0.0015% | ss |
 
-The worst tau_error at hot fell from 12.1% on the ringed layout to 4.9%, because the dense layout leaves less junction on the tail and bias nodes. The step bench at hot takes about 4 minutes on the RC netlist, which holds most of the block's 247 s of spec runs.
+The worst tau_error at hot was 12.1% on the ringed layout and is now 5.2%, because the dense layout leaves less junction on the tail and bias nodes. At hot and 5 pA tau lies 3.6% under its prediction, where the leakage that the prediction subtracts outweighs the wiring. The step bench at hot takes about 4 minutes on the RC netlist, which holds most of the block's spec time (247 s on an idle machine before the shield, 656 s in this run beside other work).
 
-Every measured tau lies 4 to 7% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units (signoff gives the block 181 fF of wiring).
+Every other measured tau lies 5 to 9% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units, and since the shield the output's metal 2 under the array's first row (signoff gives the block 215 fF of wiring, 181 fF before the shield). Before the shield the worst tau_error was 7.2%.
 
 The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 44 to 48% at every corner and setting.
 

@@ -34,7 +34,7 @@ Sizes come from the design database (doc/sizing.md). `retina plan` fills the tem
 
 The mirror is 1 um wide and the dummy copies the two pair sources' junctions onto the bias node, because at 85 C the junctions of the first, wider mirror starved it at the lowest bias (doc/lpf.md). Master and tail are 2/16 so that their current ratio, which sets the filter's tau, spreads by about 3.3%. A 2/10 pair (4.2% predicted) read 5.24% on the dense lpf, over the 5% row. The input and mirror segments are the lengths of least gate area whose offset 3 sigma, predicted from the kit's mismatch measured at each size (doc/sizing.md), stays within 7 mV. They were 2/20 and 1/20 until the mismatch issue.
 
-All pfet wells are tied to VDD. The layout is drawn by the dense tiler (doc/area.md). The p-type leaf holds one nwell, the VDD tap rail along its bottom, the bias row and the pair row above it. In the bias row the tail, the master and the junction dummy share one strip, and each cascode is two fingers. The pair row holds MP1A, MP2A, MP2S and MP1S in ABBA order with ME1 and ME2 at the ends. MP1A and MP2A share one tail contact, widened to 0.8 um so that both sides see equal gaps, and the dummy shares the master's drain on a contact of the same length, so the bias node carries the tail node's junctions. The n-type leaf is one strip of six gates (output drain, output chain, ground contact, diode chain, diode drain) under one poly bar. The block is 626 um2 with 224 um2 of gate (1225 um2 with a ring around every device). It misses the 300 um2 line of the area table, because the 2/8 segments that would have halved the gate area read 10.12 mV on offset_mc.
+All pfet wells are tied to VDD. The layout is drawn by the dense tiler (doc/area.md). The p-type leaf holds one nwell, the VDD tap rail along its bottom, the bias row and the pair row above it. In the bias row the tail, the master and the junction dummy share one strip, and each cascode is two fingers. The pair row holds MP1A, MP2A, MP2S and MP1S in ABBA order with ME1 and ME2 at the ends. MP1A and MP2A share one tail contact, widened to 0.8 um so that both sides see equal gaps, and the dummy shares the master's drain on a contact of the same length, so the bias node carries the tail node's junctions. The n-type leaf is one strip of six gates (output drain, output chain, ground contact, diode chain, diode drain) under one poly bar. The block is 629.5 um2 with 224 um2 of gate, its box filled by the light shield (doc/shield.md). With a ring around every device it was 1225 um2. It misses the 300 um2 line of the area table, because the 2/8 segments that would have halved the gate area read 10.12 mV on offset_mc.
 
 ## Benches
 
@@ -62,9 +62,11 @@ From `signoff run signoff/ota.toml` on the RC-extracted netlist of the dense lay
 | input_noise | at most 1000 uV | 215 uV | 256 uV | hot |
 | gm_error | at most 25% | 1.7, 2.4, 2.6% | 13.6% | hot, 5 pA |
 
+The run with the light shield (doc/shield.md), also on 2026-12-21, gave the same worst figures (42.97 dB, 1.27 mV, 7.52 mV, 256.6 uV and 13.6%). Its tt columns were not compared with the table.
+
 signoff takes offset_mc as the mean plus 3 sigma. The predicted figure is 6.73 mV (ratio 0.89). The 300-sample run of `make mc` was not repeated for the dense layout.
 
-At hot and 5 pA gm is 13.6% above its prediction, against 4.0% on the ringed layout. The prediction counts one drawn source or drain, 0.29 um long, for each device on the tail and bias nodes, and the dense layout shares and widens those diffusions instead. With two separate tail contacts gm read 22.0% above, and with the shared tail contact but a shorter dummy contact 16.1%, so most of the gap is the balance of the tail node's junctions against the bias node's. The filter's tau at the same setting lies 4.9% from its prediction (doc/lpf.md). The follower step of `make sims` was not run again for this design.
+At hot and 5 pA gm is 13.6% above its prediction, against 4.0% on the ringed layout. The prediction counts one drawn source or drain, 0.29 um long, for each device on the tail and bias nodes, and the dense layout shares and widens those diffusions instead. With two separate tail contacts gm read 22.0% above, and with the shared tail contact but a shorter dummy contact 16.1%, so most of the gap is the balance of the tail node's junctions against the bias node's. The filter's tau at the same setting lies 3.6% under its prediction with the light shield (doc/lpf.md). The follower step of `make sims` was not run again for this design.
 
 ## Hand and second-simulation checks
 

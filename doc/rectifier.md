@@ -97,6 +97,8 @@ From `signoff run signoff/rectifier.toml` on the extracted netlist, run on 2026-
 | symmetry_mc | 3 sigma at most 15% | 12.25% | tt, 1 nA, 40 samples |
 | rectified_mean | at most 10% | 3.53% | ff and hot |
 
+The latest run, on the dense layout with the light shield (2026-12-21, SIGNOFF PASS), gives gain_error 3.28%, symmetry 2.55%, symmetry_mc 11.12% and rectified_mean 4.72%. Its per-corner figures were not copied into the tables above.
+
 - At 85 C the junctions on IN (the diode switch's drain, the pass device's source and the drivers' drains) leak a few picoamperes, which the negative branch supplies and the positive branch loses. That is the whole of the hot row at 0.1 nA.
 - The positive branch reads 0.7 to 2.6% high at every current, and the rectified mean about 3% high. The copy chain's drain sits at OUT, 0.3 to 0.6 V above the diode chain's, and the 1/8 segments under a 1/2 top shield it less than the 1/20 segments of the first drawing did (0.3 to 0.9% high then). The shorter chains also cut the dead time from about 300 to about 100 us a period.
 - The mismatch spread is predicted from the kit's own mismatch measured at the chains' sizes (doc/sizing.md), plus the 1.88% systematic copy error that the 1/6 chains showed. The 40 samples give 12.25% (mean plus 3 sigma) against 11.34% predicted, and 300 samples in `make mc` 12.22%.
