@@ -100,11 +100,12 @@ signoff: all
 
 # LIGHT SHIELD AND CAPM.10
 
-# Metal3 over every junction outside the photodiodes, on each built cell.
+# Metal3 on VSS over every junction outside the photodiodes, on each built
+# cell.
 check-shield: layouts
 	@test -n "$(PYTHON_EXE)" || { echo "check-shield: PYTHON_EXE is not set"; exit 1; }
 	@status=0; for cell in $(BLOCKS) $(CELLS); do \
-		"$(PYTHON_EXE)" tool/check_shield.py build/gds/$$cell.gds $$cell || status=1; \
+		"$(PYTHON_EXE)" tool/check_shield.py build/gds/$$cell.gds $$cell --net VSS || status=1; \
 	done; exit $$status
 
 # The DRC decks that signoff runs leave rule capm.10 out, so this check

@@ -206,6 +206,78 @@ test shield-photodiode-8 {the parent's li1 over the cathode cuts is not the phot
     shield_check check_shield.py {^opening } [shield_case pd_parent_li1] pixel
 } -result {1 {opening li1 12.220 0.220 13.230 0.550 0.333} {SHIELD FAIL pixel: 1 metal piece over a photodiode opening}}
 
+# SHIELD TIE
+
+proc shield_tie {name args} {
+    shield_check check_shield.py {^(untied|split|shield) } [shield_case $name] block {*}$args
+}
+
+test shield-tie-1 {a shield tied through via2, met2 and via1 to the met1 rail labelled VSS passes} -body {
+    shield_tie tie_vss --net VSS
+} -result {0 {shield block: 18.000 um2 of metal 3 over junctions, all on VSS} {SHIELD PASS block}}
+
+test shield-tie-2 {the same shield without its via2 fails} -body {
+    shield_tie tie_no_via2 --net VSS
+} -result {1 {untied met3 0.000 0.000 10.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-3 {without --net the shield without its via2 passes as before} -body {
+    shield_tie tie_no_via2
+} -result {0 {SHIELD PASS block}}
+
+test shield-tie-4 {a shield tied to a rail labelled OTHER fails while VSS is a rail of its own} -body {
+    shield_tie tie_other --net VSS
+} -result {1 {untied met3 0.000 0.000 10.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-5 {of two shield pieces only the untied one is reported, the tied one drawn first} -body {
+    shield_tie tie_tied_first --net VSS
+} -result {1 {untied met3 12.000 0.000 22.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-6 {of two shield pieces only the untied one is reported, the tied one drawn last} -body {
+    shield_tie tie_tied_last --net VSS
+} -result {1 {untied met3 12.000 0.000 22.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-7 {a VSS label on the shield's own metal 3 passes} -body {
+    shield_tie tie_on_shield --net VSS
+} -result {0 {shield block: 18.000 um2 of metal 3 over junctions, all on VSS} {SHIELD PASS block}}
+
+test shield-tie-8 {a VSS text on the met3 pin purpose passes} -body {
+    shield_tie tie_pin --net VSS
+} -result {0 {shield block: 18.000 um2 of metal 3 over junctions, all on VSS} {SHIELD PASS block}}
+
+# The rail's top edge is at y = 11.4.
+test shield-tie-9 {a label on the rail's edge ties the rail} -body {
+    shield_tie tie_label_edge --net VSS
+} -result {0 {shield block: 18.000 um2 of metal 3 over junctions, all on VSS} {SHIELD PASS block}}
+
+test shield-tie-10 {a label one grid step off the rail ties nothing} -body {
+    shield_tie tie_label_off --net VSS
+} -result {1 {untied met3 0.000 0.000 10.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-11 {a met1 label over the shield but off any met1 ties nothing} -body {
+    shield_tie tie_label_layer --net VSS
+} -result {1 {untied met3 0.000 0.000 10.000 10.000 100.000} {SHIELD FAIL block: 1 shield piece not on VSS}}
+
+test shield-tie-12 {VSS on the shield and on a rail not joined to it fails} -body {
+    shield_tie tie_split --net VSS
+} -result {1 {split VSS met1 11.000 12.300} {split VSS met3 5.000 5.000} {SHIELD FAIL block: VSS on 2 separate nets}}
+
+test shield-tie-13 {a tie and its label in a placed cell are found} -body {
+    shield_tie tie_hierarchy --net VSS
+} -result {0 {shield block: 18.000 um2 of metal 3 over junctions, all on VSS} {SHIELD PASS block}}
+
+test shield-tie-14 {an uncovered diffusion and an untied shield are both in the verdict} -body {
+    shield_check check_shield.py {^(uncovered|untied) } [shield_case tie_uncovered] block --net VSS
+} -result {1 {uncovered diff 12.000 2.000 13.000 3.000 1.000} {untied met3 0.000 0.000 10.000 10.000 100.000} {SHIELD FAIL block: 1 uncovered junction piece, 1 shield piece not on VSS}}
+
+test shield-tie-input-1 {--net VSS without any VSS label cannot be checked} -body {
+    shield_run check_shield.py [shield_case covered] block --net VSS
+} -match glob -result {2 {SHIELD FAIL block: cannot run} {check_shield.py: *covered.gds: cell block holds no label VSS (67/5, 68/5, 69/5, 70/5, 68/16, 69/16, 70/16)}}
+
+test shield-tie-input-2 {--net without a name exits with 2} -body {
+    lassign [shield_run check_shield.py [shield_case covered] block --net] code output message
+    list $code $output [string match "*--net: expected one argument*" $message]
+} -result {2 {} 1}
+
 # CAPM.10
 
 test capm10-1 {a capacitor over field passes} -body {

@@ -19,7 +19,7 @@ Metal 3 of another net inside a block must keep 0.3 um from the shield, and the 
 
 ## Coverage check
 
-`tool/check_shield.py GDS CELL` flattens the cell and reports every piece of diffusion, tap or nwell outside a photodiode instance that metal 3 does not cover. A photodiode is an instance of the cell `photodiode`. A junction of another cell that reaches into a photodiode's box is reported as crossing its edge. Any li1 or metal over the photodiode's diffusion (its opening) is reported too, except the photodiode's own li1 and metal 1 within 0.1 um of its own contact cuts. The check fails when the GDS is missing or is not GDS, the cell is missing or empty, or the diff, tap or metal 3 layer is empty (nwell may be absent in a block of n devices only). `make check-shield` runs it on every built cell, and `make test` runs that target.
+`tool/check_shield.py GDS CELL` flattens the cell and reports every piece of diffusion, tap or nwell outside a photodiode instance that metal 3 does not cover. A photodiode is an instance of the cell `photodiode`. A junction of another cell that reaches into a photodiode's box is reported as crossing its edge. Any li1 or metal over the photodiode's diffusion (its opening) is reported too, except the photodiode's own li1 and metal 1 within 0.1 um of its own contact cuts. With `--net VSS`, as `make check-shield` runs it, every metal 3 piece over a junction must also be joined to a VSS label through via2, metal 2, via1, metal 1, mcon and li1, and every VSS label must be on one net. A floating shield is a net without devices, so LVS would not notice a broken tie. The check fails when the GDS is missing or is not GDS, the cell is missing or empty, or the diff, tap or metal 3 layer is empty (nwell may be absent in a block of n devices only). `make check-shield` runs it on every built cell, and `make test` runs that target.
 
 ## capm.10 check
 
@@ -35,7 +35,8 @@ tests/shield.test writes its GDS cases at run time with tests/cases/shield_gds.p
 - Photodiode: a junction inside the instance, a parent diffusion across its edge, metal 3 one grid step into the opening, metal 3 ending on the opening's edge, the cathode contact, a stray metal 1 of the photodiode, and a rotated photodiode.
 - capm.10: a capacitor over field, a poly edge under capm, metal 2 under capm, an li1 edge on the outline and one a grid step outside, an nwell that holds the whole capacitor, and both wrong `--capm` cases. One case has 8 edges under its capacitor by count from its coordinates, and the check reports 8.
 - Magic against the own check: on the poly case Magic's DRC reports no error, while check_capm10.py reports the 3 poly edges. A control case with a 0.8 um capm shows that Magic's DRC ran (it reports capm.1).
-- Inputs that must fail: an empty cell, a missing metal 3 or diff layer, a missing, cut or non-GDS file and an unknown cell.
+- Ties: a shield tied through via2, metal 2 and via1 to a metal 1 rail labelled VSS, the same without its via2, a shield tied to a rail labelled OTHER, two shield pieces of which one is untied (drawn in both orders), a VSS label on the shield itself and on the metal 3 pin purpose, a label on the rail's edge and one a grid step off it, VSS on two separate nets, and a tie inside a placed cell.
+- Inputs that must fail: no VSS label with `--net VSS`, an empty cell, a missing metal 3 or diff layer, a missing, cut or non-GDS file and an unknown cell.
 
 tests/tiler.test covers the shield's plan (a plate on VSS and on another net one grid step short of capm.11 reach on the west and north, a leaf with no role, a garbled role) and the tie's search (metal 2 exactly at spacing and one step inside, a rail with no free point).
 
@@ -43,7 +44,7 @@ tests/tiler.test covers the shield's plan (a plate on VSS and on another net one
 
 Coverage from `make check-shield` and `make check-capm10` on the layouts of this issue (2026-12-21):
 
-| cell | junction area | covered | capm.10 |
+| cell | junction area | covered, all on VSS | capm.10 |
 |---|---|---|---|
 | ota | 545.3 um2 | 100% | no capacitor |
 | lpf | 545.3 um2 | 100% | 29 capacitors, no edge under them |
