@@ -43,8 +43,7 @@ test netcaps-4 {a missing netlist fails} -body {
 
 test netcaps-5 {a net without a capacitor fails} -body {
     netcaps_run A,OUT [netcaps_case net_caps_a.spice]
-} -result {1 {A 7.50
-net_caps: net OUT has no capacitor in every netlist}}
+} -result {1 {net_caps: net OUT has no capacitor in every netlist}}
 
 test netcaps-6 {a netlist without capacitors fails} -body {
     netcaps_run A [netcaps_case plan_empty.tcl]

@@ -41,11 +41,13 @@ def main(arguments):
         print(f"net_caps: {error}", file=sys.stderr)
         return 1
 
-    # wiring capacitance of each net to every other net, fF
     for net in nets:
         if any(net not in table for table in tables):
             print(f"net_caps: net {net} has no capacitor in every netlist", file=sys.stderr)
             return 1
+
+    # wiring capacitance of each net to every other net, fF
+    for net in nets:
         values = [table[net] * 1e15 for table in tables]
         words = " ".join(f"{value:.2f}" for value in values)
         if len(values) == 2:
