@@ -10,6 +10,8 @@ CELLS := doubled_pair
 SPEC := spec/ab_pixel.spec
 LIMITS := signoff/ab_pair.limits.toml
 DATABASE := build/sizing/ab_pixel.tcl
+# gm and tau predictions with the ota's junctions as drawn
+DRAWN := build/sizing/drawn.tcl
 
 TOOL := tool/retina $(wildcard tool/lib/*.tcl)
 TEMPLATES := $(addprefix plan/,$(addsuffix .tcl,$(BLOCKS)))
@@ -29,16 +31,17 @@ DEVICES := $(addprefix build/devices/,$(addsuffix .tcl,$(CORNERS)))
 MODELS := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
 MISMATCH := $(addprefix build/devices/mismatch-,$(addsuffix .tcl,$(MODELS)))
 
-.PHONY: all devices sizing plans netlists layouts test tests theory signoff area sims mc check-shield check-capm10 clean
+.PHONY: all devices sizing plans netlists layouts predictions test tests theory signoff area sims mc check-shield check-capm10 clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts
+all: netlists layouts predictions
 
 devices: $(DEVICES) $(MISMATCH)
 sizing: $(DATABASE)
 plans: $(PLANS)
 netlists: $(NETLISTS)
 layouts: $(GDS) $(LEFS)
+predictions: $(DRAWN)
 
 # The list of models and sizes to characterise changes its time only when
 # its text changes, so a template edit that keeps the list (a fault patch)
@@ -74,11 +77,20 @@ build/gds/%.gds build/lef/%.lef: build/plans/%.tcl layout/%.tcl layout/block.tcl
 	RETINA_PLAN=$< RETINA_BUILD=build $(MAGIC) layout/$*.tcl > build/log/magic-$*.log 2>&1 \
 		|| { tail -n 30 build/log/magic-$*.log; exit 1; }
 
+# Flat extraction of a built cell, for its drawn source and drain areas
+build/junctions/%.ext: build/gds/%.gds layout/extract.tcl
+	@mkdir -p build/junctions build/log
+	RETINA_CELL=$* RETINA_BUILD=build $(MAGIC) layout/extract.tcl > build/log/extract-$*.log 2>&1 \
+		|| { tail -n 30 build/log/extract-$*.log; exit 1; }
+
+$(DRAWN): $(DATABASE) build/plans/ota.tcl build/junctions/ota.ext $(TOOL)
+	tclsh tool/retina predict $(DATABASE) build/devices build/plans/ota.tcl build/junctions/ota.ext $@
+
 # TESTS
 
 test: tests signoff check-shield check-capm10
 
-tests: netlists
+tests: netlists $(DRAWN)
 	tclsh tests/all.tcl
 
 theory:

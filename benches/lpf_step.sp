@@ -10,10 +10,11 @@ lpf step response at the shortest time constant
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* input level as the pixel's photoreceptor sets it; the 1 F capacitor keeps
-* the replica's own noise off the input
+* Input level as the pixel's photoreceptor sets it, held by 1 uF against
+* the edges. A 1 F hold stalls Newton in hsa mode, because its companion
+* currents near 1e5 A round off by more than abstol.
 xlevel vdd vss level photoreceptor_level
-cquiet level vss 1
+cquiet level vss 1u
 
 ibias ibtau vss {ibtau_high}
 vinput in level pulse(0 20m 2m 10u 10u 20m 40m)
@@ -22,7 +23,7 @@ xdut vdd vss ibtau in out lpf
 
 .control
 set noaskquit
-tran 10u 42m
+tran 10u 42m 0 10u
 meas tran base avg v(out) from=1m to=2m
 meas tran high avg v(out) from=21m to=22m
 meas tran low avg v(out) from=41m to=42m

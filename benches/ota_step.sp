@@ -14,7 +14,7 @@ cload out vss 1p
 
 .control
 set noaskquit
-tran 20u 12m
+tran 20u 12m 0 20u
 meas tran start find v(out) at=0.99m
 meas tran end find v(out) at=11.9m
 let low = start + 0.1 * (end - start)

@@ -14,8 +14,9 @@ rectifier mean output for a sine input
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibdiff ibdiff vss {ibdiff}
+* 1 uF holds the level; a 1 F hold stalls Newton in hsa mode
 xlevel vdd vss level photoreceptor_level
-cquiet level vss 1
+cquiet level vss 1u
 xdrive vdd vss level drive source sink rectifier_drive
 isource source vss dc {ibdiff/4} sin({ibdiff/4} {amplitude_na*0.5e-9} {freq_hz})
 isink vdd sink dc {ibdiff/4} sin({ibdiff/4} {-amplitude_na*0.5e-9} {freq_hz})

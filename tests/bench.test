@@ -55,3 +55,66 @@ test bench-level-1 {the benches' level replica agrees with the tool's photorecep
     }
     set result
 } -result {1 1 1 1}
+
+# DRAWN JUNCTIONS
+# Second method for the drawn-junction prediction: the schematic ota at hot
+# and 5 pA, with and without the drawn bias and tail junctions added as
+# devices whose drain and source are both on the node, so that only the
+# drain junction conducts. The pair's current moves by what the tail node's
+# junctions feed it less what the bias node's take from the master.
+
+source [file join $::root tool lib plan.tcl]
+source [file join $::root tool lib junctions.tcl]
+
+proc junction_netlist {junctions} {
+    set channel [open [file join $::root build cells ota.spice]]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set index 0
+    foreach net {IBIAS TAIL} {
+        foreach entry [dict get $junctions $net] {
+            lassign $entry model area perimeter
+            lappend lines "XJ[incr index] $net VDD $net VDD $model w=2 l=1 ad=$area pd=$perimeter as=0 ps=0"
+        }
+    }
+    set text [string map [list ".ends ota" "[join $lines \n]\n.ends ota"] $text]
+    makeFile $text ota_junctions.spice
+}
+
+test bench-drawn-1 {the pair's current at hot and 5 pA moves by the predicted junction current within 20%} -body {
+    set plan [::retina::plan::read [file join $::root build plans ota.tcl]]
+    set junctions [::retina::junctions::on_nets $plan \
+        [::retina::junctions::read_ext [file join $::root build junctions ota.ext]] {IBIAS TAIL OUT}]
+    set deck [makeFile [join {
+        {ota pair current at the lowest setting}
+        {.include $ROOT/build/sizing/ab_pixel.sp}
+        {vsupply vdd 0 {vdd}}
+        {vground vss 0 0}
+        {ibias ibias vss {ibtau_low_value}}
+        {vinput inp vss 0.7}
+        {xdut vdd vss ibias inp out out ota}
+        {.control}
+        {set noaskquit}
+        {op}
+        {let pair_pa = (abs(@m.xdut.xmp1a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e12}
+        {echo "pair_pa = $&pair_pa"}
+        {.endc}
+        {.end}
+    } \n] ota_pair_current.sp]
+    set low [lindex [dict get [::retina::sized::load $::database] bias ibtau] 0]
+    set saved $::netlist
+    try {
+        set bare [dict get [run_deck $deck 85 ibtau_low_value=$low] pair_pa]
+        set ::netlist [junction_netlist $junctions]
+        set drawn [dict get [run_deck $deck 85 ibtau_low_value=$low] pair_pa]
+    } finally {
+        set ::netlist $saved
+    }
+    set device [::retina::devices::load [file join $::root build devices hot.tcl]]
+    set ota [dict get [::retina::sized::load $::database] ota]
+    set operating [::retina::size::ota_operating $device $ota $low 0.7 $junctions]
+    set predicted [expr {([dict get $operating tail_current] - $low) * 1e12}]
+    set measured [expr {$drawn - $bare}]
+    list [within $measured $predicted 0.2] [format %.3f $measured] [format %.3f $predicted]
+} -match glob -result {1 *}

@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan spec corners fit devices theory size predict sized} {
+foreach library {plan spec corners fit devices theory size predict sized junctions} {
     source [file join $::root tool lib $library.tcl]
 }
 source [file join $::root tests decks.tcl]
@@ -116,6 +116,76 @@ test predict-tau-5 {a master that leaks more than its pin current fails} -body {
     dict set wide tail model $lvt
     ::retina::size::ota_operating $data $wide 1e-15 0.5
 } -returnCodes error -match glob -result {corner hot: the ota's master leaks more than*}
+
+# DRAWN JUNCTIONS
+
+proc leak_by_hand {device model area perimeter} {
+    set entry [dict get $device devices $model]
+    expr {[dict get $entry leak_per_um2] * $area + [dict get $entry leak_per_um] * $perimeter}
+}
+
+test predict-drawn-1 {a node's leakage is its p+ junctions' current less its n+ junctions', computed in the test} -body {
+    set junctions [dict create OUT [list [list $lvt 0.56 4.56] [list sky130_fd_pr__nfet_01v8 0.265 2.53]]]
+    set tool [::retina::size::node_leakage $corner_data(hot) $junctions OUT]
+    set hand [expr {[leak_by_hand $corner_data(hot) $lvt 0.56 4.56] - [leak_by_hand $corner_data(hot) sky130_fd_pr__nfet_01v8 0.265 2.53]}]
+    list [within $tool $hand 1e-12] [expr {$tool < 0}]
+} -result {1 1}
+
+test predict-drawn-2 {a junction of a capacitor model fails} -body {
+    ::retina::size::node_leakage $corner_data(hot) [dict create TAIL {{sky130_fd_pr__cap_mim_m3_1 1 4}}] TAIL
+} -returnCodes error -result {corner hot: junction of sky130_fd_pr__cap_mim_m3_1 on TAIL is neither p nor n type}
+
+test predict-drawn-3 {a junction entry of two fields fails} -body {
+    ::retina::size::node_leakage $corner_data(hot) [dict create TAIL [list [list $lvt 1]]] TAIL
+} -returnCodes error -result "corner hot: junction '$lvt 1' on TAIL is not a model, an area and a perimeter"
+
+test predict-drawn-4 {drawn junctions without the tail node fail} -body {
+    ::retina::size::ota_operating $corner_data(hot) $ota 5e-12 0.7 [dict create IBIAS {} OUT {}]
+} -returnCodes error -result {corner hot: the drawn junctions hold no node TAIL}
+
+# Second method: drawn junctions that are exactly the estimate's pieces of
+# 0.29 um give the estimate's operating point.
+test predict-drawn-5 {junctions drawn as the estimate's pieces give the estimate's tail current and gm} -body {
+    set pfet sky130_fd_pr__pfet_01v8
+    set piece {0.58 4.58}
+    set junctions [dict create \
+        IBIAS [list [list $pfet {*}$piece] [list $lvt {*}$piece] [list $lvt {*}$piece]] \
+        TAIL [list [list $pfet {*}$piece] [list $lvt {*}$piece] [list $lvt {*}$piece]] \
+        OUT [list [list $lvt 1.16 8.58] [list sky130_fd_pr__nfet_01v8 0.29 2.58]]]
+    set low [lindex [dict get $database bias ibtau] 0]
+    set drawn [::retina::size::ota_operating $corner_data(hot) $ota $low 0.7 $junctions]
+    set estimate [::retina::size::ota_operating $corner_data(hot) $ota $low 0.7]
+    list [within [dict get $drawn tail_current] [dict get $estimate tail_current] 1e-9] \
+        [within [dict get $drawn gm] [dict get $estimate gm] 1e-9] \
+        [within [dict get $drawn leak_out] [dict get $estimate leak_out] 1e-9]
+} -result {1 1 1}
+
+# The built ota at hot and 5 pA: the pin current less what the bias node's
+# junctions feed it, plus what the tail node's junctions feed the pair.
+test predict-drawn-6 {the built ota's tail current at hot and 5 pA from its drawn junctions, by hand} -body {
+    set plan [::retina::plan::read [file join $::root build plans ota.tcl]]
+    set junctions [::retina::junctions::on_nets $plan \
+        [::retina::junctions::read_ext [file join $::root build junctions ota.ext]] {IBIAS TAIL OUT}]
+    set hand [lindex [dict get $database bias ibtau] 0]
+    foreach {net sign} {IBIAS -1 TAIL 1} {
+        foreach entry [dict get $junctions $net] {
+            set hand [expr {$hand + $sign * [leak_by_hand $corner_data(hot) {*}$entry]}]
+        }
+    }
+    set tool [dict get [::retina::size::ota_operating $corner_data(hot) $ota [lindex [dict get $database bias ibtau] 0] 0.7 $junctions] tail_current]
+    list [within $tool $hand 1e-9] [format %.3g $tool]
+} -match glob -result {1 *}
+
+test predict-drawn-7 {the bias and tail nodes' junctions swapped move the tail current the other way} -body {
+    set plan [::retina::plan::read [file join $::root build plans ota.tcl]]
+    set junctions [::retina::junctions::on_nets $plan \
+        [::retina::junctions::read_ext [file join $::root build junctions ota.ext]] {IBIAS TAIL OUT}]
+    set swapped [dict create IBIAS [dict get $junctions TAIL] TAIL [dict get $junctions IBIAS] OUT [dict get $junctions OUT]]
+    set low [lindex [dict get $database bias ibtau] 0]
+    set drawn [dict get [::retina::size::ota_operating $corner_data(hot) $ota $low 0.7 $junctions] tail_current]
+    set other [dict get [::retina::size::ota_operating $corner_data(hot) $ota $low 0.7 $swapped] tail_current]
+    list [expr {$drawn > $low}] [within [expr {$drawn - $low}] [expr {$low - $other}] 1e-9]
+} -result {1 1}
 
 # ADAPTATION
 

@@ -13,26 +13,26 @@ proc ::retina::predict::fail {message} {
 }
 
 # gm of the ota at one pin current, as its gain bench sees it.
-proc ::retina::predict::gm {device ota pin} {
+proc ::retina::predict::gm {device ota pin {junctions ""}} {
     variable bench_level
-    dict get [::retina::size::ota_operating $device $ota $pin $bench_level] gm
+    dict get [::retina::size::ota_operating $device $ota $pin $bench_level $junctions] gm
 }
 
 # tau = C / gm of the follower at its photoreceptor level; with leakage
 # the gm comes from the tail current that remains after node leakage.
-proc ::retina::predict::tau {device ota units pin level} {
+proc ::retina::predict::tau {device ota units pin level {junctions ""}} {
     set c [expr {$units * [::retina::devices::unit_cap $device]}]
-    set operating [::retina::size::ota_operating $device $ota $pin $level]
+    set operating [::retina::size::ota_operating $device $ota $pin $level $junctions]
     expr {$c / [dict get $operating gm]}
 }
 
-proc ::retina::predict::tau_without_leakage {device ota units pin level} {
+proc ::retina::predict::tau_without_leakage {device ota units pin level {junctions ""}} {
     set clean $device
     dict for {model entry} [dict get $device devices] {
         dict set clean devices $model leak_per_um2 0
         dict set clean devices $model leak_per_um 0
     }
-    tau $clean $ota $units $pin $level
+    tau $clean $ota $units $pin $level $junctions
 }
 
 # tau_a = C_couple UT / (I - I_leak), with the leakage of a minimum p+
@@ -64,7 +64,8 @@ proc ::retina::predict::tuning {tau tau_a} {
     list [expr {$peak_omega / (2 * acos(-1))}] $curve
 }
 
-proc ::retina::predict::corner {device database} {
+# The predictions of one corner; junctions as ota_operating takes them.
+proc ::retina::predict::corner {device database {junctions ""}} {
     set ota [dict get $database ota]
     set units [dict get $database filter units]
     set settings [dict get $database bias ibtau]
@@ -75,11 +76,11 @@ proc ::retina::predict::corner {device database} {
     set tau {}
     set clean {}
     foreach pin $settings {
-        lappend gm [gm $device $ota $pin]
-        lappend tau [expr {1e3 * [tau $device $ota $units $pin $level]}]
-        lappend clean [expr {1e3 * [tau_without_leakage $device $ota $units $pin $level]}]
+        lappend gm [gm $device $ota $pin $junctions]
+        lappend tau [expr {1e3 * [tau $device $ota $units $pin $level $junctions]}]
+        lappend clean [expr {1e3 * [tau_without_leakage $device $ota $units $pin $level $junctions]}]
     }
-    set operating [::retina::size::ota_operating $device $ota [lindex $settings 0] $level]
+    set operating [::retina::size::ota_operating $device $ota [lindex $settings 0] $level $junctions]
     set remaining [expr {abs([dict get $operating tail_current] - [lindex $settings 0]) + abs([dict get $operating leak_out])}]
     lassign [tau_a $device [dict get $database bias ibadapt]] tau_a leak_vfb
     set nominal_tau [expr {[lindex $tau 1] * 1e-3}]

@@ -395,8 +395,34 @@ proc ::retina::size::headroom_limit {data} {
     expr {4.0 * [dict get $data ut] + 0.05}
 }
 
-# gm and node leakage of the ota at a pin current and input level.
-proc ::retina::size::ota_operating {data ota pin vin} {
+# Junction current into a node from its drawn sources and drains: a p+
+# junction in its well feeds the node, an n+ junction in the substrate
+# draws from it.
+proc ::retina::size::node_leakage {data junctions net} {
+    if {![dict exists $junctions $net]} {
+        fail "corner [dict get $data corner]: the drawn junctions hold no node $net"
+    }
+    set total 0.0
+    foreach entry [dict get $junctions $net] {
+        if {[llength $entry] != 3} {
+            fail "corner [dict get $data corner]: junction '$entry' on $net is not a model, an area and a perimeter"
+        }
+        lassign $entry model area perimeter
+        switch -glob -- $model {
+            *pfet* {set sign 1}
+            *nfet* {set sign -1}
+            default {fail "corner [dict get $data corner]: junction of $model on $net is neither p nor n type"}
+        }
+        set total [expr {$total + $sign * [::retina::devices::leakage $data $model $area $perimeter]}]
+    }
+    return $total
+}
+
+# gm and node leakage of the ota at a pin current and input level. Node
+# leakage comes from the drawn junctions where they are given (a dict of
+# IBIAS, TAIL and OUT, each a list of {model area perimeter}), and from one
+# estimated source or drain per device otherwise.
+proc ::retina::size::ota_operating {data ota pin vin {junctions ""}} {
     set squares [chain_squares $ota]
     set pair [dict get $ota pair]
     set master [dict get $ota master]
@@ -405,32 +431,38 @@ proc ::retina::size::ota_operating {data ota pin vin} {
     set mirror [dict get $ota mirror_top]
     set bottom [dict get $ota mirror_bottom]
 
-    # The master's drain and its tied-off dummy copy the tail node's
-    # junctions, so their leakage starves the master as much as the tail
-    # node's feeds the pair.
-    lassign [diffusion [dict get $master w]] area perimeter
-    set leak_master [::retina::devices::leakage $data [dict get $master model] $area $perimeter]
-    if {[dict exists $ota dummy]} {
-        set dummy [dict get $ota dummy]
-        lassign [diffusion [dict get $dummy w]] area perimeter
-        set leak_master [expr {$leak_master + 2 * [::retina::devices::leakage $data [dict get $dummy model] $area $perimeter]}]
+    if {$junctions ne ""} {
+        set leak_master [node_leakage $data $junctions IBIAS]
+        set leak_tail [node_leakage $data $junctions TAIL]
+        set leak_out [node_leakage $data $junctions OUT]
+    } else {
+        # The master's drain and its tied-off dummy copy the tail node's
+        # junctions, so their leakage starves the master as much as the tail
+        # node's feeds the pair.
+        lassign [diffusion [dict get $master w]] area perimeter
+        set leak_master [::retina::devices::leakage $data [dict get $master model] $area $perimeter]
+        if {[dict exists $ota dummy]} {
+            set dummy [dict get $ota dummy]
+            lassign [diffusion [dict get $dummy w]] area perimeter
+            set leak_master [expr {$leak_master + 2 * [::retina::devices::leakage $data [dict get $dummy model] $area $perimeter]}]
+        }
+        lassign [diffusion [dict get $tail w]] area perimeter
+        set leak_tail [::retina::devices::leakage $data [dict get $tail model] $area $perimeter]
+        lassign [diffusion [dict get $pair w]] area perimeter
+        set leak_tail [expr {$leak_tail + 2 * [::retina::devices::leakage $data [dict get $pair model] $area $perimeter]}]
+
+        # output node: the p+ drain feeds it, the n+ drains draw from it
+        lassign [diffusion [dict get $casc w]] area perimeter
+        set feed [::retina::devices::leakage $data [dict get $casc model] $area $perimeter]
+        lassign [diffusion [dict get $mirror w]] area perimeter
+        set draw [::retina::devices::leakage $data [dict get $mirror model] $area $perimeter]
+        set leak_out [expr {$feed - $draw}]
     }
-    lassign [diffusion [dict get $tail w]] area perimeter
-    set leak_tail [::retina::devices::leakage $data [dict get $tail model] $area $perimeter]
-    lassign [diffusion [dict get $pair w]] area perimeter
-    set leak_tail [expr {$leak_tail + 2 * [::retina::devices::leakage $data [dict get $pair model] $area $perimeter]}]
     set ratio [expr {([dict get $tail w] / double([dict get $tail l])) / ([dict get $master w] / double([dict get $master l]))}]
     set current [expr {$ratio * ($pin - $leak_master) + $leak_tail}]
     if {$current <= 0} {
         fail "corner [dict get $data corner]: the ota's master leaks more than its [format %.3g $pin] A pin current"
     }
-
-    # output node: the p+ drain feeds it, the n+ drains draw from it
-    lassign [diffusion [dict get $casc w]] area perimeter
-    set feed [::retina::devices::leakage $data [dict get $casc model] $area $perimeter]
-    lassign [diffusion [dict get $mirror w]] area perimeter
-    set draw [::retina::devices::leakage $data [dict get $mirror model] $area $perimeter]
-    set leak_out [expr {$feed - $draw}]
 
     set tail_node [tail_voltage $data [dict get $pair model] [expr {$current / 2.0}] 1 [expr {1.0 / $squares}] $vin]
     set vsb [expr {min(max([dict get $data vdd] - $tail_node, 0.0), [::retina::devices::top_offset $data [dict get $pair model]])}]
