@@ -147,7 +147,7 @@ test corners-python-1 {a warning on stderr with exit status 0 reads the locked l
     list [dict keys [::retina::corners::read $locked]] [dict exists [::retina::corners::load $locked] corner]
 } -cleanup {
     set ::env(PATH) $saved
-} -result {{tt ss ff hot cold} 1}
+} -result {{tt ss ff hot cold} 1} -errorOutput [string repeat "retina: python3 warned on $locked: warning: stand-in python3\n" 2]
 
 test corners-python-2 {a warning ahead of a TOML error fails with python's last line} -setup {
     set saved $::env(PATH)
@@ -183,7 +183,39 @@ test corners-python-5 {exit status 0 with a warning and no JSON fails} -setup {
     ::retina::corners::read $locked
 } -cleanup {
     set ::env(PATH) $saved
-} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result "$locked: the JSON from python3 does not parse*"
+} -returnCodes error -errorCode {RETINA CORNERS} -match glob -result "$locked: the JSON from python3 does not parse*" \
+    -errorOutput "retina: python3 warned on $locked: warning: stand-in python3\n"
+
+# Runs retina corners on the pixel's spec and the locked limits, and
+# returns its exit status, what it printed and what it wrote to stderr.
+proc corners_command {name} {
+    set errors [file join [temporaryDirectory] $name.stderr]
+    set status [catch {exec tclsh [file join $::root tool retina] corners \
+        [file join $::root spec ab_pixel.spec] $::locked 2> $errors} printed]
+    set channel [open $errors]
+    set written [read $channel]
+    close $channel
+    list $status $printed $written
+}
+
+test corners-python-6 {each stderr line of a successful python3 run reaches the tool's stderr, and the corners are printed} -setup {
+    set saved $::env(PATH)
+    stand_in python_warning_twice "echo 'warning: stand-in python3' >&2\necho '  second line' >&2\nexec '$real_python' \"\$@\""
+} -body {
+    corners_command warning_twice
+} -cleanup {
+    set ::env(PATH) $saved
+} -result [list 0 {tt ss ff hot cold slow_cold} \
+    "retina: python3 warned on $locked: warning: stand-in python3\nretina: python3 warned on $locked:   second line\n"]
+
+test corners-python-7 {a python3 run that writes nothing to stderr leaves the tool's stderr empty} -setup {
+    set saved $::env(PATH)
+    stand_in python_quiet "exec '$real_python' \"\$@\""
+} -body {
+    corners_command quiet
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {0 {tt ss ff hot cold slow_cold} {}}
 
 # KEYS
 

@@ -318,6 +318,66 @@ test fit-voltage-12 {a zero current in the sweep fails} -body {
     ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps 0 0 0] 1e-9 zero
 } -returnCodes error -result {zero: '0 0' is not a voltage and a current above zero}
 
+# SEVERAL CROSSINGS
+# The dip sweeps rise to a top, fall to a bottom and rise again: in the
+# middle (top 4e-10 A at 0.3 V, bottom 2e-10 A at 0.4 V), at the start (the
+# sweep opens at 2e-12 A and falls to 1e-12 A) and near the end (top 1e-6 A
+# at 0.5 V, bottom 5e-7 A at 0.6 V).
+set dip_amps {1e-12 1e-11 1e-10 4e-10 2e-10 1e-9 1e-8 1e-7}
+set dip_start_amps {2e-12 1e-12 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6}
+set dip_end_amps {1e-12 1e-11 1e-10 1e-9 1e-8 1e-6 5e-7 1e-5}
+
+test fit-voltage-13 {a current that a dip crosses three times fails naming the voltages} -body {
+    ::retina::fit::voltage_at $steps_volts $dip_amps 3e-10 dip
+} -returnCodes error -result {dip: the sweep carries 3e-10 A at 0.2792, 0.3415 and 0.4252 V, so no single voltage carries it}
+
+test fit-voltage-14 {1% above the dip's top is crossed once and finds its voltage} -body {
+    set v [::retina::fit::voltage_at $steps_volts $dip_amps 4.04e-10 above]
+    format %.4f $v
+} -result 0.4437
+
+test fit-voltage-15 {1% below the dip's top fails} -body {
+    ::retina::fit::voltage_at $steps_volts $dip_amps 3.96e-10 below
+} -returnCodes error -result {below: the sweep carries 3.96e-10 A at 0.2993, 0.3014 and 0.4424 V, so no single voltage carries it}
+
+test fit-voltage-16 {exactly the dip's top or its bottom fails with the sample's own voltage} -body {
+    list [catch {::retina::fit::voltage_at $steps_volts $dip_amps 4e-10 top} top] $top \
+        [catch {::retina::fit::voltage_at $steps_volts $dip_amps 2e-10 bottom} bottom] $bottom
+} -result {1 {top: the sweep carries 4e-10 A at 0.3 and 0.4431 V, so no single voltage carries it} 1 {bottom: the sweep carries 2e-10 A at 0.25 and 0.4 V, so no single voltage carries it}}
+
+test fit-voltage-17 {a current under the dip, on the clean part of the sweep, gives the clean sweep's voltage} -body {
+    expr {[::retina::fit::voltage_at $steps_volts $dip_amps 3e-12 away]
+        == [::retina::fit::voltage_at $steps_volts $steps_amps 3e-12 clean]}
+} -result 1
+
+test fit-voltage-18 {a dip at the start of the sweep fails a current it crosses twice} -body {
+    ::retina::fit::voltage_at $steps_volts $dip_start_amps 1.5e-12 start
+} -returnCodes error -result {start: the sweep carries 1.5e-12 A at 0.0415 and 0.1176 V, so no single voltage carries it}
+
+test fit-voltage-19 {1% above the sweep's opening current passes, 1% below it fails} -body {
+    set v [::retina::fit::voltage_at $steps_volts $dip_start_amps 2.02e-12 above]
+    list [expr {$v > 0.1 && $v < 0.2}] \
+        [catch {::retina::fit::voltage_at $steps_volts $dip_start_amps 1.98e-12 below} message] $message
+} -result {1 1 {below: the sweep carries 1.98e-12 A at 0.00145 and 0.1297 V, so no single voltage carries it}}
+
+test fit-voltage-20 {a dip near the end of the sweep fails a current it crosses three times} -body {
+    ::retina::fit::voltage_at $steps_volts $dip_end_amps 7e-7 end
+} -returnCodes error -result {end: the sweep carries 7e-07 A at 0.4923, 0.5515 and 0.6112 V, so no single voltage carries it}
+
+test fit-voltage-21 {1% above the top near the end passes, 1% below it fails} -body {
+    set v [::retina::fit::voltage_at $steps_volts $dip_end_amps 1.01e-6 above]
+    list [expr {$v > 0.6 && $v < 0.7}] \
+        [catch {::retina::fit::voltage_at $steps_volts $dip_end_amps 0.99e-6 below} message] $message
+} -result {1 1 {below: the sweep carries 9.9e-07 A at 0.4998, 0.5014 and 0.6228 V, so no single voltage carries it}}
+
+test fit-voltage-22 {a sweep that falls at its last step fails a current it crosses twice} -body {
+    ::retina::fit::voltage_at $steps_volts [lreplace $steps_amps end-1 end 1e-5 5e-6] 7e-6 last
+} -returnCodes error -result {last: the sweep carries 7e-06 A at 0.5923 and 0.6515 V, so no single voltage carries it}
+
+test fit-voltage-23 {a sweep that falls as a whole fails, though it crosses the current once} -body {
+    ::retina::fit::voltage_at $steps_volts [lreverse $steps_amps] 3e-10 falling
+} -returnCodes error -result {falling: the current falls through 3e-10 A at 0.4523 V, where a gate sweep must rise}
+
 # USABLE PART OF A SWEEP
 
 test fit-usable-1 {points at 99 times the floor are cut and 101 times are kept} -body {

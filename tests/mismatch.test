@@ -308,6 +308,114 @@ test mismatch-load-3 {a data file without sizes fails naming the key} -body {
     ::retina::mismatch::load [makeFile "model x\npairs 200\n" mismatch-nosizes.tcl]
 } -returnCodes error -match glob -result {*mismatch-nosizes.tcl: missing key 'sizes'}
 
+# GARBLED SIZES
+# Each case is the good file with one entry spoilt, mostly the second, so
+# that load must look past the first.
+
+proc load_case {name} {
+    ::retina::mismatch::load [file join $::root tests cases $name.tcl]
+}
+
+# the message a case must fail with, after its path
+proc case_error {name message} {
+    return "[file join $::root tests cases $name.tcl]: $message"
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+
+test mismatch-load-4 {the good case loads and its spreads are looked up} -body {
+    set data [load_case mismatch_good]
+    list [llength [dict get $data sizes]] \
+        [::retina::mismatch::spread [dict create $nfet $data] $nfet 1 16 1e-10] \
+        [::retina::mismatch::spread [dict create $nfet $data] $nfet 1 4 1e-09]
+} -result {2 0.04 0.06}
+
+test mismatch-load-5 {a spread value that is a word fails naming the size} -body {
+    load_case mismatch_spread_word
+} -returnCodes error -result [case_error mismatch_spread_word "$nfet 1/16: spread 'low' is not a number above zero"]
+
+test mismatch-load-6 {a spread list with an unclosed brace fails} -body {
+    load_case mismatch_spread_unclosed
+} -returnCodes error -result [case_error mismatch_spread_unclosed "$nfet 1/16: spread '0.045 \{0.04 0.03' is not a list"]
+
+test mismatch-load-7 {a NaN spread fails} -body {
+    load_case mismatch_spread_nan
+} -returnCodes error -result [case_error mismatch_spread_nan "$nfet 1/16: spread 'NaN' is not a number above zero"]
+
+test mismatch-load-8 {a negative spread fails} -body {
+    load_case mismatch_spread_negative
+} -returnCodes error -result [case_error mismatch_spread_negative "$nfet 1/16: spread '-0.04' is not a number above zero"]
+
+test mismatch-load-9 {a current of zero fails} -body {
+    load_case mismatch_current_zero
+} -returnCodes error -result [case_error mismatch_current_zero "$nfet 1/16: current '0' is not a number above zero"]
+
+test mismatch-load-10 {one spread value short fails} -body {
+    load_case mismatch_spread_short
+} -returnCodes error -result [case_error mismatch_spread_short "$nfet 1/16: 3 currents against 2 spread values"]
+
+test mismatch-load-11 {one spread value too many fails} -body {
+    load_case mismatch_spread_long
+} -returnCodes error -result [case_error mismatch_spread_long "$nfet 1/16: 3 currents against 4 spread values"]
+
+test mismatch-load-12 {a size given twice fails naming both entries} -body {
+    load_case mismatch_size_repeated
+} -returnCodes error -result [case_error mismatch_size_repeated "$nfet 1/4: the same size as sizes entry 1"]
+
+test mismatch-load-13 {a size given again as 1.0/4.0 fails} -body {
+    load_case mismatch_size_written_otherwise
+} -returnCodes error -result [case_error mismatch_size_written_otherwise "$nfet 1.0/4.0: the same size as sizes entry 1"]
+
+test mismatch-load-14 {a size without w fails naming its entry} -body {
+    load_case mismatch_no_w
+} -returnCodes error -result [case_error mismatch_no_w "$nfet sizes entry 2: missing key 'w'"]
+
+test mismatch-load-15 {a size without l fails naming its entry} -body {
+    load_case mismatch_no_l
+} -returnCodes error -result [case_error mismatch_no_l "$nfet sizes entry 2: missing key 'l'"]
+
+test mismatch-load-16 {a size without currents fails} -body {
+    load_case mismatch_no_currents
+} -returnCodes error -result [case_error mismatch_no_currents "$nfet 1/16: missing key 'currents'"]
+
+test mismatch-load-17 {a size without spread fails} -body {
+    load_case mismatch_no_spread
+} -returnCodes error -result [case_error mismatch_no_spread "$nfet 1/16: missing key 'spread'"]
+
+test mismatch-load-18 {a width of zero fails} -body {
+    load_case mismatch_w_zero
+} -returnCodes error -result [case_error mismatch_w_zero "$nfet sizes entry 2: w '0' is not a number above zero"]
+
+test mismatch-load-19 {a size entry that is not pairs fails} -body {
+    load_case mismatch_entry_odd
+} -returnCodes error -result [case_error mismatch_entry_odd "$nfet sizes entry 2: not pairs of keys and values"]
+
+test mismatch-load-20 {a key given twice in a size entry fails} -body {
+    load_case mismatch_key_repeated
+} -returnCodes error -result [case_error mismatch_key_repeated "$nfet sizes entry 2: key 'spread' is given twice"]
+
+test mismatch-load-21 {a current given twice fails} -body {
+    load_case mismatch_current_repeated
+} -returnCodes error -result [case_error mismatch_current_repeated "$nfet 1/16: current 1e-10 is given twice"]
+
+test mismatch-load-22 {a size sampled at one current fails} -body {
+    load_case mismatch_one_current
+} -returnCodes error -result [case_error mismatch_one_current "$nfet 1/16: sampled at 1 current, too few to interpolate"]
+
+test mismatch-load-23 {sizes without an entry fail} -body {
+    load_case mismatch_no_entries
+} -returnCodes error -result [case_error mismatch_no_entries "key sizes holds no entry"]
+
+test mismatch-load-24 {a sizes value with an unclosed brace fails} -body {
+    load_case mismatch_sizes_unclosed
+} -returnCodes error -result [case_error mismatch_sizes_unclosed "key sizes is not a list of entries"]
+
+test mismatch-load-25 {the four built tables pass the checks} -body {
+    lmap model $::retina::characterise::always {
+        llength [dict get [::retina::mismatch::load [file join $::root build devices mismatch-$model.tcl]] sizes]
+    }
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
+
 test mismatch-command-1 {a model with no tt data beside it fails and writes nothing} -body {
     set folder [makeDirectory mismatch-command]
     set status [catch {exec tclsh [file join $::root tool retina] mismatch sky130_fd_pr__nfet_01v8_lvt \

@@ -224,3 +224,73 @@ test plan-holder-11 {a plan that holds itself fails instead of looping} -body {
     read_holder self {cell pairtest} {cell holder}
 } -returnCodes error -match glob -result {*instance P: no plan of cell 'holder' beside this one}
 
+
+# REPEATED NAMES
+# A Tcl dict keeps the last of a repeated key in the place of the first, so
+# every repeat below would read as one entry if the reader took the dict.
+
+set mn_line {MN {leaf mirror   role bottom model sky130_fd_pr__nfet_01v8     w 0.42 l 1.25 d OUT g IN s MID b VSS}}
+set mn_wide [string map {{w 0.42} {w 0.84}} $mn_line]
+
+test plan-repeat-1 {a device named twice with equal fields fails naming it and the file} -body {
+    read_edited repeat1 $mn_line "$mn_line\n    $mn_line"
+} -returnCodes error -match glob -result {*repeat1.tcl: cell pairtest: key devices: device 'MN' is named twice}
+
+test plan-repeat-2 {a device named twice, the first with the larger w, fails} -body {
+    read_edited repeat2 $mn_line "$mn_wide\n    $mn_line"
+} -returnCodes error -match glob -result {*repeat2.tcl: cell pairtest: key devices: device 'MN' is named twice}
+
+test plan-repeat-3 {a device named twice, the second with the larger w, fails} -body {
+    read_edited repeat3 $mn_line "$mn_line\n    $mn_wide"
+} -returnCodes error -match glob -result {*repeat3.tcl: cell pairtest: key devices: device 'MN' is named twice}
+
+test plan-repeat-4 {a device named three times fails with the count} -body {
+    read_edited repeat4 $mn_line "$mn_line\n    $mn_wide\n    $mn_line"
+} -returnCodes error -match glob -result {*repeat4.tcl: cell pairtest: key devices: device 'MN' is named 3 times}
+
+test plan-repeat-5 {a field given twice in one device fails} -body {
+    read_edited repeat5 {w 0.42 l 1.25} {w 0.84 l 1.25 w 0.42}
+} -returnCodes error -match glob -result {*repeat5.tcl: cell pairtest: device MN: key 'w' is given twice}
+
+test plan-repeat-6 {a top-level key given twice fails} -body {
+    read_edited repeat6 "nets {MID}" "nets {MID}\nnets {MID}"
+} -returnCodes error -match glob -result {*repeat6.tcl: cell pairtest: key 'nets' is given twice}
+
+# Ports and nets are lists, and the check already fails a name given twice.
+test plan-repeat-7 {a port named twice in the port list fails} -body {
+    read_edited repeat7 "ports {VDD VSS IN OUT}" "ports {VDD VSS IN OUT IN}"
+} -returnCodes error -match glob -result {*cell pairtest: key ports: net 'IN' is named twice}
+
+# The later IN Y would hide the earlier IN A, and every net would still
+# reach a pin, so nothing else would catch it.
+test plan-repeat-8 {a subcell port joined twice fails} -body {
+    read_holder repeat8 {IN A OUT Y} {IN Y OUT Y IN A}
+} -returnCodes error -match glob -result {*holder.tcl: cell holder: instance P: key pins: port 'IN' is joined twice}
+
+test plan-repeat-9 {an instance named twice fails} -body {
+    read_holder repeat9 "    P \{cell pairtest" "    P \{cell pairtest pins \{VDD VDD VSS VSS IN A OUT Y\}\}\n    P \{cell pairtest"
+} -returnCodes error -match glob -result {*holder.tcl: cell holder: key instances: instance 'P' is named twice}
+
+test plan-repeat-10 {a part given twice in the area budget fails} -body {
+    read_holder repeat10 "nets {}" "nets {}\nbudget {holder 200 mim 60 mim 80}"
+} -returnCodes error -match glob -result {*holder.tcl: cell holder: key budget: 'mim' is given twice}
+
+test plan-repeat-11 {the holder with a budget given once reads} -body {
+    dict get [read_holder repeat11 "nets {}" "nets {}\nbudget {holder 200 mim 80}"] budget mim
+} -result 80
+
+test plan-repeat-12 {a template with a device named twice stops retina plan, which writes nothing} -body {
+    set channel [open [file join $cases sized_template.tcl]]
+    set text [read $channel]
+    close $channel
+    set line {MP {leaf diffpair role tail   model sky130_fd_pr__pfet_01v8 w 1 l 8 nf 1 d OUT g MID s VDD b VDD}}
+    if {[string first $line $text] < 0} {
+        error "test setup: the MP line is not in the template case"
+    }
+    set template [makeFile [string map [list $line "$line\n    [string map {{w 1} {w 2}} $line]"] $text] repeat12.tcl]
+    set output [file join [makeDirectory repeat12] sizedpair.tcl]
+    file delete $output
+    set status [catch {exec tclsh [file join $::root tool retina] plan $template \
+        [file join $cases sized_database.tcl] $output 2>@1} message]
+    list $status [lindex [split $message \n] 0] [file exists $output]
+} -result [list 1 "retina plan: [file join [temporaryDirectory] repeat12.tcl]: cell sizedpair: key devices: device 'MP' is named twice" 0]

@@ -43,14 +43,22 @@ proc ::retina::corners::convert {limits} {
     set errors [file tempfile]
     set status [catch {exec python3 -c $convert $limits 2>@ $errors} text]
     seek $errors 0
-    set messages [string trim [::read $errors]]
+    set written [::read $errors]
     close $errors
+    set messages [string trim $written]
     if {$status} {
         if {$messages eq ""} {
             set messages [string trim $text]
         }
         set last [lindex [split $messages \n] end]
         fail $limits "python3 cannot convert the TOML ($last)"
+    }
+
+    # warnings of a good run still reach the user
+    foreach line [split $written \n] {
+        if {[string trim $line] ne ""} {
+            puts stderr "retina: python3 warned on $limits: $line"
+        }
     }
 
     # tomllib takes inf and nan, which json.dumps writes as bare Infinity and NaN

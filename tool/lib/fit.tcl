@@ -250,12 +250,45 @@ proc ::retina::fit::voltage_at {volts amps current what} {
         }
     }
 
+    # CROSSINGS
+    # Every sample that carries the current and every step that passes
+    # through it is collected. A dip lets more than one voltage carry the
+    # same current, and a falling step is no gate sweep, so the lookup then
+    # fails instead of taking the first crossing.
     set lc [expr {log($current)}]
-    foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
-            i0 [lrange $amps 0 end-1] i1 [lrange $amps 1 end] {
-        if {$current >= $i0 && $current <= $i1} {
-            return [expr {$v0 + ($lc - log($i0)) / (log($i1) - log($i0)) * ($v1 - $v0)}]
+    set voltages {}
+    set falls 0
+    for {set k 0} {$k < $count} {incr k} {
+        set i0 [lindex $amps $k]
+        set v0 [lindex $volts $k]
+        if {$i0 == $current} {
+            lappend voltages $v0
+            if {($k > 0 && [lindex $amps $k-1] > $i0) || ($k < $count - 1 && [lindex $amps $k+1] < $i0)} {
+                set falls 1
+            }
+            continue
+        }
+        if {$k == $count - 1} break
+        set i1 [lindex $amps $k+1]
+        set v1 [lindex $volts $k+1]
+        if {($current - $i0) * ($current - $i1) < 0} {
+            lappend voltages [expr {$v0 + ($lc - log($i0)) / (log($i1) - log($i0)) * ($v1 - $v0)}]
+            if {$i1 < $i0} {
+                set falls 1
+            }
         }
     }
-    fail "$what: [format %.3g $current] A lies outside the sweep"
+
+    set shown [lmap v $voltages {format %.4g $v}]
+    if {[llength $voltages] > 1} {
+        set listed "[join [lrange $shown 0 end-1] {, }] and [lindex $shown end]"
+        fail "$what: the sweep carries [format %.3g $current] A at $listed V, so no single voltage carries it"
+    }
+    if {[llength $voltages] == 0} {
+        fail "$what: [format %.3g $current] A lies outside the sweep"
+    }
+    if {$falls} {
+        fail "$what: the current falls through [format %.3g $current] A at [lindex $shown 0] V, where a gate sweep must rise"
+    }
+    lindex $voltages 0
 }

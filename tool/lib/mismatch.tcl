@@ -374,8 +374,90 @@ proc ::retina::mismatch::load {path} {
             fail "$path: missing key '$key'"
         }
     }
+    check_sizes $path [dict get $body model] [dict get $body sizes]
     dict set body source $path
     return $body
+}
+
+proc ::retina::mismatch::is_positive {value} {
+    expr {[string is double -strict $value] && $value == $value && $value > 0}
+}
+
+# SIZES CHECK
+# Every entry is checked here, because spread would meet a garbled list
+# only in the middle of a lookup, with a bare Tcl error. Entries are walked
+# as lists, since a dict would merge a repeated key or size without a word.
+proc ::retina::mismatch::check_sizes {path model sizes} {
+    if {[catch {llength $sizes} count]} {
+        fail "$path: key sizes is not a list of entries"
+    }
+    if {$count == 0} {
+        fail "$path: key sizes holds no entry"
+    }
+    set seen {}
+    set number 0
+    foreach entry $sizes {
+        incr number
+        set at "$path: $model sizes entry $number"
+        if {[catch {llength $entry} length] || $length % 2} {
+            fail "$at: not pairs of keys and values"
+        }
+        set keys {}
+        foreach {key -} $entry {
+            if {$key in $keys} {
+                fail "$at: key '$key' is given twice"
+            }
+            lappend keys $key
+        }
+        foreach key {w l} {
+            if {![dict exists $entry $key]} {
+                fail "$at: missing key '$key'"
+            }
+            if {![is_positive [dict get $entry $key]]} {
+                fail "$at: $key '[dict get $entry $key]' is not a number above zero"
+            }
+        }
+        set w [dict get $entry w]
+        set l [dict get $entry l]
+        set at "$path: $model $w/$l"
+
+        # same tolerance as the lookup, which takes the first size that matches
+        foreach {other_number other_w other_l} $seen {
+            if {abs($other_w - $w) <= 1e-9 && abs($other_l - $l) <= 1e-9} {
+                fail "$at: the same size as sizes entry $other_number"
+            }
+        }
+        lappend seen $number $w $l
+
+        foreach key {currents spread} {
+            if {![dict exists $entry $key]} {
+                fail "$at: missing key '$key'"
+            }
+            set values [dict get $entry $key]
+            if {[catch {llength $values}]} {
+                fail "$at: $key '$values' is not a list"
+            }
+            foreach value $values {
+                if {![is_positive $value]} {
+                    fail "$at: [expr {$key eq "currents" ? "current" : $key}] '$value' is not a number above zero"
+                }
+            }
+        }
+        set currents [dict get $entry currents]
+        set spreads [dict get $entry spread]
+        if {[llength $currents] != [llength $spreads]} {
+            fail "$at: [llength $currents] currents against [llength $spreads] spread values"
+        }
+        if {[llength $currents] < 2} {
+            fail "$at: sampled at [expr {[llength $currents] ? "1 current" : "no current"}], too few to interpolate"
+        }
+        set sorted [lsort -real $currents]
+        foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+            if {$low == $high} {
+                fail "$at: current $high is given twice"
+            }
+        }
+    }
 }
 
 # Pair spread of ln current at a size, linear in ln current between the

@@ -48,7 +48,69 @@ proc ::retina::plan::parse {text where} {
     if {[catch {dict size $body}]} {
         fail $where [garbled $body]
     }
+    repeats $body $where
     return $body
+}
+
+# Names given more than once in a list of pairs, each with its count.
+proc ::retina::plan::repeated {pairs} {
+    set counts {}
+    foreach {name -} $pairs {
+        dict incr counts $name
+    }
+    dict filter $counts script {name count} {expr {$count > 1}}
+}
+
+proc ::retina::plan::times {count} {
+    expr {$count == 2 ? "twice" : "$count times"}
+}
+
+proc ::retina::plan::is_pairs {value} {
+    expr {![catch {llength $value} count] && $count % 2 == 0}
+}
+
+# REPEATED NAMES
+# A dict would keep only the last of a repeated name, so the raw pairs of
+# the plan, its devices, instances, pins, budget and expect are counted
+# before any of them is read as a dict. A section that is not pairs is left
+# for check to name.
+proc ::retina::plan::repeats {body where} {
+    set cell unknown
+    foreach {key value} $body {
+        if {$key eq "cell"} {
+            set cell $value
+            break
+        }
+    }
+    set where "$where: cell $cell"
+
+    dict for {key count} [repeated $body] {
+        fail $where "key '$key' is given [times $count]"
+    }
+    foreach {section noun} {devices device instances instance} {
+        if {![dict exists $body $section] || ![is_pairs [dict get $body $section]]} continue
+        set entries [dict get $body $section]
+        dict for {name count} [repeated $entries] {
+            fail $where "key $section: $noun '$name' is named [times $count]"
+        }
+        foreach {name entry} $entries {
+            if {![is_pairs $entry]} continue
+            dict for {key count} [repeated $entry] {
+                fail $where "$noun $name: key '$key' is given [times $count]"
+            }
+            if {$section eq "instances" && [dict exists $entry pins] && [is_pairs [dict get $entry pins]]} {
+                dict for {port count} [repeated [dict get $entry pins]] {
+                    fail $where "$noun $name: key pins: port '$port' is joined [times $count]"
+                }
+            }
+        }
+    }
+    foreach section {budget expect} {
+        if {![dict exists $body $section] || ![is_pairs [dict get $body $section]]} continue
+        dict for {name count} [repeated [dict get $body $section]] {
+            fail $where "key $section: '$name' is given [times $count]"
+        }
+    }
 }
 
 # Names the cell and the first top-level key whose value does not close.

@@ -1,0 +1,5 @@
+# a sizes value with an unclosed brace
+model sky130_fd_pr__nfet_01v8
+corner tt
+pairs 200
+sizes "\{w 1 l 4 currents {1e-11 1e-10} spread {0.09 0.08}"

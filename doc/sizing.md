@@ -6,6 +6,8 @@ The tool sizes the pixel from measured device data, not from textbook constants.
 
 The corners come from the locked limits (signoff/ab_pair.limits.toml), read through a short tomllib conversion in python3, which also passes the TOML type of every corner value, so a quoted number such as vdd = "1.8" is refused. The spec file names the corners it wants, and a name the limits lack stops the tool. The slow-and-cold crossing (design review R1) is built from the locked corners as well: process, supply and passives of the lowest-supply ss corner and the temperature of the coldest corner, which gives ss, 1.62 V, -40 C with high R and C.
 
+Whatever python3 writes to stderr during a conversion that succeeds is passed on to the tool's stderr, one line at a time and prefixed with the limits file, and the converted corners are still used.
+
 Each deck loads the kit's FET section of the corner's process and swaps in the corner's own resistor and capacitor parameter files, because the kit's ss and ff sections carry typical passives (design review R4). The deck sets gmin = 1e-15 and runs on one thread.
 
 ## What is measured
@@ -19,7 +21,7 @@ Each deck loads the kit's FET section of the corner's process and swaps in the c
 | zero-gate channel current | source current of the first of those devices |
 | MiM unit | one 4 x 4 um cap_mim_m3_1 driven at 1 MHz |
 
-The channel current is read at the source, and a twin device with its drain on its source carries the junction current alone, which is subtracted. A sweep is used only where the channel current stands 100 times above that junction floor. At a body offset where too little remains (pfet_01v8 above 0 V, not used by any tail or pair) the offset is marked missing, and any lookup there fails. A p-type pair's source sits up to about 1.1 V under its well at 85 C, so the offsets reach 1.4 V, and the tail-voltage iteration holds the body bias at that top offset.
+The channel current is read at the source, and a twin device with its drain on its source carries the junction current alone, which is subtracted. A sweep is used only where the channel current stands 100 times above that junction floor. At a body offset where too little remains (pfet_01v8 above 0 V, not used by any tail or pair) the offset is marked missing, and any lookup there fails. A p-type pair's source sits up to about 1.1 V under its well at 85 C, so the offsets reach 1.4 V, and the tail-voltage iteration holds the body bias at that top offset. A gate-voltage lookup interpolates the stored curve, which keeps only the top of the sweep where the current rises at every step. The lookup fails when more than one voltage carries the asked current or the curve falls through it, so a damaged device file cannot hand the sizing one of several answers.
 
 Every size that the sizing can write into the database is swept too: its candidate lengths and its fixed sizes, 32 in all, listed by `::retina::size::drawn`, and any fixed transistor size that a plan template names. Lookups take the device's own size, and the 2/20 reference data stay for sizes not drawn, such as the equivalent device of a series chain. Scaling the 2/20 data had put the photoreceptor's level 58 mV and the pair half's source 26 to 75 mV low. With the own-size data the tool's level lies within 2 mV of the photoreceptor's dc loop at 27 and 85 C (test bench-level-1), and the pair half's source within 1.1 mV of a plain ngspice run (test rectifier-range-8).
 
@@ -88,6 +90,8 @@ Spreads in % from `make devices`, run on 2026-12-21, with their ratio to the mod
 | nfet_01v8_lvt | 2/2 | 12.98 | 12.89 | 12.48 | 1.06 |
 
 The other drawn sizes are in build/devices/mismatch-MODEL.tcl. With 200 pairs one spread is known to about 5%, which is as large as the step between neighbouring lengths (pfet_01v8_lvt 2/15 reads lower than 2/20).
+
+The sizing reads these files back and checks every entry before any lookup: w and l, its currents and its spreads must all be numbers above zero, there must be one spread for each current and at least two currents, and no size or current may be given twice. A file that breaks any of these stops `retina size` with the file, the model and size, and the fault.
 
 A series chain on one gate, such as the ota's input chain or a rectifier chain, behaves below threshold as one device whose specific current is the series sum of its segments'. Each segment's spread is then weighted by its share of the chain's squares, all at the chain's current, and the weighted spreads add in quadrature. The predictions are:
 
