@@ -20,25 +20,47 @@ proc stack {x y} {
     }
 }
 
+namespace eval ::retina::lpf {
+    variable half 0.25              ;# half side of the climb's metal3 and metal4 pads
+    variable metal3_space 0.3       ;# met3.2
+}
+
+# Centre x of the output's climb east of an array whose ring and leaf box
+# end at ring_east and box_east. Its metal3 keeps capm.11 reach from the
+# capm and met3.2 spacing from the shield, whose frame fills the box east
+# of the ring.
+proc climb_at {ring_east box_east} {
+    set half $::retina::lpf::half
+    set capm_east [expr {$ring_east - $::retina::layout::mim_keepout}]
+    ::retina::layout::grid_up [expr {max($capm_east + $::retina::tiler::capm_reach + $half,
+                                         $box_east + $::retina::lpf::metal3_space + $half)}]
+}
+
 # Columns of the MiM array that give the least box with the ota on top,
-# among those that leave room east of the array, under the ota, for the
-# output's climb to metal4 (capm.11 reach past the ring and the stack).
+# among those whose climb, placed as the build places it, fits under the
+# ota east of the array. The array and the ota both start at x 0.
 proc array_columns {count pitch ring ota_width ota_height} {
-    set room [expr {$::retina::tiler::capm_reach - $::retina::layout::mim_keepout + 0.5 + $::retina::layout::pitch}]
+    if {![string is integer -strict $count] || $count < 1} {
+        return -code error "lpf: the MiM array needs at least one unit, not $count"
+    }
+    set margin [::retina::layout::snap $ring]
     set best ""
     for {set columns 1} {$columns <= $count} {incr columns} {
         set rows [expr {($count + $columns - 1) / $columns}]
-        set width [::retina::layout::grid_up [expr {2 * $ring + $columns * $pitch}]]
-        set height [::retina::layout::grid_up [expr {2 * $ring + $rows * $pitch}]]
-        if {$width + $room > $ota_width} break
+        set ring_east [::retina::layout::snap [expr {2 * $margin + $columns * $pitch}]]
+        set climb [climb_at $ring_east [::retina::layout::grid_up $ring_east]]
+        if {$climb + $::retina::lpf::half > $ota_width + $::retina::tiler::tolerance} {
+            if {$columns == 1} {
+                return -code error "lpf: no room east of the array for the output's climb at [::retina::tiler::show $climb] um, even with one column of MiM units, under an ota [::retina::tiler::show $ota_width] um wide"
+            }
+            break
+        }
+        set height [::retina::layout::grid_up [expr {2 * $margin + $rows * $pitch}]]
         set area [expr {$ota_width * ($height + $ota_height)}]
         if {$best eq "" || $area < $best_area - 1e-9} {
             set best $columns
             set best_area $area
         }
-    }
-    if {$best eq ""} {
-        return -code error "lpf: not even one column of MiM units leaves room for the output's climb under the ota"
     }
     return $best
 }
@@ -128,12 +150,14 @@ proc build_lpf {plan_path build} {
     if {[llength $ports] != 2} {
         return -code error "$cell: expected the ota's output and inverting input on $output, found '$ports'"
     }
+    lassign [lindex [dict get $placed $leaf shield] 2] - - ring_east
     lassign [lindex [dict get $placed $leaf shield] 3] cx1 cy1 cx2 cy2
+    lassign [dict get $placed $leaf box] - - box_east
     set trunk [::retina::layout::snap [expr {$my1 + $ry1 + $::retina::layout::mim_keepout + ($unit_pitch - $::retina::layout::mim_space) / 2.0}]]
-    set half 0.25
-    set climb [::retina::layout::grid_up [expr {$cx2 + $::retina::tiler::capm_reach + $half}]]
+    set half $::retina::lpf::half
+    set climb [climb_at $ring_east $box_east]
     lassign [dict get $placed $instance_name box] - oy1 ox2
-    if {$climb + $half > $ox2 || $trunk + $half > $oy1 - 0.3} {
+    if {$climb + $half > $ox2 + $::retina::tiler::tolerance || $trunk + $half > $oy1 - $::retina::lpf::metal3_space} {
         return -code error "$cell: no room east of the array for the output's climb at [::retina::tiler::show $climb] um"
     }
     foreach port $ports {
@@ -158,6 +182,9 @@ proc build_lpf {plan_path build} {
     ::retina::layout::write_views $cell $build
     ::retina::layout::write_tiles $cell $build $::retina::layout::pitch $placed
 }
+
+# Sourced outside Magic, the script only defines its procedures.
+if {![namespace exists ::magic]} return
 
 if {[catch {build_lpf $plan_path $build} message]} {
     puts stderr "layout: $message"

@@ -248,6 +248,125 @@ test area-block-17 {a block named twice fails} -body {
     area_run $area_table $area_plans $area_layouts amp amp
 } -result {1 {} {retina area: block amp is named twice}}
 
+# LEAF BOXES AGAINST THE GDS
+
+proc area_box {box} {
+    join [lmap value $box {format %.3f $value}]
+}
+
+# A record box one grid step larger or smaller than amp_load at each edge.
+set area_index 0
+foreach {area_edge area_way area_box} {
+    west  larger  {-0.005 5 20 15}
+    west  smaller {0.005 5 20 15}
+    south larger  {0 4.995 20 15}
+    south smaller {0 5.005 20 15}
+    east  larger  {0 5 20.005 15}
+    east  smaller {0 5 19.995 15}
+    north larger  {0 5 20 15.005}
+    north smaller {0 5 20 14.995}
+} {
+    incr area_index
+    test area-leaf-$area_index "a record box 5 nm $area_way than the GDS at its $area_edge edge fails" -setup {
+        set area_layout [area_folder area_leaf_$area_index amp.tiles.tcl {box {0 5 20 15}} [list box $area_box]]
+    } -body {
+        area_run $area_table $area_plans $area_layout amp
+    } -match glob -result [list 1 {} "retina area: *area_leaf_$area_index/amp.tiles.tcl: cell amp: leaf load: the record's box {[area_box $area_box]} differs from the box {0.000 5.000 20.000 15.000} of cell amp_load as placed in *area_leaf_$area_index/amp.gds"]
+}
+
+test area-leaf-9 {a record box exactly equal to its cell's box, placed at an offset, passes} -setup {
+    set area_layout [area_folder area_leaf_offset]
+    area_gds [file join $area_layout amp.gds] top:amp:0,0,20,15 sub:amp_pair:0,0,20,5 sub:amp_load:0,0,20,10:0,5
+} -body {
+    lassign [area_run $area_table $area_plans $area_layout amp] area_code area_output area_message
+    list $area_code $area_message [lindex [split $area_output \n] 4]
+} -result [list 0 {} {  load                   2      16.000           -     200.000     120.000  over by 80.000 um2}]
+
+test area-leaf-10 {a cell drawn at the record box but placed 5 nm north fails} -setup {
+    set area_layout [area_folder area_leaf_shifted]
+    area_gds [file join $area_layout amp.gds] top:amp:0,0,20,15.005 sub:amp_pair:0,0,20,5 sub:amp_load:0,5,20,15:0,0.005
+} -body {
+    area_run $area_table $area_plans $area_layout amp
+} -match glob -result {1 {} {retina area: *amp.tiles.tcl: cell amp: leaf load: the record's box {0.000 5.000 20.000 15.000} differs from the box {0.000 5.005 20.000 15.005} of cell amp_load as placed in *area_leaf_shifted/amp.gds}}
+
+test area-leaf-11 {a block part whose own GDS is 5 nm taller than the record fails, naming that GDS} -setup {
+    set area_layout [area_folder area_leaf_block]
+    area_gds [file join $area_layout amp.gds] top:amp:0,0,20,15.005 sub:amp_pair:0,0,20,5 sub:amp_load:0,5,20,15.005
+} -body {
+    area_run $area_table $area_plans $area_layout filter
+} -match glob -result {1 {} {retina area: *filter.tiles.tcl: cell filter: leaf AMP: the record's box {0.000 0.000 20.000 15.000} differs from the box {0.000 0.000 20.000 15.005} of the top cell of *area_leaf_block/amp.gds, placed as cell amp is in *area_leaf_block/filter.gds}}
+
+test area-leaf-12 {a block part whose record box is 5 nm short of both GDS files fails} -setup {
+    set area_layout [area_folder area_leaf_block_short filter.tiles.tcl {box {0 0 20 15}} {box {0 0 20 14.995}}]
+} -body {
+    area_run $area_table $area_plans $area_layout filter
+} -match glob -result {1 {} {retina area: *filter.tiles.tcl: cell filter: leaf AMP: the record's box {0.000 0.000 20.000 14.995} differs from the box {0.000 0.000 20.000 15.000} of cell amp as placed in *area_leaf_block_short/filter.gds}}
+
+test area-leaf-13 {a block part without a GDS of its own fails} -setup {
+    set area_layout [area_folder area_leaf_no_block]
+    file delete [file join $area_layout amp.gds]
+} -body {
+    area_run $area_table $area_plans $area_layout filter
+} -match glob -result {1 {} {retina area: *filter.tiles.tcl: cell filter: leaf AMP: *area_leaf_no_block/amp.gds: no layout of amp}}
+
+test area-leaf-14 {a record naming another cell than the plan's instance fails} -setup {
+    set area_layout [area_folder area_leaf_instance filter.tiles.tcl {cell amp box} {cell filter_mim box}]
+} -body {
+    area_run $area_table $area_plans $area_layout filter
+} -match glob -result {1 {} {retina area: *filter.tiles.tcl: cell filter: leaf AMP: the record names cell filter_mim, but the plan places block amp}}
+
+test area-leaf-15 {a leaf cell placed twice in the block fails} -setup {
+    set area_layout [area_folder area_leaf_twice]
+    area_gds [file join $area_layout amp.gds] top:amp:0,0,20,15 sub:amp_pair:0,0,20,5 sub:amp_load:0,5,20,15 \
+        sub:amp_load:0,5,20,15:0,0
+} -body {
+    area_run $area_table $area_plans $area_layout amp
+} -match glob -result {1 {} {retina area: *amp.tiles.tcl: cell amp: leaf load: cell amp_load is placed 2 times in cell amp of *area_leaf_twice/amp.gds, not once}}
+
+test area-leaf-16 {a leaf cell that sits only inside another leaf fails} -setup {
+    set area_layout [area_folder area_leaf_nested]
+    area_gds [file join $area_layout amp.gds] top:amp:0,0,20,15 sub:amp_pair:0,0,20,5 sub:amp_spare:0,0,1,1 \
+        sub:amp_load:0,5,20,15:0,0:amp_spare
+} -body {
+    area_run $area_table $area_plans $area_layout amp
+} -match glob -result {1 {} {retina area: *amp.tiles.tcl: cell amp: leaf load: cell amp_load is placed 0 times in cell amp of *area_leaf_nested/amp.gds, not once}}
+
+test area-leaf-17 {a leaf cell placed rotated, mirrored or arrayed fails} -setup {
+    set area_saved $::env(PYTHON_EXE)
+    set area_fake [makeFile [join {
+        {#!/bin/sh}
+        {echo 'cell amp top 0 0 20 15'}
+        {echo 'cell amp_pair sub 0 0 20 5'}
+        {echo 'cell amp_load sub 0 0 20 10'}
+        {echo 'place amp amp_pair 0 0'}
+        {echo 'place amp amp_load other'}
+    } \n] area_rotated_python.sh]
+    file attributes $area_fake -permissions 0755
+    set ::env(PYTHON_EXE) $area_fake
+} -body {
+    area_run $area_table $area_plans $area_layouts amp
+} -cleanup {
+    set ::env(PYTHON_EXE) $area_saved
+} -match glob -result {1 {} {retina area: *amp.tiles.tcl: cell amp: leaf load: cell amp_load is placed in cell amp of *amp.gds rotated, mirrored, magnified or as an array, which the record cannot hold}}
+
+test area-leaf-18 {a leaf cell that is empty in the GDS fails} -setup {
+    set area_saved $::env(PYTHON_EXE)
+    set area_fake [makeFile [join {
+        {#!/bin/sh}
+        {echo 'cell amp top 0 0 20 15'}
+        {echo 'cell amp_pair sub 0 0 20 5'}
+        {echo 'cell amp_load sub empty'}
+        {echo 'place amp amp_pair 0 0'}
+        {echo 'place amp amp_load 0 5'}
+    } \n] area_empty_python.sh]
+    file attributes $area_fake -permissions 0755
+    set ::env(PYTHON_EXE) $area_fake
+} -body {
+    area_run $area_table $area_plans $area_layouts amp
+} -cleanup {
+    set ::env(PYTHON_EXE) $area_saved
+} -match glob -result {1 {} {retina area: *amp.tiles.tcl: cell amp: leaf load: cell amp_load is empty in *amp.gds}}
+
 # GDS READER
 
 test area-gds-1 {the helper exits non-zero on a missing GDS} -body {
@@ -296,9 +415,31 @@ test area-gds-5 {a helper line that does not parse fails} -setup {
     set ::env(PYTHON_EXE) $area_saved
 } -returnCodes error -match glob -result {*amp.gds: gds_boxes.py prints an unparsed line 'cell amp top 0 0 20'}
 
-test area-gds-6 {the boxes of the amp's cells in um} -body {
+test area-gds-6 {the boxes of the amp's cells in um, with where each is placed} -body {
     lsort -stride 2 [::retina::area::boxes [file join $area_layouts amp.gds]]
-} -result {amp {top 1 box {0.0 0.0 20.0 15.0}} amp_load {top 0 box {0.0 5.0 20.0 15.0}} amp_pair {top 0 box {0.0 0.0 20.0 5.0}}}
+} -result {amp {top 1 box {0.0 0.0 20.0 15.0} places {}} amp_load {top 0 box {0.0 5.0 20.0 15.0} places {{amp 0.0 0.0}}} amp_pair {top 0 box {0.0 0.0 20.0 5.0} places {{amp 0.0 0.0}}}}
+
+test area-gds-7 {a placement line that does not parse fails} -setup {
+    set area_saved $::env(PYTHON_EXE)
+    set area_fake [makeFile "#!/bin/sh\necho 'cell amp top 0 0 20 15'\necho 'place amp amp 0'\n" area_place_python.sh]
+    file attributes $area_fake -permissions 0755
+    set ::env(PYTHON_EXE) $area_fake
+} -body {
+    ::retina::area::boxes [file join $area_layouts amp.gds]
+} -cleanup {
+    set ::env(PYTHON_EXE) $area_saved
+} -returnCodes error -match glob -result {*amp.gds: gds_boxes.py prints an unparsed line 'place amp amp 0'}
+
+test area-gds-8 {a placement of a cell that the helper does not list fails} -setup {
+    set area_saved $::env(PYTHON_EXE)
+    set area_fake [makeFile "#!/bin/sh\necho 'cell amp top 0 0 20 15'\necho 'place amp amp_load 0 5'\n" area_ghost_python.sh]
+    file attributes $area_fake -permissions 0755
+    set ::env(PYTHON_EXE) $area_fake
+} -body {
+    ::retina::area::boxes [file join $area_layouts amp.gds]
+} -cleanup {
+    set ::env(PYTHON_EXE) $area_saved
+} -returnCodes error -match glob -result {*amp.gds: gds_boxes.py places cell amp_load in amp but lists no such cell}
 
 # THE PIXEL'S LINES
 

@@ -32,6 +32,16 @@ def main(arguments):
             print(f"cell {cell.name} {kind} empty")
         else:
             print(f"cell {cell.name} {kind} {box.left!r} {box.bottom!r} {box.right!r} {box.top!r}")
+
+    # one line an instance, with its shift in um when it is only shifted
+    for cell in layout.each_cell():
+        for instance in cell.each_inst():
+            child = layout.cell(instance.cell_index).name
+            trans = instance.dcplx_trans
+            if instance.is_regular_array() or trans.angle != 0 or trans.is_mirror() or trans.mag != 1:
+                print(f"place {cell.name} {child} other")
+            else:
+                print(f"place {cell.name} {child} {trans.disp.x!r} {trans.disp.y!r}")
     return 0
 
 

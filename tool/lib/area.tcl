@@ -6,6 +6,7 @@ namespace eval ::retina::area {
     variable part_keys {count budget block}
     variable record_keys {cell pitch leaves}
     variable report_share 0.005  ;# GDS box against signoff's area figure
+    variable edge_tolerance 1e-4 ;# record box edge against the GDS, um
     # A sum of budgets may pass its limit by this share of it, which absorbs
     # the rounding of the sum and is 5e-9 um2 at 5000 um2.
     variable slack 1e-12
@@ -156,8 +157,9 @@ proc ::retina::area::table {path} {
 
 # GDS BOXES
 
-# Every cell of a GDS file by name, with whether it is a top cell and its
-# box in um as {left bottom right top}, or {} for an empty cell.
+# Every cell of a GDS file by name, with whether it is a top cell, its box
+# in um as {left bottom right top} ({} for an empty cell) and its places,
+# each {PARENT X Y} for a shifted instance or {PARENT other}.
 proc ::retina::area::boxes {path} {
     variable helper
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
@@ -173,8 +175,18 @@ proc ::retina::area::boxes {path} {
     }
 
     set cells {}
+    set instances {}
     set number {([-+0-9.eE]+)}
     foreach line [split $output \n] {
+        if {[regexp "^place (\\S+) (\\S+) $number $number\$" $line -> parent name x y]
+            && [finite $x] && [finite $y]} {
+            lappend instances [list $name $parent $x $y]
+            continue
+        }
+        if {[regexp {^place (\S+) (\S+) other$} $line -> parent name]} {
+            lappend instances [list $name $parent other]
+            continue
+        }
         if {[regexp "^cell (\\S+) (top|sub) $number $number $number $number\$" $line -> name kind left bottom right top]
             && [finite $left] && [finite $bottom] && [finite $right] && [finite $top]
             && $right > $left && $top > $bottom} {
@@ -187,10 +199,19 @@ proc ::retina::area::boxes {path} {
         if {[dict exists $cells $name]} {
             fail "$path: [file tail $helper] prints cell $name twice"
         }
-        dict set cells $name [dict create top [expr {$kind eq "top"}] box $box]
+        dict set cells $name [dict create top [expr {$kind eq "top"}] box $box places {}]
     }
     if {[dict size $cells] == 0} {
         fail "$path: [file tail $helper] prints no cell"
+    }
+    foreach instance $instances {
+        set shift [lassign $instance name parent]
+        if {![dict exists $cells $name] || ![dict exists $cells $parent]} {
+            fail "$path: [file tail $helper] places cell $name in $parent but lists no such cell"
+        }
+        set places [dict get $cells $name places]
+        lappend places [list $parent {*}$shift]
+        dict set cells $name places $places
     }
     return $cells
 }
@@ -214,6 +235,73 @@ proc ::retina::area::top_area {cells block path} {
 }
 
 # THE TILER'S RECORD
+
+proc ::retina::area::show_box {box} {
+    join [lmap value $box {format %.3f $value}]
+}
+
+proc ::retina::area::same_box {first second} {
+    variable edge_tolerance
+    foreach a $first b $second {
+        if {abs($a - $b) > $edge_tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Shift of the one instance of cell in the block's top cell.
+proc ::retina::area::shift_in {cells cell block gds at} {
+    set places [lsearch -all -inline -exact -index 0 [dict get $cells $cell places] $block]
+    if {[llength $places] != 1} {
+        fail "$at: cell $cell is placed [llength $places] times in cell $block of $gds, not once"
+    }
+    set shift [lrange [lindex $places 0] 1 end]
+    if {$shift eq "other"} {
+        fail "$at: cell $cell is placed in cell $block of $gds rotated, mirrored, magnified or as an array, which the record cannot hold"
+    }
+    return $shift
+}
+
+proc ::retina::area::shifted {box shift} {
+    lassign $box left bottom right top
+    lassign $shift x y
+    list [expr {$left + $x}] [expr {$bottom + $y}] [expr {$right + $x}] [expr {$top + $y}]
+}
+
+# The record holds each box as placed in the block, so the GDS box of the
+# cell is shifted by its instance in the block's top cell. A part that is a
+# whole block is also held against the top cell of its own GDS, placed at
+# the same spot.
+proc ::retina::area::check_box {part box cell block plan cells gds at} {
+    if {[dict exists $plan instances $part]} {
+        set sub [dict get $plan instances $part cell]
+        if {$cell ne $sub} {
+            fail "$at: the record names cell $cell, but the plan places block $sub"
+        }
+    }
+    set shift [shift_in $cells $cell $block $gds $at]
+    set own [dict get $cells $cell box]
+    if {[llength $own] == 0} {
+        fail "$at: cell $cell is empty in $gds"
+    }
+    set drawn [shifted $own $shift]
+    if {![same_box $box $drawn]} {
+        fail "$at: the record's box {[show_box $box]} differs from the box {[show_box $drawn]} of cell $cell as placed in $gds"
+    }
+    if {![info exists sub]} return
+
+    set path [file join [file dirname $gds] $sub.gds]
+    if {![file exists $path]} {
+        fail "$at: $path: no layout of $sub"
+    }
+    set blocks [boxes $path]
+    top_area $blocks $sub $path
+    set drawn [shifted [dict get $blocks $sub box] $shift]
+    if {![same_box $box $drawn]} {
+        fail "$at: the record's box {[show_box $box]} differs from the box {[show_box $drawn]} of the top cell of $path, placed as cell $cell is in $gds"
+    }
+}
 
 # Gives each part's record entry with its box area added.
 proc ::retina::area::record {path block plan cells gds} {
@@ -265,6 +353,7 @@ proc ::retina::area::record {path block plan cells gds} {
         if {$right <= $left || $top <= $bottom} {
             fail "$at: key box: {$box} encloses no area"
         }
+        check_box $part $box $cell $block $plan $cells $gds $at
         dict set found $part [dict create cell $cell box $box area [box_area $box]]
     }
     foreach part $parts {

@@ -2,6 +2,8 @@
 
 The pixel's binding row holds ab_pixel less its photodiode to at most 5000 um2. Its budget is split from that figure downward in plan/area.tcl, and each block plan carries the budgets of the block and of its leaves. `tclsh tool/retina area plan/area.tcl build/plans build/gds ota lpf rectifier` (also `make area`) prints every leaf and block against its budget and the sum of the pixel's lines against the limit. It fails when a block or leaf has no budget, when the lines add up to more than 5000 um2, when a line's parts add up to more than the line, or when a line and the block it names disagree on the budget. A box over its budget is printed as such and does not fail the command.
 
+The leaf and part boxes come from the tiles record that each layout writes beside its GDS (build/gds/NAME.tiles.tcl), and every one of them is checked against the GDS. The record holds each box as placed in the block, so the box of the named cell is shifted by that cell's one instance in the block's top cell, and the two must agree to 0.1 nm at every edge. A part that is a whole block (the ota in the filter) must also agree with the top cell of its own GDS, placed at the same spot. The command fails when a box differs, when the GDS lacks the cell or places it other than once by a plain shift, and when a whole block's part has no GDS of its own (tests area-leaf-1 to area-leaf-18).
+
 ## Dense leaves
 
 Every leaf is drawn on one or two diffusion strips per device type, with no ring around any device:
@@ -55,5 +57,6 @@ So the ota keeps its best figure as its budget (630 um2), and the 330 um2 differ
 
 ## Open items
 
+- `retina area` fails on the ota, the lpf and the rectifier. The n-type leaves (the ota's mirror, the rectifier's control and mirror leaves) and the filter's MiM array draw nothing out to their boxes. The mirror's shapes end at 0.06 and 2.41 um in its 2.76 um box, and the array's ring is 49.00 x 15.12 um in a 49.22 x 15.18 um box. The record's boxes are the right ones, because they are the boxes that the tiler abuts, the shield covers and the block's box is made of. The GDS holds no mark of them, so each leaf cell must carry its box (a boundary shape, for example) before the check can pass. The ota's pair leaf and the doubled pair pass, because their nwell fills the box, and so does the ota inside the filter.
 - The doubled pair is over its budget (561 against 120 um2).
 - The lpf and the ota are over their lines of the plan's table (1250 and 300 um2).

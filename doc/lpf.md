@@ -17,10 +17,10 @@ plan/lpf.tcl holds the ota as a subcell (its own plan, build/plans/ota.tcl) and 
 
 - Every unit is a 4.84 um tile. Metal 3 and metal 4 fill the tile, so abutted units share one bottom plate and one top plate. The capm squares are 0.84 um apart (capm.2a), which is the only rule that sets the pitch.
 - The bottom plate reaches 0.72 um past the outer capm edges on every side, a keep-out ring that holds no junction. Unrelated metal 3 must stay 1.34 um from the capm (capm.11), 0.62 um past the ring.
-- The ota's OUT and INN pins drop on metal 2 under the array's first row and run east of the array, where one via stack climbs to metal 4, 1.34 um clear of the capm and over no junction. A metal 4 strap joins it to the top plate.
+- The ota's OUT and INN pins drop on metal 2 under the array's first row and run east of the array, where one via stack climbs to metal 4, 1.34 um clear of the capm, 0.3 um clear of the shield's frame east of the ring and over no junction. A metal 4 strap joins it to the top plate.
 - The ring is on VSS. The light shield over the ota meets it through a metal 3 frame out to the array's box, so the ring, the frame and the shield are one shape and reach VSS through the ota's shield tie (doc/shield.md).
 
-The block is drawn by the dense tiler with the array under the ota (doc/area.md). Its MiM array takes 10 columns so that it fits the ota's width, and the climb uses the room east of the array under the wider ota. The block is 1460 um2, the array with its ring 747 um2 of it. That is over the 1250 um2 of the standalone filter, because the ota is 629.5 um2 (doc/ota.md). With a ring around every device it was 2584 um2.
+The block is drawn by the dense tiler with the array under the ota (doc/area.md). Its MiM array takes 10 columns so that it fits the ota's width, and the climb uses the room east of the array under the wider ota. The layout places the climb for each column count as it will draw it and takes the count of least box among those whose climb stays within the ota's width. When even one column leaves no room, it stops with 'no room east of the array for the output's climb' and writes no views (tests layout-lpf-3 and layout-columns-1 to layout-columns-6). The block is 1460 um2, the array with its ring 747 um2 of it. That is over the 1250 um2 of the standalone filter, because the ota is 629.5 um2 (doc/ota.md). With a ring around every device it was 2584 um2.
 
 ## Leakage at hot
 
