@@ -57,7 +57,15 @@ Findings of the first review
        ``signoff run signoff/lpf.toml``. The ota's
        gm_error at hot and 5 pA rose from 3.6% to 13.6%, because the dense
        tail and bias nodes are no longer the per-device sources and drains
-       that the prediction counts (doc/ota.md).
+       that the prediction counted. The gm and tau predictions now take
+       those junctions from a flat extraction of the drawn ota (tests
+       junctions-match-1 to junctions-match-9, predict-drawn-1 to
+       predict-drawn-7, bench-drawn-1), and on 2026-12-21 gm_error at hot
+       and 5 pA is 1.5% and lpf tau_error at hot at most 8.0% (doc/sizing.md).
+       As drawn, the tail node's junctions leak more than the bias node's at
+       hot, which leaves 21% of the lowest IBTAU to leakage, over the
+       sizing's 20% aim; the extraction also leaves one 0.53 um2 piece of the
+       dummy in no device terminal (doc/sizing.md).
    * - R3
      - A bias voltage cannot hold tau_a across corners (10 us at hot).
      - high

@@ -65,9 +65,17 @@ proc ::retina::layout::leaf_cell {cell leaf script} {
     erase *
     select clear
     set record [uplevel 1 $script]
+    mark_box [dict get $record box]
     dict set record name $leaf
     dict set record cell $cell
     return $record
+}
+
+# The abutment box of the current cell as its boundary (GDS 235/4), so that
+# the cell's GDS box is the one the tiler placed and the area table counts.
+proc ::retina::layout::mark_box {box} {
+    lassign $box x1 y1 x2 y2
+    property FIXED_BBOX "$x1 $y1 $x2 $y2"
 }
 
 # Places the leaves as the plan's tiles say, each cell at its placed box,

@@ -124,6 +124,7 @@ proc build_lpf {plan_path build} {
     lassign [dict get $array ring] rx1 ry1 rx2 ry2
     set keepout $::retina::layout::mim_keepout
     set capm [list [expr {$rx1 + $keepout}] [expr {$ry1 + $keepout}] [expr {$rx2 - $keepout}] [expr {$ry2 - $keepout}]]
+    ::retina::layout::mark_box [::retina::layout::leaf_box $rx1 $ry1 $rx2 $ry2]
     set mim [dict create box [::retina::layout::leaf_box $rx1 $ry1 $rx2 $ry2] pins {} rails {} wells {} \
         cell ${cell}_mim name $leaf shield [list plate [dict get $capacitor bottom] [list $rx1 $ry1 $rx2 $ry2] $capm]]
 

@@ -8,12 +8,12 @@ We prove the flow on the pixel's own circuits first. The first block is `ota`, t
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make          # characterisation, sizing, plans, netlists and layouts, into build/
+    make          # characterisation, sizing, plans, netlists, layouts and the predictions from the drawn ota, into build/
     make test     # our own tests, `signoff run` on every block, and the shield and capm.10 checks
 
 `.ci/run` does the same with the packages it needs, and prints the open items at the end. `make sims` prints the benches that no row judges (the ota's follower step and its tail headroom table, and the rectifier's small-signal gain and noise). `make mc` runs every mismatch row of every block with 300 fixed-seed samples through `signoff sim` and prints each figure against its limit and the tool's prediction. It is not part of CI and takes about a minute and a half on 8 cores.
 
-The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples, and last `retina area`, which prints every leaf and block against its area budget, checks the pixel's budgets against its 5000 um2 row and compares each block's box with the cell area that signoff reports (doc/area.md). `make area` prints the same table without the comparison. `make test` also runs `make check-shield`, which fails when metal 3 leaves any diffusion, tap or nwell of a built cell uncovered or any metal lies over a photodiode's opening, and `make check-capm10`, the project's check of rule capm.10, which the DRC that signoff runs does not make (doc/shield.md). Both run KLayout's Python through `$PYTHON_EXE`. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.11 or later, for tomllib) and the sky130A PDK under `$PDK_ROOT`. `make` runs the six characterisation decks (five corners and the slow-and-cold crossing) and the four mismatch decks (one for each device type at tt) in parallel, one run folder each under build/devices. A mismatch deck holds up to 4 GB while it runs. It also needs `signoff`, the project's sign-off command, which is installed on the machine and not kept here. `make test` runs `signoff run signoff/NAME.toml` for each block, then `retina predicted`, which fails when a mismatch prediction lies under 0.75 of the figure that the run measured over 40 samples, and last `retina area`, which prints every leaf and block against its area budget, checks the pixel's budgets against its 5000 um2 row, checks every leaf box of the tiler's record against the GDS and compares each block's box with the cell area that signoff reports (doc/area.md). The gm and tau rows are judged against predictions that take the ota's source and drain junctions from a flat Magic extraction of its layout (`retina predict`, doc/sizing.md). `make area` prints the same table without the comparison. `make test` also runs `make check-shield`, which fails when metal 3 leaves any diffusion, tap or nwell of a built cell uncovered or any metal lies over a photodiode's opening, and `make check-capm10`, the project's check of rule capm.10, which the DRC that signoff runs does not make (doc/shield.md). Both run KLayout's Python through `$PYTHON_EXE`. The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
@@ -21,8 +21,8 @@ The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, python3 (3.1
 |---|---|
 | spec | the pixel's spec file, read by `retina size` |
 | plan | cell plan templates: devices, nets, tiles and area budgets of each cell, with sizes named in the design database; plan/area.tcl holds the pixel's area table |
-| tool | `tool/retina`, the Tcl tool: `characterise`, `mismatch`, `corners`, `size`, `plan`, `netlist`, `theory`, `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches, `predicted` and `mc` for the mismatch predictions, and `area` for the area table (tool/lib/tiler.tcl holds the tiler's pitch, abutment and centroid checks and plans the light shield); the KLayout scripts check_shield.py and check_capm10.py, gds_boxes.py for the area report and net_caps.py, which sums each net's extracted wiring capacitance |
-| layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells |
+| tool | `tool/retina`, the Tcl tool: `characterise`, `mismatch`, `corners`, `size`, `plan`, `netlist`, `theory`, `predict` for the gm and tau predictions with the ota's drawn junctions, `post` (gm, tau, rectifier_dc and rectifier_tran) for the benches, `predicted` and `mc` for the mismatch predictions, and `area` for the area table (tool/lib/tiler.tcl holds the tiler's pitch, abutment and centroid checks and plans the light shield); the KLayout scripts check_shield.py and check_capm10.py, gds_boxes.py for the area report and net_caps.py, which sums each net's extracted wiring capacitance |
+| layout, layout/leaf | Magic Tcl scripts of each block and its leaf cells, and layout/extract.tcl, the flat device extraction that the predictions read |
 | benches | ngspice decks that signoff runs on the extracted netlists; benches/probes holds design probes that CI does not run |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | lef | committed LEF views, compared with the rebuilt ones |

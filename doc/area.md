@@ -4,6 +4,8 @@ The pixel's binding row holds ab_pixel less its photodiode to at most 5000 um2. 
 
 The leaf and part boxes come from the tiles record that each layout writes beside its GDS (build/gds/NAME.tiles.tcl), and every one of them is checked against the GDS. The record holds each box as placed in the block, so the box of the named cell is shifted by that cell's one instance in the block's top cell, and the two must agree to 0.1 nm at every edge. A part that is a whole block (the ota in the filter) must also agree with the top cell of its own GDS, placed at the same spot. The command fails when a box differs, when the GDS lacks the cell or places it other than once by a plain shift, and when a whole block's part has no GDS of its own (tests area-leaf-1 to area-leaf-18).
 
+Every leaf cell carries its box as its abutment boundary (Magic's FIXED_BBOX property, written to GDS layer 235/4), because the n-type leaves and the MiM array draw nothing out to the box that the tiler abuts and the shield covers. Without it the ota's mirror read 52.90 x 2.35 um against its 52.90 x 2.76 um box, and the filter's array 49.00 x 15.12 um against 49.22 x 15.18 um. The boundary changes no block box and no LEF.
+
 ## Dense leaves
 
 Every leaf is drawn on one or two diffusion strips per device type, with no ring around any device:
@@ -57,6 +59,5 @@ So the ota keeps its best figure as its budget (630 um2), and the 330 um2 differ
 
 ## Open items
 
-- `retina area` fails on the ota, the lpf and the rectifier. The n-type leaves (the ota's mirror, the rectifier's control and mirror leaves) and the filter's MiM array draw nothing out to their boxes. The mirror's shapes end at 0.06 and 2.41 um in its 2.76 um box, and the array's ring is 49.00 x 15.12 um in a 49.22 x 15.18 um box. The record's boxes are the right ones, because they are the boxes that the tiler abuts, the shield covers and the block's box is made of. The GDS holds no mark of them, so each leaf cell must carry its box (a boundary shape, for example) before the check can pass. The ota's pair leaf and the doubled pair pass, because their nwell fills the box, and so does the ota inside the filter.
 - The doubled pair is over its budget (561 against 120 um2).
 - The lpf and the ota are over their lines of the plan's table (1250 and 300 um2).

@@ -50,26 +50,26 @@ tau follows the tail current, so the master and tail mismatch sets the spread of
 
 ## Benches
 
-Every deck sets the input at the photoreceptor's level, which it builds from the photoreceptor's own dc loop with the database's models and sizes: the amplifier on PD loaded by IBPR, and the feedback device from VDD into PD, which carries the mean photocurrent. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. A 1 F capacitor on the level keeps the loop's noise off the input and holds it still. The tool's predictions are made at the tool's own estimate of the same level, from device data at the 2/2 size, which lies within 2 mV of the loop at 27 and 85 C (test bench-level-1). The earlier replica, with both devices diode-connected, read 14 mV higher than the loop.
+Every deck sets the input at the photoreceptor's level, which it builds from the photoreceptor's own dc loop with the database's models and sizes: the amplifier on PD loaded by IBPR, and the feedback device from VDD into PD, which carries the mean photocurrent. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. In the tau and noise benches a 1 F capacitor on the level keeps the loop's noise off the input. The step bench holds the level with 1 uF instead: with 1 F its companion currents reach about 1e5 A, whose rounding alone exceeds ngspice's current tolerance, and Newton stalled in signoff's hsa mode (769 s at ss, against 4 s with 1 uF). The tool's predictions are made at the tool's own estimate of the same level, from device data at the 2/2 size, which lies within 2 mV of the loop at 27 and 85 C (test bench-level-1). The earlier replica, with both devices diode-connected, read 14 mV higher than the loop.
 
 | bench | deck | what it prints |
 |---|---|---|
-| tau | benches/lpf_tau.sp | tau = 1 / (2 pi f3) at the lowest, nominal and highest IBTAU (long_ms, nominal_ms, short_ms), f3 being 3 dB under the gain at 10 mHz; the post script `retina post tau` prints error_pct against the database's leakage-aware prediction for the corner, and fails when a measurement or the prediction is missing |
+| tau | benches/lpf_tau.sp | tau = 1 / (2 pi f3) at the lowest, nominal and highest IBTAU (long_ms, nominal_ms, short_ms), f3 being 3 dB under the gain at 10 mHz; the post script `retina post tau` prints error_pct against the leakage-aware prediction for the corner with the ota's drawn junctions (build/sizing/drawn.tcl), and fails when a measurement or the prediction is missing |
 | noise | benches/lpf_noise.sp | output noise from 0.1 Hz to 10 kHz at the nominal setting |
-| step | benches/lpf_step.sp | overshoot of a 20 mV step up and of the step back down, at the highest setting; edges of 10 us, because with 1 us edges ngspice in signoff's hsa mode crawls after the falling edge at ss |
+| step | benches/lpf_step.sp | overshoot of a 20 mV step up and of the step back down, at the highest setting; edges of 10 us, because with 1 us edges ngspice in signoff's hsa mode crawls after the falling edge at ss; largest time step 10 us |
 
 tau_matching runs the tau bench over 40 mismatch samples at tt and judges sigma/mean of nominal_ms.
 
 ## Results
 
-From `signoff run signoff/lpf.toml` on the RC-extracted netlist of the dense layout with the light shield, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
+From `signoff run signoff/lpf.toml` in `make test` on the RC-extracted netlist of the dense layout with the light shield, with the predictions from the drawn junctions and the step bench's 1 uF hold, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
 
 | corner | 5 pA (long) | 130 pA (short) | worst tau_error |
 |---|---|---|---|
 | tt | 14.92 ms | 0.648 ms | 7.9% |
-| ss | 17.61 ms | 0.762 ms | 7.3% |
-| ff | 12.61 ms | 0.550 ms | 8.8% |
-| hot | 15.46 ms | 0.716 ms | 5.2% |
+| ss | 17.61 ms | 0.762 ms | 7.4% |
+| ff | 12.61 ms | 0.550 ms | 8.9% |
+| hot | 15.46 ms | 0.716 ms | 8.0% |
 | cold | 12.43 ms | 0.600 ms | 8.1% |
 
 | row | limit | result | where |
@@ -77,12 +77,12 @@ From `signoff run signoff/lpf.toml` on the RC-extracted netlist of the dense lay
 | tau_short | at most 1 ms | 0.762 ms | ss |
 | tau_long | at least 10 ms | 12.43 ms | cold |
 | tau_long_180 (stretch) | at least 180 ms | 12.43 ms, unmet | cold |
-| tau_error | at most 25% | 8.8% | ff, 5 pA |
+| tau_error | at most 25% | 8.9% | ff, 5 pA |
 | tau_matching | sigma/mean at most 5% | 3.70% | tt, 40 samples |
 | output_noise | at most 1000 uV | 101.0 uV (tt 91.7) | hot |
-| step_overshoot | at most 5% | 0.0015% | ss |
+| step_overshoot | at most 5% | 0.0005% | every corner, falling step |
 
-The worst tau_error at hot was 12.1% on the ringed layout and is now 5.2%, because the dense layout leaves less junction on the tail and bias nodes. At hot and 5 pA tau lies 3.6% under its prediction, where the leakage that the prediction subtracts outweighs the wiring. The step bench at hot takes about 4 minutes on the RC netlist, which holds most of the block's spec time (247 s on an idle machine before the shield, 656 s in this run beside other work).
+The worst tau_error at hot was 12.1% on the ringed layout, 5.2% on the dense layout with the database's prediction, and is 8.0% with the drawn junctions. With the database's prediction tau at hot and 5 pA lay 3.6% under it, because the tail node's drawn junctions feed the pair more than the estimate says, and that leakage offset the wiring. The drawn junctions shorten the predicted tau at that setting from 16.04 to 14.32 ms, so the error there is now the wiring alone, as at the other corners. The step bench used to take most of the block's spec time (769 s at ss and 257 s at hot on 2 cores with the 1 F hold, 1118 s for its five runs); with 1 uF its five runs take 20 s on this machine, and step_overshoot went from 0.0015% to 0.0005%.
 
 Every other measured tau lies 5 to 9% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units, and since the shield the output's metal 2 under the array's first row (signoff gives the block 215 fF of wiring, 181 fF before the shield). Before the shield the worst tau_error was 7.2%.
 

@@ -43,7 +43,7 @@ Every bench is an ngspice deck that signoff runs on the extracted netlist at the
 | bench | deck | what it prints |
 |---|---|---|
 | ac | benches/ota_ac.sp | open-loop gain at 0.1 Hz at each bias setting; a 1e20 H choke closes the loop at dc only |
-| gm | benches/ota_gm.sp | short-circuit gm at each bias setting, and gm.error_pct against the database's prediction from the post script |
+| gm | benches/ota_gm.sp | short-circuit gm at each bias setting, and gm.error_pct from the post script against the prediction with the drawn junctions (build/sizing/drawn.tcl) |
 | dc | benches/ota_dc.sp | follower offset at the row's common mode, tail ratio and tail headroom, at the nominal setting |
 | noise | benches/ota_noise.sp | input-referred noise from 0.1 Hz to 1 kHz at the nominal setting |
 | step | benches/ota_step.sp | 10 to 90% rise of a 20 mV step into the follower with 1 pF, and the overshoot (no row uses it, so only `make sims` runs it) |
@@ -60,13 +60,13 @@ From `signoff run signoff/ota.toml` on the RC-extracted netlist of the dense lay
 | offset | at most 2 mV | 0.13, 0.53, 0.86 mV | 1.27 mV | hot, 1.0 V |
 | offset_mc | 3 sigma at most 10 mV | signoff judges 7.52 mV | | tt, 0.7 V, 40 samples |
 | input_noise | at most 1000 uV | 215 uV | 256 uV | hot |
-| gm_error | at most 25% | 1.7, 2.4, 2.6% | 13.6% | hot, 5 pA |
+| gm_error | at most 25% | 1.7, 2.4, 2.6% | 3.3% | cold, 130 pA |
 
-The run with the light shield (doc/shield.md), also on 2026-12-21, gave the same worst figures (42.97 dB, 1.27 mV, 7.52 mV, 256.6 uV and 13.6%). Its tt columns were not compared with the table.
+The run with the light shield (doc/shield.md), also on 2026-12-21, gave the same worst figures (42.97 dB, 1.27 mV, 7.52 mV and 256.6 uV). Its tt columns were not compared with the table. The gm_error row is from `make test` of 2026-12-21 with the predictions from the drawn junctions, which left every other row's figure unchanged.
 
 signoff takes offset_mc as the mean plus 3 sigma. The predicted figure is 6.73 mV (ratio 0.89). The 300-sample run of `make mc` was not repeated for the dense layout.
 
-At hot and 5 pA gm is 13.6% above its prediction, against 4.0% on the ringed layout. The prediction counts one drawn source or drain, 0.29 um long, for each device on the tail and bias nodes, and the dense layout shares and widens those diffusions instead. With two separate tail contacts gm read 22.0% above, and with the shared tail contact but a shorter dummy contact 16.1%, so most of the gap is the balance of the tail node's junctions against the bias node's. The filter's tau at the same setting lies 3.6% under its prediction with the light shield (doc/lpf.md). The follower step of `make sims` was not run again for this design.
+At hot and 5 pA gm was 13.6% above the database's prediction, against 4.0% on the ringed layout. That prediction counts one drawn source or drain, 0.29 um long, for each device on the tail and bias nodes, and the dense layout shares and widens those diffusions instead. The tail's drain is now an end piece of 4.53 um perimeter in pfet_01v8, whose perimeter leaks 5.6 times that of pfet_01v8_lvt at 85 C, so the tail node feeds the pair 0.6 pA more than the bias node takes from the master. With the junctions taken from the drawn layout (doc/sizing.md) the prediction rises by 12% at that setting and the error is 1.5%. The filter's tau at the same setting now lies 8.0% over its prediction, like the other corners, because the wiring capacitance on OUT no longer offsets the leakage (doc/lpf.md). The follower step of `make sims` was not run again for this design.
 
 ## Hand and second-simulation checks
 

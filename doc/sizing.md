@@ -181,7 +181,31 @@ The database from `make sizing` (2026-12-21, with the ota of the mismatch issue)
 | hot | 0.062, 0.882, 1.45 | 16.0, 1.12, 0.68 | 22.3 | 174 |
 | cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.5 | 221 |
 
-With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. The post script of the ota's gm bench prints gm.error_pct against these. On the RC-extracted dense ota (`signoff run signoff/ota.toml`, 2026-12-21) the error is within 3.4% at every corner and setting but one, hot at 5 pA, where it is 13.6% (doc/ota.md). The filter's tau bench prints tau.error_pct the same way (doc/lpf.md).
+With the dummy on the master the database's leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. These figures count one 0.29 um source or drain for each device, and they choose the bias settings. The post scripts judge the benches against the predictions from the drawn junctions below.
+
+### Junctions as drawn
+
+The dense layout shares and widens the sources and drains on the ota's bias, tail and output nodes, so the estimate of one 0.29 um piece per device no longer holds. `make` extracts the built ota flat with Magic (layout/extract.tcl, into build/junctions/ota.ext) and `retina predict` reads each transistor's source and drain area and perimeter from it. The extraction knows only the port names, so the tool finds the plan's internal nets through the devices: starting from the ports, a plan device is matched to an extracted device of the same model and size once every remaining candidate binds the same nodes. Parallel devices are merged on both sides first, as LVS merges them, because the tiler draws the cascodes as two halves. The tool stops when a plan device has no twin, when two devices cannot be told apart, or when the device counts differ. The junctions on IBIAS, TAIL and OUT then replace the estimate in the tail current and the output leakage, and `retina predict` writes the gm and tau predictions of every corner to build/sizing/drawn.tcl, which the gm and tau post scripts read.
+
+| node | drawn junctions (area, perimeter) | estimate |
+|---|---|---|
+| IBIAS | master drain 0.80 um2, 2.80 um (pfet_01v8); dummy 0.80 um2, 2.80 um (pfet_01v8_lvt) | three pieces of 0.58 um2, 4.58 um |
+| TAIL | tail drain 0.53 um2, 4.53 um (pfet_01v8); two pair sources of 0.80 um2, 2.80 um (pfet_01v8_lvt) | three pieces of 0.58 um2, 4.58 um |
+| OUT | cascode halves 0.56 um2, 4.56 um (pfet_01v8_lvt); mirror top 0.265 um2, 2.53 um (nfet_01v8) | one p and one n piece |
+
+At 85 C pfet_01v8 leaks 0.27 pA/um of perimeter and pfet_01v8_lvt 0.048 pA/um, so the tail drain's end piece outweighs the master's drain, and the tail node now feeds the pair more than the bias node takes from the master. At 5 pA the tail current is 5.60 pA instead of 5.00 pA, and the leakage takes 21% of the lowest IBTAU at hot, over the 20% that the sizing aims for (`retina predict` prints a note). The predictions at hot move as follows (`make`, 2026-12-21):
+
+| setting | gm estimate | gm drawn | tau estimate | tau drawn |
+|---|---|---|---|---|
+| 5 pA | 0.0617 nS | 0.0691 nS | 16.04 ms | 14.32 ms |
+| 77 pA | 0.882 nS | 0.889 nS | 1.120 ms | 1.112 ms |
+| 130 pA | 1.453 nS | 1.460 nS | 0.680 ms | 0.677 ms |
+
+The other corners move by less than 0.1%, because their junctions leak less than a femtoampere.
+
+Note that the node record of the extraction gives IBIAS 2.13 um2 and 10.13 um of p diffusion, the same as TAIL, while its device terminals give 1.60 um2 and 5.60 um. Magic lists the dummy, whose source and drain are both IBIAS, with a single terminal, so one of its two pieces (0.53 um2 and 4.53 um) is in no device, in the RC netlist that signoff simulates as in ours. The prediction follows the device terminals, because they are what the benches simulate. In silicon that piece would take about 0.2 pA more from the master at hot, 4% of the tail current at 5 pA.
+
+The ota's gm bench and the filter's tau bench print error_pct against drawn.tcl. On the RC-extracted netlists (`make signoff`, 2026-12-21) gm_error is at most 3.4% at every corner and setting (1.5% at hot and 5 pA, 13.6% with the estimate). The filter's tau_error is at most 8.9% (doc/lpf.md).
 
 ## Checks against a second method
 
@@ -196,6 +220,8 @@ With the dummy on the master the leakage takes 5.8% of the lowest IBTAU at hot (
 | offset 3 sigma | derived in the test from the stored pair spreads | exact | size-ota-6 |
 | tau spread | the stored 2/16 spread at the pin current, in the test | exact | size-master-4 |
 | tau with leakage and the dummy | the tail current by hand, equal to the pin current | within 2% | predict-tau-3 |
+| tail current from the drawn junctions | by hand from the extracted pieces at hot, 5 pA; pieces equal to the estimate's give the estimate | exact | predict-drawn-5, predict-drawn-6 |
+| pair current change from the drawn junctions | plain ngspice of the schematic at hot and 5 pA with and without the drawn bias and tail junctions as drain-only devices | within 20%; 0.50 pA simulated against 0.61 pA predicted | bench-drawn-1 |
 | rectifier asymmetry | derived in the test from the stored pair spreads | exact | rectifier-size-1, rectifier-size-7 |
 | rectifier chains' 3 sigma | plain ngspice Monte Carlo of 200 chain pairs at 1 nA | within the sampling bound (25%); 10.98% against 9.46% | mismatch-chain-2 |
 | pair spread | the model card's vth0 term times gm/ID, pfet_01v8 2/16 at 100 pA, by hand | within the sampling bound; 1.04 | mismatch-card-8 |
