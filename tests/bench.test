@@ -118,3 +118,63 @@ test bench-drawn-1 {the pair's current at hot and 5 pA moves by the predicted ju
     set measured [expr {$drawn - $bare}]
     list [within $measured $predicted 0.2] [format %.3f $measured] [format %.3f $predicted]
 } -match glob -result {1 *}
+
+# TRANSIENT HOLDS
+
+proc hold_case {name args} {
+    set channel [open [file join $::root tests cases hold_step.sp]]
+    set text [read $channel]
+    close $channel
+    foreach {from to} $args {
+        if {[string first $from $text] < 0} {
+            error "test setup: '$from' is not in the hold case"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    makeFile $text $name.sp
+}
+
+test bench-holds-1 {every transient bench holds no node with more than 1 mF and states its largest step} -body {
+    set transients 0
+    set problems {}
+    foreach deck [lsort [glob [file join $::root benches *.sp]]] {
+        set channel [open $deck]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^\s*\.?tran\s} $text]} {
+            incr transients
+        }
+        lappend problems {*}[transient_problems $deck]
+    }
+    list $transients $problems
+} -result {3 {}}
+
+test bench-holds-2 {the case with 1 uF and a stated step passes, and 1 mF exactly passes} -body {
+    list [transient_problems [file join $::root tests cases hold_step.sp]] \
+        [transient_problems [hold_case exact "cquiet level 0 1u" "cquiet level 0 1m"]]
+} -result {{} {}}
+
+test bench-holds-3 {1.001 mF fails, written in farads and with a suffix} -body {
+    list [transient_problems [hold_case farads "cquiet level 0 1u" "cquiet level 0 1.001e-3"]] \
+        [transient_problems [hold_case suffix "cquiet level 0 1u" "cquiet level 0 1.001m"]]
+} -result {{{'cquiet level 0 1.001e-3' holds a node with more than 1 mF}} {{'cquiet level 0 1.001m' holds a node with more than 1 mF}}}
+
+test bench-holds-4 {a 1 F hold fails, and 1meg is not read as milli} -body {
+    transient_problems [hold_case farad "cquiet level 0 1u" "cquiet level 0 1\ncbig level 0 1meg"]
+} -result {{'cquiet level 0 1' holds a node with more than 1 mF} {'cbig level 0 1meg' holds a node with more than 1 mF}}
+
+test bench-holds-5 {a tran line without its largest step fails} -body {
+    transient_problems [hold_case nostep "tran 10u 42m 0 10u" "tran 10u 42m"]
+} -result {{'tran 10u 42m' states no largest step}}
+
+test bench-holds-6 {a capacitor value that is no number fails} -body {
+    transient_problems [hold_case garbled "cquiet level 0 1u" "cquiet level 0 one"]
+} -returnCodes error -result {'one' is not a SPICE value}
+
+test bench-holds-7 {a missing deck fails} -body {
+    transient_problems [file join [temporaryDirectory] nodeck.sp]
+} -returnCodes error -match glob -result {*nodeck.sp: cannot read the deck}
+
+test bench-holds-8 {a deck without a transient is not judged, so its 1 F hold passes} -body {
+    transient_problems [hold_case acdeck "tran 10u 42m 0 10u" "ac dec 5 0.1 10" "cquiet level 0 1u" "cquiet level 0 1"]
+} -result {}

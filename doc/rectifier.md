@@ -73,8 +73,10 @@ Both row benches drive IN through the rectifier_drive subcircuit. Each side mirr
 | bench | deck | what it prints |
 |---|---|---|
 | dc | benches/rectifier_dc.sp | for the magnitude of input_na, both signs: the input and output currents after the references are trimmed, over four steps, until exactly plus and minus the magnitude reaches IN; the input levels; the drive error, the share of a reference step that fails to reach IN. The post script `retina post rectifier_dc` prints gain_error_pct for the run's sign, and symmetry_pct and the signed asymmetry_pct from the two signs |
-| tran | benches/rectifier_tran.sp | four periods of a 0.5 nA, 320 Hz sine after its dc offset is trimmed to zero; `retina post rectifier_tran` takes the last three from the written waveform and prints mean_error_pct against 2/pi of the input's amplitude (its 320 Hz component), the input's mean and the dead time |
+| tran | benches/rectifier_tran.sp | four periods of a 0.5 nA, 320 Hz sine after its dc offset is trimmed to zero, with a largest step of 0.5 us; `retina post rectifier_tran` takes the last three from the written waveform and prints mean_error_pct against 2/pi of the input's amplitude (its 320 Hz component), the input's mean and the dead time |
 | ac | benches/rectifier_ac.sp | gain, -3 dB frequency and output current noise from 1 Hz to 1 kHz at +1 and -1 nA; no row uses it, so it runs in `make sims` |
+
+The dc and ac benches hold the photoreceptor level that feeds the drivers with 1 F. The transient holds it with 1 uF, because a 1 F hold stalls Newton in signoff's hsa mode (its companion currents near 1e5 A round off by more than ngspice's current tolerance). With 1 uF rectified_mean moved by at most 0.0003 points at every corner (`make test`, 2026-12-21).
 
 The post scripts fail when a value is missing, printed twice or not a number, when a trimmed input is more than 1% off the magnitude, and when the waveform holds no whole period after the first. With ngspice's default abstol and chgtol the transient's charge error reached a fifth of the output on the schematic at cold. At abstol 1e-15 A and chgtol 1e-16 C the mean error agreed within 0.01 points with runs at ten times tighter abstol, chgtol and reltol, on the extracted netlists at tt and cold (plain ngspice runs of the sign-off decks, 2026-12-20), and a run took about 20 s.
 
