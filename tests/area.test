@@ -135,6 +135,33 @@ test area-table-9 {an unknown key of a line fails} -setup {
     ::retina::area::table $area_path
 } -returnCodes error -match glob -result {*: line photoreceptor: unknown key 'box' (allowed: budget about block parts)}
 
+# Each table below passes as a dict, because the dict keeps only the last
+# of a repeated name and the sum leaves the other out.
+
+test area-table-10 {a line named twice, the larger budget first, fails naming it} -body {
+    ::retina::area::table [file join $area_cases area_table_line_twice.tcl]
+} -returnCodes error -match glob -result {*area_table_line_twice.tcl: cell ab_pixel: key lines: line 'photoreceptor' is named twice}
+
+test area-table-11 {a line named twice, the smaller budget first, fails naming it} -body {
+    ::retina::area::table [file join $area_cases area_table_line_twice_reversed.tcl]
+} -returnCodes error -match glob -result {*area_table_line_twice_reversed.tcl: cell ab_pixel: key lines: line 'photoreceptor' is named twice}
+
+test area-table-12 {a part named twice in a line fails} -body {
+    ::retina::area::table [file join $area_cases area_table_part_twice.tcl]
+} -returnCodes error -match glob -result {*area_table_part_twice.tcl: cell ab_pixel: line motion_unit: key parts: part 'spare' is named twice}
+
+test area-table-13 {a line giving its budget twice fails} -body {
+    ::retina::area::table [file join $area_cases area_table_budget_twice.tcl]
+} -returnCodes error -match glob -result {*area_table_budget_twice.tcl: cell ab_pixel: line routing: key 'budget' is given twice}
+
+test area-table-14 {a part giving its budget twice fails} -body {
+    ::retina::area::table [file join $area_cases area_table_part_budget_twice.tcl]
+} -returnCodes error -match glob -result {*area_table_part_budget_twice.tcl: cell ab_pixel: line motion_unit: part spare: key 'budget' is given twice}
+
+test area-table-15 {the pixel's own table passes} -body {
+    dict keys [dict get [::retina::area::table [file join $::root plan area.tcl]] lines]
+} -result {mim_array photoreceptor ota motion_unit routing}
+
 # BLOCKS
 
 test area-block-1 {the amp's counts, gate areas, boxes and budgets, its load marked over} -body {

@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 source [file join $::root tests decks.tcl]
+source [file join $::root tool lib plan.tcl]
 source [file join $::root tool lib sized.tcl]
 set database [file join $::root build sizing ab_pixel.tcl]
 
@@ -63,7 +64,6 @@ test bench-level-1 {the benches' level replica agrees with the tool's photorecep
 # drain junction conducts. The pair's current moves by what the tail node's
 # junctions feed it less what the bias node's take from the master.
 
-source [file join $::root tool lib plan.tcl]
 source [file join $::root tool lib junctions.tcl]
 
 proc junction_netlist {junctions} {

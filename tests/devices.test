@@ -1,9 +1,11 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib plan.tcl]
 source [file join $::root tool lib sized.tcl]
 source [file join $::root tool lib devices.tcl]
 
+set cases [file join $::root tests cases]
 set tt_path [file join $::root build devices tt.tcl]
 set tt_data [::retina::devices::load $tt_path]
 set nfet_model sky130_fd_pr__nfet_01v8
@@ -47,6 +49,29 @@ test devices-load-4 {a file without mim fails naming the key} -body {
 test devices-load-5 {a file of comments only fails} -body {
     ::retina::devices::load [makeFile "# corner tt\n" devices_comments.tcl]
 } -returnCodes error -match glob -result {*devices_comments.tcl: not a dict of device data}
+
+# A dict keeps the last of a repeated key, so these would load without a word.
+
+test devices-load-6 {a key given three times fails naming it and the file} -body {
+    ::retina::devices::load [file join $cases devices_ut_three_times.tcl]
+} -returnCodes error -result "[file join $cases devices_ut_three_times.tcl]: key 'ut' is given 3 times"
+
+test devices-load-7 {a model named twice in devices fails} -body {
+    ::retina::devices::load [file join $cases devices_model_twice.tcl]
+} -returnCodes error -result "[file join $cases devices_model_twice.tcl]: key devices: model 'sky130_fd_pr__nfet_01v8' is named twice"
+
+test devices-load-8 {devices that are not pairs of a model and its data fail} -body {
+    ::retina::devices::load [file join $cases devices_models_odd.tcl]
+} -returnCodes error -result "[file join $cases devices_models_odd.tcl]: key devices: expected pairs of a model and its data"
+
+test devices-load-9 {every built corner file loads} -body {
+    set names {}
+    foreach path [lsort [glob -directory [file join $::root build devices] -type f {[a-z]*.tcl}]] {
+        if {[string match mismatch-* [file tail $path]]} continue
+        lappend names [dict get [::retina::devices::load $path] corner]
+    }
+    lsort $names
+} -result {cold ff hot slow_cold ss tt}
 
 # GM/ID AND GM
 

@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 source [file join $::root tool lib fit.tcl]
+source [file join $::root tool lib plan.tcl]
 source [file join $::root tool lib sized.tcl]
 source [file join $::root tool lib devices.tcl]
 

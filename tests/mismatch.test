@@ -416,6 +416,52 @@ test mismatch-load-25 {the four built tables pass the checks} -body {
     }
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
 
+# TOP-LEVEL KEYS
+
+test mismatch-load-26 {a second sizes block fails rather than hide the first} -body {
+    load_case mismatch_sizes_twice
+} -returnCodes error -result [case_error mismatch_sizes_twice "key 'sizes' is given twice"]
+
+# MODEL AND PAIRS
+
+set transistors {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
+
+test mismatch-model-1 {a model that is no device of the kit fails} -body {
+    load_case mismatch_model_nokit
+} -returnCodes error -result [case_error mismatch_model_nokit "key model: 'nokit' is not one of the kit's transistors ($transistors)"]
+
+test mismatch-model-2 {the kit's MiM capacitor fails as a model} -body {
+    load_case mismatch_model_capacitor
+} -returnCodes error -result [case_error mismatch_model_capacitor "key model: 'sky130_fd_pr__cap_mim_m3_1' is not one of the kit's transistors ($transistors)"]
+
+test mismatch-model-3 {nfet_01v8 data in a file named for pfet_01v8 fails} -body {
+    ::retina::mismatch::load [file join $::root tests cases mismatch_named mismatch-sky130_fd_pr__pfet_01v8.tcl]
+} -returnCodes error -result "[file join $::root tests cases mismatch_named mismatch-sky130_fd_pr__pfet_01v8.tcl]: key model: 'sky130_fd_pr__nfet_01v8', but the file is named for sky130_fd_pr__pfet_01v8"
+
+test mismatch-model-4 {nfet_01v8 data in the file named for it loads} -body {
+    dict get [::retina::mismatch::load [file join $::root tests cases mismatch_named mismatch-sky130_fd_pr__nfet_01v8.tcl]] model
+} -result sky130_fd_pr__nfet_01v8
+
+test mismatch-pairs-1 {0 pairs fail} -body {
+    load_case mismatch_pairs_zero
+} -returnCodes error -result [case_error mismatch_pairs_zero "key pairs: '0' is not a whole number of at least 2"]
+
+test mismatch-pairs-2 {1 pair fails} -body {
+    load_case mismatch_pairs_one
+} -returnCodes error -result [case_error mismatch_pairs_one "key pairs: '1' is not a whole number of at least 2"]
+
+test mismatch-pairs-3 {2 pairs load} -body {
+    dict get [load_case mismatch_pairs_two] pairs
+} -result 2
+
+test mismatch-pairs-4 {2.5 pairs fail} -body {
+    load_case mismatch_pairs_fraction
+} -returnCodes error -result [case_error mismatch_pairs_fraction "key pairs: '2.5' is not a whole number of at least 2"]
+
+test mismatch-pairs-5 {a pair count that is a word fails} -body {
+    load_case mismatch_pairs_word
+} -returnCodes error -result [case_error mismatch_pairs_word "key pairs: 'many' is not a whole number of at least 2"]
+
 test mismatch-command-1 {a model with no tt data beside it fails and writes nothing} -body {
     set folder [makeDirectory mismatch-command]
     set status [catch {exec tclsh [file join $::root tool retina] mismatch sky130_fd_pr__nfet_01v8_lvt \

@@ -140,6 +140,15 @@ test sized-load-2 {a database with an unclosed brace fails} -body {
     ::retina::sized::load [makeFile "part \{\n    dev {w 2 l 20}\n" sized_garbled.tcl]
 } -returnCodes error -match glob -result {*sized_garbled.tcl: not a design database}
 
+test sized-load-3 {a section given twice fails rather than keep the second} -body {
+    ::retina::sized::load [file join $cases sized_database_twice.tcl]
+} -returnCodes error -result "[file join $cases sized_database_twice.tcl]: key 'part' is given twice"
+
+test sized-load-4 {the built database loads with its sections} -body {
+    set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
+    lmap section {ota filter rectifier bias} {dict exists $database $section}
+} -result {1 1 1 1}
+
 # WRITING AND READING BACK
 
 test sized-write-1 {a written plan reads back with the same devices} -body {

@@ -8,7 +8,7 @@
 # and 85 C. Run from the repository root after make:
 # tclsh benches/probes/rectifier_crossing.tcl
 set root [pwd]
-foreach library {sized post} {
+foreach library {plan sized post} {
     source [file join $root tool lib $library.tcl]
 }
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]

@@ -61,6 +61,14 @@ proc ::retina::area::only_keys {entry allowed where} {
     }
 }
 
+# A dict keeps only the last of a repeated name, and the sum would leave
+# the others out, so the raw pairs are counted first.
+proc ::retina::area::once {pairs what verb} {
+    dict for {name count} [::retina::plan::repeated $pairs] {
+        fail "$what '$name' is $verb [::retina::plan::times $count]"
+    }
+}
+
 proc ::retina::area::over_limit {total limit} {
     variable slack
     expr {$total > $limit * (1 + $slack)}
@@ -95,10 +103,12 @@ proc ::retina::area::table {path} {
     if {[catch {dict size $lines} count] || $count == 0} {
         fail "$where: key lines: expected line names and their entries"
     }
+    once $lines "$where: key lines: line" named
     set total 0.0
     dict for {name line} $lines {
         set at "$where: line $name"
         only_keys $line $line_keys $at
+        once $line "$at: key" given
         if {![dict exists $line budget]} {
             fail "$at: missing key 'budget'"
         }
@@ -116,10 +126,12 @@ proc ::retina::area::table {path} {
         if {[catch {dict size $parts} count] || $count == 0} {
             fail "$at: key parts: expected part names and their entries"
         }
+        once $parts "$at: key parts: part" named
         set sum 0.0
         dict for {part entry} $parts {
             set within "$at: part $part"
             only_keys $entry $part_keys $within
+            once $entry "$within: key" given
             if {![dict exists $entry budget] || ![positive [dict get $entry budget]]} {
                 fail "$within: key budget: expected a positive area"
             }

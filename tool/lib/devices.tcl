@@ -19,6 +19,13 @@ proc ::retina::devices::load {path} {
             fail "$path: missing key '$key'"
         }
     }
+    set models [dict get $body devices]
+    if {![::retina::plan::is_pairs $models]} {
+        fail "$path: key devices: expected pairs of a model and its data"
+    }
+    dict for {model count} [::retina::plan::repeated $models] {
+        fail "$path: key devices: model '$model' is named [::retina::plan::times $count]"
+    }
     dict set body source $path
     return $body
 }

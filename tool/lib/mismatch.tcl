@@ -374,7 +374,26 @@ proc ::retina::mismatch::load {path} {
             fail "$path: missing key '$key'"
         }
     }
-    check_sizes $path [dict get $body model] [dict get $body sizes]
+
+    set model [dict get $body model]
+    set transistors [dict keys [dict filter $::retina::plan::models script {name entry} {
+        expr {[dict get $entry type] in {n p}}
+    }]]
+    if {$model ni $transistors} {
+        fail "$path: key model: '$model' is not one of the kit's transistors ($transistors)"
+    }
+    # retina mismatch names its output mismatch-MODEL.tcl, and retina size
+    # picks a table by that name alone
+    if {[regexp {^mismatch-(.+)\.tcl$} [file tail $path] -> named] && $named ne $model} {
+        fail "$path: key model: '$model', but the file is named for $named"
+    }
+
+    set pairs [dict get $body pairs]
+    if {![string is integer -strict $pairs] || $pairs < 2} {
+        fail "$path: key pairs: '$pairs' is not a whole number of at least 2"
+    }
+
+    check_sizes $path $model [dict get $body sizes]
     dict set body source $path
     return $body
 }

@@ -5,7 +5,8 @@ proc ::retina::sized::fail {message} {
 }
 
 # Reads a data file of the tool, a dict with comment lines that is never
-# evaluated, with the messages for a missing and for a garbled file.
+# evaluated, with the messages for a missing and for a garbled file. A key
+# given twice fails, because the dict would keep only the last.
 proc ::retina::sized::data_file {path missing garbled} {
     if {![file readable $path]} {
         fail "$path: $missing"
@@ -20,6 +21,9 @@ proc ::retina::sized::data_file {path missing garbled} {
     }
     if {[catch {dict size $body} count] || $count == 0} {
         fail "$path: $garbled"
+    }
+    dict for {key count} [::retina::plan::repeated $body] {
+        fail "$path: key '$key' is given [::retina::plan::times $count]"
     }
     return $body
 }

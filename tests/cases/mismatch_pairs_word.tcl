@@ -1,0 +1,8 @@
+# a pair count that is a word
+model sky130_fd_pr__nfet_01v8
+corner tt
+pairs many
+sizes {
+    {w 1 l 4 currents {1e-11 1e-10 1e-09} spread {0.09 0.08 0.06}}
+    {w 1 l 16 currents {1e-11 1e-10 1e-09} spread {0.045 0.04 0.03}}
+}

@@ -1,6 +1,6 @@
 # Area
 
-The pixel's binding row holds ab_pixel less its photodiode to at most 5000 um2. Its budget is split from that figure downward in plan/area.tcl, and each block plan carries the budgets of the block and of its leaves. `tclsh tool/retina area plan/area.tcl build/plans build/gds ota lpf rectifier` (also `make area`) prints every leaf and block against its budget and the sum of the pixel's lines against the limit. It fails when a block or leaf has no budget, when the lines add up to more than 5000 um2, when a line's parts add up to more than the line, or when a line and the block it names disagree on the budget. A box over its budget is printed as such and does not fail the command.
+The pixel's binding row holds ab_pixel less its photodiode to at most 5000 um2. Its budget is split from that figure downward in plan/area.tcl, and each block plan carries the budgets of the block and of its leaves. `tclsh tool/retina area plan/area.tcl build/plans build/gds ota lpf rectifier` (also `make area`) prints every leaf and block against its budget and the sum of the pixel's lines against the limit. It fails when a block or leaf has no budget, when the lines add up to more than 5000 um2, when a line's parts add up to more than the line, when a line, a part or a key of either is given twice, or when a line and the block it names disagree on the budget. A box over its budget is printed as such and does not fail the command.
 
 The leaf and part boxes come from the tiles record that each layout writes beside its GDS (build/gds/NAME.tiles.tcl), and every one of them is checked against the GDS. The record holds each box as placed in the block, so the box of the named cell is shifted by that cell's one instance in the block's top cell, and the two must agree to 0.1 nm at every edge. A part that is a whole block (the ota in the filter) must also agree with the top cell of its own GDS, placed at the same spot. The command fails when a box differs, when the GDS lacks the cell or places it other than once by a plain shift, and when a whole block's part has no GDS of its own (tests area-leaf-1 to area-leaf-18).
 

@@ -91,7 +91,9 @@ Spreads in % from `make devices`, run on 2026-12-21, with their ratio to the mod
 
 The other drawn sizes are in build/devices/mismatch-MODEL.tcl. With 200 pairs one spread is known to about 5%, which is as large as the step between neighbouring lengths (pfet_01v8_lvt 2/15 reads lower than 2/20).
 
-The sizing reads these files back and checks every entry before any lookup: w and l, its currents and its spreads must all be numbers above zero, there must be one spread for each current and at least two currents, and no size or current may be given twice. A file that breaks any of these stops `retina size` with the file, the model and size, and the fault.
+The sizing reads these files back and checks every entry before any lookup. The model must be one of the kit's four transistors and the one that the file is named for, and the pair count must be a whole number of at least 2. In each size, w and l, its currents and its spreads must all be numbers above zero, there must be one spread for each current and at least two currents, and no size or current may be given twice. A file that breaks any of these stops `retina size` with the file, the model and size, and the fault.
+
+Every data file of the tool (the device files, the mismatch files and the design database) is read as a Tcl dict without being evaluated. A dict keeps only the last of a repeated key, so the reader counts the keys first and fails on any key given more than once, and on a model named twice in a device file's devices.
 
 A series chain on one gate, such as the ota's input chain or a rectifier chain, behaves below threshold as one device whose specific current is the series sum of its segments'. Each segment's spread is then weighted by its share of the chain's squares, all at the chain's current, and the weighted spreads add in quadrature. The predictions are:
 
