@@ -50,7 +50,7 @@ tau follows the tail current, so the master and tail mismatch sets the spread of
 
 ## Benches
 
-Every deck sets the input at the photoreceptor's level, which it builds from the photoreceptor's own dc loop with the database's models and sizes: the amplifier on PD loaded by IBPR, and the feedback device from VDD into PD, which carries the mean photocurrent. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. In the tau and noise benches a 1 F capacitor on the level keeps the loop's noise off the input. The step bench holds the level with 1 uF instead: with 1 F its companion currents reach about 1e5 A, whose rounding alone exceeds ngspice's current tolerance, and Newton stalled in signoff's hsa mode (769 s at ss, against 4 s with 1 uF). The tool's predictions are made at the tool's own estimate of the same level, from device data at the 2/2 size, which lies within 2 mV of the loop at 27 and 85 C (test bench-level-1). The earlier replica, with both devices diode-connected, read 14 mV higher than the loop.
+Every deck sets the input at the photoreceptor's level, which it builds from the photoreceptor's own dc loop with the database's models and sizes: the amplifier on PD loaded by IBPR, and the feedback device from VDD into PD, which carries the mean photocurrent. `retina size` writes this replica as the subcircuit photoreceptor_level into build/sizing/ab_pixel.sp, beside the bias settings. In the tau and noise benches a 1 F capacitor on the level keeps the loop's noise off the input. The step bench holds the level with 1 uF instead: with 1 F its companion currents reach about 1e5 A, whose rounding alone exceeds ngspice's current tolerance, and Newton stalled in signoff's hsa mode (769 s at ss in CI on 2 cores, against 9.6 s with 1 uF). The tool's predictions are made at the tool's own estimate of the same level, from device data at the 2/2 size, which lies within 2 mV of the loop at 27 and 85 C (test bench-level-1). The earlier replica, with both devices diode-connected, read 14 mV higher than the loop.
 
 | bench | deck | what it prints |
 |---|---|---|
@@ -82,7 +82,7 @@ From `signoff run signoff/lpf.toml` in `make test` on the RC-extracted netlist o
 | output_noise | at most 1000 uV | 101.0 uV (tt 91.7) | hot |
 | step_overshoot | at most 5% | 0.0005% | every corner, falling step |
 
-The worst tau_error at hot was 12.1% on the ringed layout, 5.2% on the dense layout with the database's prediction, and is 8.0% with the drawn junctions. With the database's prediction tau at hot and 5 pA lay 3.6% under it, because the tail node's drawn junctions feed the pair more than the estimate says, and that leakage offset the wiring. The drawn junctions shorten the predicted tau at that setting from 16.04 to 14.32 ms, so the error there is now the wiring alone, as at the other corners. The step bench used to take most of the block's spec time (769 s at ss and 257 s at hot on 2 cores with the 1 F hold, 1118 s for its five runs); with 1 uF its five runs take 20 s on this machine, and step_overshoot went from 0.0015% to 0.0005%.
+The worst tau_error at hot was 12.1% on the ringed layout, 5.2% on the dense layout with the database's prediction, and is 8.0% with the drawn junctions. With the database's prediction tau at hot and 5 pA lay 3.6% under it, because the tail node's drawn junctions feed the pair more than the estimate says, and that leakage offset the wiring. The drawn junctions shorten the predicted tau at that setting from 16.04 to 14.32 ms, so the error there is now the wiring alone, as at the other corners. The step bench used to take most of the block's spec time. In CI on 2 cores its five runs took 1118 s with the 1 F hold (769 s at ss, 257 s at hot) and take 37 s with 1 uF (9.6 s at ss), and the block's spec group fell from 829 to 97 s. step_overshoot went from 0.0015% to 0.0005%.
 
 Every other measured tau lies 5 to 9% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units, and since the shield the output's metal 2 under the array's first row (signoff gives the block 215 fF of wiring, 181 fF before the shield). Before the shield the worst tau_error was 7.2%.
 
