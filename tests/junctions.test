@@ -23,7 +23,7 @@ proc junction_edited {name from to} {
     ::retina::junctions::read_ext [makeFile [string map [list $from $to] $text] $name.ext]
 }
 
-# Entries rounded to 1e-6, so that the hand sums compare as text.
+# Entries rounded to 1e-6, so that the expected sums compare as text.
 proc rounded {junctions} {
     set result {}
     dict for {net entries} $junctions {
@@ -87,13 +87,13 @@ test junctions-read-9 {a file with only a scale line and devices reads} -body {
 
 # MATCHING
 
-# By hand from the good case, at 5 nm a unit: 32000 and 560 are 0.8 um2 and
+# Expected from the good case's numbers, at 5 nm a unit: 32000 and 560 are 0.8 um2 and
 # 2.8 um, 21200 and 906 are 0.53 um2 and 4.53 um, 8400 and 442 are 0.21 um2
 # and 2.21 um, 4000 and 100 are 0.1 um2 and 0.5 um. MA's two halves add up
 # on the tail node.
 set junction_expected {IBIAS {{sky130_fd_pr__pfet_01v8 0.800000 2.800000}} TAIL {{sky130_fd_pr__pfet_01v8 0.530000 4.530000} {sky130_fd_pr__pfet_01v8_lvt 1.010000 5.010000} {sky130_fd_pr__pfet_01v8_lvt 0.100000 0.500000}}}
 
-test junctions-match-1 {the tail node is found through the tail device, with its junctions summed by hand} -body {
+test junctions-match-1 {the tail node is found through the tail device, with its junctions summed from the case's numbers} -body {
     rounded [::retina::junctions::on_nets $junction_plan \
         [::retina::junctions::read_ext [file join $junction_cases junctions_good.ext]] {IBIAS TAIL}]
 } -result $junction_expected

@@ -162,7 +162,7 @@ test predict-drawn-5 {junctions drawn as the estimate's pieces give the estimate
 
 # The built ota at hot and 5 pA: the pin current less what the bias node's
 # junctions feed it, plus what the tail node's junctions feed the pair.
-test predict-drawn-6 {the built ota's tail current at hot and 5 pA from its drawn junctions, by hand} -body {
+test predict-drawn-6 {the built ota's tail current at hot and 5 pA from its drawn junctions, summed in the test} -body {
     set plan [::retina::plan::read [file join $::root build plans ota.tcl]]
     set junctions [::retina::junctions::on_nets $plan \
         [::retina::junctions::read_ext [file join $::root build junctions ota.ext]] {IBIAS TAIL OUT}]

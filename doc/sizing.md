@@ -222,7 +222,7 @@ The ota's gm bench and the filter's tau bench print error_pct against drawn.tcl.
 | offset 3 sigma | derived in the test from the stored pair spreads | exact | size-ota-6 |
 | tau spread | the stored 2/16 spread at the pin current, in the test | exact | size-master-4 |
 | tau with leakage and the dummy | the tail current by hand, equal to the pin current | within 2% | predict-tau-3 |
-| tail current from the drawn junctions | by hand from the extracted pieces at hot, 5 pA; pieces equal to the estimate's give the estimate | exact | predict-drawn-5, predict-drawn-6 |
+| tail current from the drawn junctions | summed in the test from the extracted pieces at hot, 5 pA; pieces equal to the estimate's give the estimate | exact | predict-drawn-5, predict-drawn-6 |
 | pair current change from the drawn junctions | plain ngspice of the schematic at hot and 5 pA with and without the drawn bias and tail junctions as drain-only devices | within 20%; 0.50 pA simulated against 0.61 pA predicted | bench-drawn-1 |
 | rectifier asymmetry | derived in the test from the stored pair spreads | exact | rectifier-size-1, rectifier-size-7 |
 | rectifier chains' 3 sigma | plain ngspice Monte Carlo of 200 chain pairs at 1 nA | within the sampling bound (25%); 10.98% against 9.46% | mismatch-chain-2 |
