@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan junctions} {
+foreach library {plan sized junctions} {
     source [file join $::root tool lib $library.tcl]
 }
 
@@ -156,3 +156,37 @@ test junctions-ota-1 {the built ota's drawn junctions: models and piece count on
     }
     set result
 } -result {IBIAS {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} TAIL {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} OUT {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_lvt}}
+
+# PREDICT COMMAND
+
+proc run_predict {database extraction output} {
+    set status [catch {exec tclsh [file join $::root tool retina] predict $database \
+        [file join $::root build devices] [file join $::root build plans ota.tcl] $extraction $output 2>@1} message]
+    list $status $message
+}
+
+test junctions-predict-1 {the built ota gives its three nodes and every corner of the database} -body {
+    set output [file join [temporaryDirectory] drawn.tcl]
+    file delete $output
+    lassign [run_predict [file join $::root build sizing ab_pixel.tcl] [file join $::root build junctions ota.ext] $output] status
+    set drawn [::retina::sized::load $output]
+    set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
+    list $status [dict keys [dict get $drawn junctions]] \
+        [expr {[dict keys [dict get $drawn predictions]] eq [dict keys [dict get $database predictions]]}]
+} -cleanup {file delete $output} -result {0 {IBIAS TAIL OUT} 1}
+
+test junctions-predict-2 {a missing extraction fails and writes nothing} -body {
+    set output [file join [temporaryDirectory] drawn_missing.tcl]
+    file delete $output
+    lassign [run_predict [file join $::root build sizing ab_pixel.tcl] [file join [temporaryDirectory] none.ext] $output] status message
+    list $status [string match "*none.ext: cannot read the extraction*" $message] [file exists $output]
+} -result {1 1 0}
+
+test junctions-predict-3 {a database without predictions fails and writes nothing} -body {
+    set database [::retina::sized::load [file join $::root build sizing ab_pixel.tcl]]
+    set path [makeFile "[list ota [dict get $database ota]]\n[list filter [dict get $database filter]]\n[list bias [dict get $database bias]]\n" nopredictions.tcl]
+    set output [file join [temporaryDirectory] drawn_none.tcl]
+    file delete $output
+    lassign [run_predict $path [file join $::root build junctions ota.ext] $output] status message
+    list $status [string match "*no predictions (run retina size first)*" $message] [file exists $output]
+} -result {1 1 0}

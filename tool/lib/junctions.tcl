@@ -21,7 +21,6 @@ proc ::retina::junctions::read_ext {path} {
     set unit ""
     set devices {}
     set nodes {}
-    set number {[0-9]+}
     foreach line [split $text \n] {
         if {[regexp {^scale\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> - - lscale]} {
             if {![string is double -strict $lscale] || $lscale <= 0} {
