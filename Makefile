@@ -4,7 +4,7 @@ SHELL := /bin/bash
 MAKEFLAGS += --jobs=$(shell nproc)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-BLOCKS := ota lpf rectifier
+BLOCKS := ota lpf rectifier photoreceptor
 # cells built for layout and LVS only, judged in a block's configuration
 CELLS := doubled_pair
 SPEC := spec/ab_pixel.spec

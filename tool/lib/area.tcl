@@ -379,7 +379,7 @@ proc ::retina::area::record {path block plan cells gds} {
 # PLAN FIGURES
 
 # Device count, gate area and MiM plate area of some devices. A
-# capacitor counts its units.
+# capacitor counts its units, and a diode adds to neither area.
 proc ::retina::area::tally {devices} {
     set count 0
     set gate 0.0
@@ -390,6 +390,8 @@ proc ::retina::area::tally {devices} {
             set units [dict get $device count]
             incr count $units
             set plate [expr {$plate + $units * $area}]
+        } elseif {[::retina::plan::kind [dict get $device model]] eq "diode"} {
+            incr count
         } else {
             incr count
             set gate [expr {$gate + $area}]

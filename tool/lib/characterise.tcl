@@ -162,7 +162,7 @@ proc ::retina::characterise::device_type {corner model} {
 
 # Models to sweep: the three the pixel always uses, then any other
 # transistor that the plans name, in the order found. Capacitors are
-# measured apart, as the MiM unit.
+# measured apart, as the MiM unit, and diodes are not swept.
 proc ::retina::characterise::models_of {plans} {
     variable always
     set models [lrange $always 0 end]
@@ -173,7 +173,7 @@ proc ::retina::characterise::models_of {plans} {
         foreach {- model} [regexp -all -inline {\mmodel\s+([A-Za-z0-9_@.]+)} $text] {
             if {![string match @* $model] && $model ni $models
                 && !([dict exists $::retina::plan::models $model]
-                     && [dict get $::retina::plan::models $model type] eq "c")} {
+                     && [dict get $::retina::plan::models $model type] in {c d})} {
                 lappend models $model
             }
         }
@@ -199,7 +199,7 @@ proc ::retina::characterise::sizes_of {plans} {
             set l [dict get $device l]
             if {[string match @* $model] || ![string is double -strict $w] || ![string is double -strict $l]} continue
             if {[dict exists $::retina::plan::models $model]
-                && [dict get $::retina::plan::models $model type] eq "c"} continue
+                && [dict get $::retina::plan::models $model type] in {c d}} continue
             lappend sizes [list $model $w $l]
         }
     }

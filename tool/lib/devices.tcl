@@ -166,6 +166,12 @@ proc ::retina::devices::leakage {data model area perimeter} {
     expr {[dict get $entry leak_per_um2] * $area + [dict get $entry leak_per_um] * $perimeter}
 }
 
+# Saturation current of a diffusion's junction, which a junction near zero
+# bias conducts over UT.
+proc ::retina::devices::saturation {data model area perimeter} {
+    expr {0.53 * [leakage $data $model $area $perimeter]}
+}
+
 proc ::retina::devices::unit_cap {data} {
     dict get $data mim c
 }

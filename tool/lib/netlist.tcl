@@ -22,6 +22,14 @@ proc ::retina::netlist::subckt {plan} {
         set nets [lmap terminal [::retina::plan::terminals $device] {dict get $device $terminal}]
         set w [format_size [dict get $device w]]
         set l [format_size [dict get $device l]]
+        # a diode is written as the kit's subcircuit takes it, area in um2
+        # and perimeter in um
+        if {[::retina::plan::kind [dict get $device model]] eq "diode"} {
+            set area [format_size [expr {[dict get $device w] * [dict get $device l]}]]
+            set perimeter [format_size [expr {2 * ([dict get $device w] + [dict get $device l])}]]
+            lappend lines "X$name [join $nets] [dict get $device model] area=$area perim=$perimeter"
+            continue
+        }
         if {[dict exists $device count]} {
             for {set k 1} {$k <= [dict get $device count]} {incr k} {
                 lappend lines "X${name}_$k [join $nets] [dict get $device model] w=$w l=$l"

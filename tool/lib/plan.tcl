@@ -6,6 +6,7 @@ namespace eval ::retina::plan {
         sky130_fd_pr__pfet_01v8     {type p wmin 0.42 lmin 0.15}
         sky130_fd_pr__pfet_01v8_lvt {type p wmin 0.42 lmin 0.35}
         sky130_fd_pr__cap_mim_m3_1  {type c wmin 2 lmin 2}
+        sky130_fd_pr__diode_pw2nd_05v5 {type d wmin 0.45 lmin 0.45}
     }
     variable plan_keys {cell kit ports nets devices}
     variable optional_keys {instances tiles budget shield}
@@ -13,13 +14,18 @@ namespace eval ::retina::plan {
     variable device_keys {
         transistor {leaf role model w l nf d g s b}
         capacitor  {leaf role model w l count top bottom}
+        diode      {leaf role model w l a c}
     }
-    variable terminals {transistor {d g s b} capacitor {top bottom}}
+    variable terminals {transistor {d g s b} capacitor {top bottom} diode {a c}}
 }
 
 proc ::retina::plan::kind {model} {
     variable models
-    expr {[dict get $models $model type] eq "c" ? "capacitor" : "transistor"}
+    switch -- [dict get $models $model type] {
+        c {return capacitor}
+        d {return diode}
+        default {return transistor}
+    }
 }
 
 proc ::retina::plan::terminals {device} {

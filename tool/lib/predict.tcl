@@ -1,9 +1,6 @@
 namespace eval ::retina::predict {
     # dc input level of the ota's gain bench
     variable bench_level 0.7
-    # residual bias of the adaptation element's junctions on Vfb (the offset row)
-    variable vfb_bias 0.01
-    variable element_width 0.42
     # temporal frequencies of the tuning curve, in units of 1 / tau
     variable tuning_points {0.25 0.5 1 2 4 8}
 }
@@ -33,21 +30,6 @@ proc ::retina::predict::tau_without_leakage {device ota units pin level {junctio
         dict set clean devices $model leak_per_um 0
     }
     tau $clean $ota $units $pin $level $junctions
-}
-
-# tau_a = C_couple UT / (I - I_leak), with the leakage of a minimum p+
-# terminal held at the residual bias.
-proc ::retina::predict::tau_a {device ibadapt} {
-    variable vfb_bias
-    variable element_width
-    set ut [dict get $device ut]
-    lassign [::retina::size::diffusion $element_width] area perimeter
-    set saturated [::retina::devices::leakage $device sky130_fd_pr__pfet_01v8 $area $perimeter]
-    set leak [expr {$saturated * (1.0 - exp(-$vfb_bias / $ut))}]
-    if {$ibadapt <= $leak} {
-        fail "corner [dict get $device corner]: the adaptation current [format %.3g $ibadapt] A does not exceed the leakage on Vfb ([format %.3g $leak] A)"
-    }
-    list [expr {[::retina::devices::unit_cap $device] * $ut / ($ibadapt - $leak)}] $leak
 }
 
 # A.11 tuning at six temporal frequencies, normalised to its peak.
@@ -82,11 +64,13 @@ proc ::retina::predict::corner {device database {junctions ""}} {
     }
     set operating [::retina::size::ota_operating $device $ota [lindex $settings 0] $level $junctions]
     set remaining [expr {abs([dict get $operating tail_current] - [lindex $settings 0]) + abs([dict get $operating leak_out])}]
-    lassign [tau_a $device [dict get $database bias ibadapt]] tau_a leak_vfb
+    set receptor [::retina::photoreceptor::corner $device $database]
+    set tau_a [expr {[dict get $receptor tau_bright_ms] * 1e-3}]
+    set leak_vfb [dict get $receptor leak_vfb]
     set nominal_tau [expr {[lindex $tau 1] * 1e-3}]
     lassign [tuning $nominal_tau $tau_a] peak_hz curve
     dict create settings $settings gm $gm tau_ms $tau tau_ms_without_leakage $clean \
         leak_share_low [expr {$remaining / [lindex $settings 0]}] \
         tau_a_ms [expr {1e3 * $tau_a}] leak_vfb $leak_vfb \
-        tuning_peak_hz $peak_hz tuning $curve
+        tuning_peak_hz $peak_hz tuning $curve photoreceptor $receptor
 }

@@ -32,7 +32,8 @@ namespace eval ::retina::size {
     variable unit_side 4
 
     # photoreceptor and pair operating point
-    variable ibpr 10e-9
+    # 15 nA keeps the upper corner over 2 kHz at 85 C with the pixel's load
+    variable ibpr 15e-9
     # low-threshold photoreceptor devices keep Vprout low enough for the
     # p-type tails at slow and cold
     variable amplifier {model sky130_fd_pr__nfet_01v8_lvt w 2 l 2}
@@ -138,6 +139,7 @@ proc ::retina::size::drawn {} {
     foreach device [concat [list $casc $dummy $mirror_top $amplifier $feedback] [dict values $rectifier_parts]] {
         lappend sizes [list [dict get $device model] [dict get $device w] [dict get $device l]]
     }
+    lappend sizes {*}[::retina::photoreceptor::drawn]
     lsort -unique $sizes
 }
 
@@ -685,22 +687,20 @@ proc ::retina::size::design {spec corners crossing data contrast tables} {
     check_headroom $headroom
     check_rectifier_range $ranges
 
-    # ADAPTATION: one setting for every corner, tau_a at least the margin over its row
-    set couple_least 1.0
-    dict for {name device} $data {
-        if {$name ni [dict get $spec corners]} continue
-        set value [expr {[::retina::devices::unit_cap $device] * [dict get $device ut]}]
-        set couple_least [expr {min($couple_least, $value)}]
-    }
-    set ibadapt [expr {$couple_least / ($tau_a_margin * $tau_a_least_ms * 1e-3)}]
+    # PHOTORECEPTOR and one IBADAPT for every corner, tau_a at least the
+    # margin over its row
+    set receptor [dict merge [dict create couple_units 1 ground_units $ratio unit_side $unit_side \
+        ibpr [set ::retina::size::ibpr] amplifier [set ::retina::size::amplifier] \
+        feedback [set ::retina::size::feedback]] $::retina::photoreceptor::parts]
+    set spec_data [dict filter $data script {name device} {expr {$name in [dict get $spec corners]}}]
+    set ibadapt [::retina::photoreceptor::ibadapt $spec_data $receptor $tau_a_margin]
 
     dict create \
         spec_corners [dict get $spec corners] crossings [dict keys $crossing] \
         contrast $contrast sd_length $sd_length \
         ota $ota \
         filter [dict create units $filter_units unit_side $unit_side cap_tt [expr {$filter_units * $unit_tt}]] \
-        photoreceptor [dict create couple_units 1 ground_units $ratio ibpr [set ::retina::size::ibpr] \
-            amplifier [set ::retina::size::amplifier] feedback [set ::retina::size::feedback]] \
+        photoreceptor $receptor \
         pair_half $half \
         rectifier $rectifier \
         rectifier_range $ranges \
