@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan corners fit characterise sized devices size} {
+foreach library {plan corners fit characterise sized devices size photoreceptor} {
     source [file join $::root tool lib $library.tcl]
 }
 

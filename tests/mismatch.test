@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan corners fit characterise sized devices size mismatch} {
+foreach library {plan corners fit characterise sized devices size photoreceptor mismatch} {
     source [file join $::root tool lib $library.tcl]
 }
 

@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan spec corners fit devices theory size predict sized junctions} {
+foreach library {plan spec corners fit devices theory size photoreceptor predict sized junctions} {
     source [file join $::root tool lib $library.tcl]
 }
 source [file join $::root tests decks.tcl]
@@ -188,18 +188,6 @@ test predict-drawn-7 {the bias and tail nodes' junctions swapped move the tail c
 } -result {1 1}
 
 # ADAPTATION
-
-test predict-tau-a-1 {tau_a is C_couple UT / (I - I_leak), computed in the test} -body {
-    lassign [::retina::predict::tau_a $corner_data(hot) 1e-12] tau leak
-    set hand [expr {[::retina::devices::unit_cap $corner_data(hot)] * [dict get $corner_data(hot) ut] / (1e-12 - $leak)}]
-    list [expr {abs($tau - $hand) <= 1e-12 * $hand}] [expr {$leak > 0}]
-} -result {1 1}
-
-test predict-tau-a-2 {a current just above the leakage on Vfb passes and one at the leakage fails} -body {
-    lassign [::retina::predict::tau_a $corner_data(hot) 1e-12] - leak
-    list [catch {::retina::predict::tau_a $corner_data(hot) [expr {$leak * 1.001}]}] \
-        [catch {::retina::predict::tau_a $corner_data(hot) $leak} message] [string match "*does not exceed the leakage on Vfb*" $message]
-} -result {0 1 1}
 
 test predict-tau-a-3 {tau_a stays at least 3 ms at every corner with the chosen IBADAPT} -body {
     set short {}

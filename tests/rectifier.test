@@ -1,6 +1,6 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
-foreach library {plan spec corners fit characterise devices theory size predict sized post mismatch} {
+foreach library {plan spec corners fit characterise devices theory size photoreceptor predict sized post mismatch} {
     source [file join $::root tool lib $library.tcl]
 }
 source [file join $::root tests decks.tcl]

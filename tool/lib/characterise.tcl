@@ -10,6 +10,11 @@ namespace eval ::retina::characterise {
     variable mim_l 4
     # drain diffusions of the three junction devices: {area perimeter}
     variable junctions {a {1 6} b {11 6} c {1 26}}
+    # Reverse bias of the second set of junction devices. Near zero bias a
+    # junction conducts Is over UT; its current at 10 mV, divided by
+    # 1 - exp(-V / UT), gives that Is before the generation current, which
+    # grows with the reverse bias, adds to it.
+    variable saturation_bias 0.01
     # the photoreceptor's amplifier and feedback devices are nfet_01v8_lvt
     variable always {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt
         sky130_fd_pr__nfet_01v8_lvt}
@@ -129,16 +134,19 @@ proc ::retina::characterise::deck {name corner kit models {sizes {}}} {
     variable reference_l
     set prints {}
     set index 0
+    variable saturation_bias
     foreach model $models {
         set type [device_type $name $model]
-        set drain [expr {$type eq "n" ? $half : -$half}]
-        foreach {key geometry} $junctions {
-            lassign $geometry area perimeter
-            set tag j${index}$key
-            lappend lines "x$tag d$tag 0 s$tag 0 $model w=$reference_w l=$reference_l ad=$area pd=$perimeter as=0 ps=0"
-            lappend lines "vd$tag d$tag 0 $drain" "vs$tag s$tag 0 0"
-            lappend prints "let ${tag}_drain = abs(i(vd$tag))" "let ${tag}_source = abs(i(vs$tag))"
-            lappend prints "echo \"${tag}_drain = \$&${tag}_drain\"" "echo \"${tag}_source = \$&${tag}_source\""
+        foreach {set bias} [list j $half k $saturation_bias] {
+            set drain [expr {$type eq "n" ? $bias : -$bias}]
+            foreach {key geometry} $junctions {
+                lassign $geometry area perimeter
+                set tag ${set}${index}$key
+                lappend lines "x$tag d$tag 0 s$tag 0 $model w=$reference_w l=$reference_l ad=$area pd=$perimeter as=0 ps=0"
+                lappend lines "vd$tag d$tag 0 $drain" "vs$tag s$tag 0 0"
+                lappend prints "let ${tag}_drain = abs(i(vd$tag))" "let ${tag}_source = abs(i(vs$tag))"
+                lappend prints "echo \"${tag}_drain = \$&${tag}_drain\"" "echo \"${tag}_source = \$&${tag}_source\""
+            }
         }
         incr index
     }
@@ -373,6 +381,7 @@ proc ::retina::characterise::fit_sweep {name what table column squares ut} {
 }
 
 proc ::retina::characterise::reduce {name corner models values table {sizes {}}} {
+    variable saturation_bias
     variable reference_w
     variable reference_l
     variable body_offsets
@@ -395,25 +404,30 @@ proc ::retina::characterise::reduce {name corner models values table {sizes {}}}
             continue
         }
 
-        # junction per um2 and per um from the differences of the three devices
-        foreach key [dict keys $junctions] {
-            foreach side {drain source} {
-                if {![dict exists $values j${index}${key}_$side]} {
-                    fail $name "the run log lacks j${index}${key}_$side"
-                }
-            }
-            set junction($key) [expr {[dict get $values j${index}${key}_drain] - [dict get $values j${index}${key}_source]}]
-        }
+        # junction per um2 and per um from the differences of the three
+        # devices, at half the supply (j) and near zero bias (k)
         lassign [dict get $junctions a] area_a perimeter_a
         lassign [dict get $junctions b] area_b
         lassign [dict get $junctions c] - perimeter_c
-        set per_area [expr {($junction(b) - $junction(a)) / ($area_b - $area_a)}]
-        set per_length [expr {($junction(c) - $junction(a)) / ($perimeter_c - $perimeter_a)}]
+        foreach set {j k} {
+            foreach key [dict keys $junctions] {
+                foreach side {drain source} {
+                    if {![dict exists $values ${set}${index}${key}_$side]} {
+                        fail $name "the run log lacks ${set}${index}${key}_$side"
+                    }
+                }
+                set junction($key) [expr {[dict get $values ${set}${index}${key}_drain] - [dict get $values ${set}${index}${key}_source]}]
+            }
+            set scale [expr {$set eq "k" ? 1.0 / (1.0 - exp(-$saturation_bias / $ut)) : 1.0}]
+            set per_area($set) [expr {$scale * ($junction(b) - $junction(a)) / ($area_b - $area_a)}]
+            set per_length($set) [expr {$scale * ($junction(c) - $junction(a)) / ($perimeter_c - $perimeter_a)}]
+        }
         set zero_gate [dict get $values j${index}a_source]
 
         dict set devices $model [dict merge [dict create type [device_type $name $model] w $w l $l] \
             [dict remove $fitted vgs] \
-            [dict create leak_per_um2 $per_area leak_per_um $per_length leak_bias [expr {[dict get $corner vdd] / 2.0}] \
+            [dict create leak_per_um2 $per_area(j) leak_per_um $per_length(j) leak_bias [expr {[dict get $corner vdd] / 2.0}] \
+                saturation_per_um2 $per_area(k) saturation_per_um $per_length(k) saturation_bias $saturation_bias \
                 zero_gate $zero_gate zero_gate_per_square [expr {$zero_gate / $squares}] \
                 vgs [dict get $fitted vgs] sizes {}]]
         incr index

@@ -166,10 +166,21 @@ proc ::retina::devices::leakage {data model area perimeter} {
     expr {[dict get $entry leak_per_um2] * $area + [dict get $entry leak_per_um] * $perimeter}
 }
 
-# Saturation current of a diffusion's junction, which a junction near zero
-# bias conducts over UT.
+# Saturation current of a diffusion's junction, the reverse current a few
+# UT from zero bias; near zero bias the junction conducts it over UT.
 proc ::retina::devices::saturation {data model area perimeter} {
-    expr {0.53 * [leakage $data $model $area $perimeter]}
+    foreach value [list $area $perimeter] {
+        if {![string is double -strict $value] || $value < 0} {
+            fail "diffusion '$area $perimeter' is not an area and a perimeter of zero or more"
+        }
+    }
+    set entry [entry $data $model]
+    foreach key {saturation_per_um2 saturation_per_um} {
+        if {![dict exists $entry $key]} {
+            fail "[dict get $data source]: $model has no $key (run retina characterise again)"
+        }
+    }
+    expr {[dict get $entry saturation_per_um2] * $area + [dict get $entry saturation_per_um] * $perimeter}
 }
 
 proc ::retina::devices::unit_cap {data} {

@@ -1,0 +1,56 @@
+# photoreceptor
+
+The photoreceptor is the adaptive photoreceptor of the AB pixel ("Analog VLSI Implementation of Spatio-Temporal Frequency Tuned Visual Motion Algorithms", Section III-A), built around a 10 x 10 um n+ photodiode. The photocurrent leaves PD through the photodiode. A feedback nfet from VDD supplies it, with its gate on VFB, and a cascoded inverting amplifier on PD drives VPROUT. A MiM divider closes the loop: one unit couples VPROUT to VFB against 15 units from VFB to ground. A step of the log photocurrent moves VFB by UT / kappa of the feedback device at once, so VPROUT moves by the divider's ratio times that, and Vprout - Vfb carries the transient with a gain of C_ground / C_couple times UT / kappa per unit of ln(photocurrent). An adaptation element between VPROUT and VFB then returns Vprout - Vfb to zero with tau_a = C_couple UT / I, where I / UT is the element's conductance at zero bias. The pixel's motion pairs compare Vprout with Vfb, so they see the transient and not the mean.
+
+## Ports
+
+| port | kind | use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground; VSS is also the substrate and the photodiode's anode |
+| PD | analog | photodiode cathode; the benches draw the photocurrent out of it |
+| IBPR | bias current | drawn out of the pin to VSS (15 nA); the amplifier's load and the cascode bias mirror it 1:1 |
+| IBADAPT | bias current | fed into the pin (2.5 pA); a quarter of it sets the element's replica and twice it the follower |
+| VPROUT | analog out | the amplifier's output, 0.50 V (hot) to 0.79 V (cold) at 1 nA |
+| VFB | analog out | the feedback node, equal to VPROUT once adapted |
+
+IBPR enters through a pfet diode from VDD and IBADAPT through four nfet diodes to VSS. In an array the masters would move to the array edge, and each photoreceptor keeps its replica, so the element follows its own Vprout (design review S1).
+
+## Devices
+
+| devices | size | reason |
+|---|---|---|
+| amplifier MA, feedback MF | nfet_01v8_lvt 2/2 | low-threshold devices keep Vprout low, which leaves the pairs' tails their headroom at slow and cold (design review R1) |
+| cascode MC, cascode bias MCU and MCL | nfet_01v8_lvt 2/1, 2/1 and 8/0.5 | the wide lower diode sets the cascode's source about 80 mV under PD, so the amplifier keeps its gain at the bottom of the swing; the cascode keeps MA's gate-drain capacitance off PD |
+| IBPR master MBM, load ML, bias copy MLC | pfet_01v8 1/2 | copies by count of the master's own geometry; 15 nA keeps the upper corner over 2 kHz at 85 C with the pixel's load |
+| IBADAPT master MAM1 to MAM4, copies MAC and MSC1 to MSC8 | nfet_01v8 0.42/4 | copies by count |
+| replica MR1 to MR4, element ME | pfet_01v8 0.42/1, wells on VPROUT | four replica units set the element's gate so that it carries a quarter of the replica's current at zero bias |
+| follower MS | nfet_01v8 0.42/1 | holds PF one Vgs under VFB at eight master units' current |
+| expansive device MX | pfet_01v8 0.42/4, well on VPROUT | gated from PF, so its gate follows VFB and not VPROUT; it is off at zero bias and conducts expansively in both directions, which carries the large steps and the power-up |
+| coupling and ground units CC, CG | 1 and 15 MiM units of 4 x 4 um | the capacitor ratio of the spec file |
+| photodiode DPD | sky130_fd_pr__diode_pw2nd_05v5, 10 x 10 um | n+ on the substrate, which LVS knows; its own cell, "photodiode" |
+
+## The adaptation element at 85 C
+
+One coupling unit and tau_a of at least 3 ms allow a conductance of C_couple / 3 ms at 85 C, which is 0.35 pA over UT. The design is ruled by what else conducts across the coupling unit.
+
+- A replica whose source follows Vprout sets the element. A bias voltage would give 10 us at 85 C (design review R3), and one replica for two pixels would give tau_a 17 times apart (case S1).
+- An nfet element puts an n+ junction on VFB that leaks about 0.4 pA to the substrate at 85 C (finding P1). A pfet element in a well on VPROUT puts its p+ terminal on VFB near zero bias, so it leaks nothing off VFB, but near zero bias a junction conducts its saturation current over UT, in both directions. One minimum p+ diffusion conducts about 0.2 pA over UT at 85 C, which is more than half of the element's whole allowance.
+- A chain of element units in series puts the junctions of its inner nodes across the chain as well. In the probe runs below, four units in series with four replica units gave tau_a of 1.6 ms at 85 C, against 5.0 ms without junctions.
+- A low-threshold element would halve the junction's perimeter leakage, but at a few picoamperes its replica needs a negative Vsg, and its drain then forward-biases into the well: tau_a fell to 0.03 ms at ff and at 85 C.
+
+The element is therefore one unit, its replica four units, and the element and the expansive device share one p+ diffusion on VFB, which is the only diffusion on that node. The tool counts that junction's saturation current beside the element's and the expansive device's currents. The characterisation measures it at 10 mV of reverse bias for every model and corner.
+
+The element alone saturates at its zero-bias current when Vprout rises over Vfb, so a tenfold brightening would be slewed at a fraction of a picoampere (finding P3). The expansive device takes the large steps. Its gate sits one follower Vgs under VFB, so it is off at zero bias and turns on as Vprout - Vfb grows. Gating it from PD instead would put its gate capacitance on the amplifier's input: in the probes that cut the upper corner at 100 pA from 2.3 to 0.9 kHz. A fixed diode-connected device would turn on at 0.2 V at 85 C and at 0.5 V at -40 C, which left a slewed recovery of 84 ms at -40 C.
+
+The probes are plain ngspice runs of a hand-written copy of the circuit with ideal capacitors and the pixel's load as 590 fF on VFB and 500 fF on VPROUT; they are not kept. The figures of the block come from the benches below.
+
+## Predictions
+
+`retina size` writes a photoreceptor section into the database and these predictions for every corner (predictions, CORNER, photoreceptor):
+
+- gain: (15 C_unit + the pair gates on VFB) / C_unit times UT / kappa of the feedback device, with the pair gates at 2.45 fF/um2 for eight halves of the database's size (case S4).
+- tau_dim_ms and tau_bright_ms: C_unit UT over the element's current, the expansive device's current at zero bias and the junction's saturation current, at 100 pA and 1 nA. The element's current is IBADAPT less the masters' drain leakage, shared by the master units, with the replica node's junctions added and taken, over the replica's four units.
+- bandwidth_hz: the loop's crossing, gm of the amplifier times kappa times the divider, over the capacitance on VPROUT.
+- swing_mv and linear_mv: the swing at the spec's 10% contrast against the pairs' linear range of 2 UT / kappa. With the 30 um2 halves the swing is over the range at every corner, which `retina size` prints as a note. The motion unit's resize to its own prediction (the next issue) sets the halves and with them this swing.
+
+`retina size` stops when one IBADAPT setting does not hold tau_a of 3 ms at both light levels, the light ratio of 2 and the offset of 10 mV at every corner. No junction joins VFB to a fixed level, so the predicted offset is zero.
