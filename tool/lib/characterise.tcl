@@ -15,6 +15,10 @@ namespace eval ::retina::characterise {
     # 1 - exp(-V / UT), gives that Is before the generation current, which
     # grows with the reverse bias, adds to it.
     variable saturation_bias 0.01
+    # Source-gate voltage at which p-type gates are measured, in weak
+    # inversion as the pixel's pair halves run, with the source and the
+    # well on the supply and the drain at ground
+    variable gate_vsg 0.3
     # the photoreceptor's amplifier and feedback devices are nfet_01v8_lvt
     variable always {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt
         sky130_fd_pr__nfet_01v8_lvt}
@@ -151,11 +155,28 @@ proc ::retina::characterise::deck {name corner kit models {sizes {}}} {
         incr index
     }
 
+    # p-type gate capacitance in weak inversion, one source each, so every
+    # gate's current is its own
+    variable gate_vsg
+    set gates {}
+    set index 0
+    foreach sweep [sweeps $models $sizes] {
+        lassign $sweep model w l
+        if {[device_type $name $model] eq "p"} {
+            lappend lines "xcg$index 0 cg$index csource csource $model w=$w l=$l ad=0 as=0 pd=0 ps=0" \
+                "vcg$index cg$index 0 dc [expr {$vdd - $gate_vsg}] ac 1"
+            lappend gates "let gate_c$index = abs(imag(i(vcg$index))) / (2 * pi * 1e6)" \
+                "echo \"gate_c$index = \$&gate_c$index\""
+        }
+        incr index
+    }
+    lappend lines "vcsource csource 0 $vdd"
+
     lappend lines "xmim top 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_w l=$mim_l" "vmim top 0 dc 0 ac 1"
     lappend lines ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     lappend lines "dc vgate $sweep_start $sweep_top $sweep_step" "wrdata sweep.txt [join $columns]"
     lappend lines "op" {*}$prints
-    lappend lines "ac lin 1 1e6 1e6" "let mim_f = abs(imag(i(vmim))) / (2 * pi * 1e6)" \
+    lappend lines "ac lin 1 1e6 1e6" {*}$gates "let mim_f = abs(imag(i(vmim))) / (2 * pi * 1e6)" \
         {echo "mim_f = $&mim_f"}
     lappend lines "echo \"done = 1\"" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -393,11 +414,19 @@ proc ::retina::characterise::reduce {name corner models values table {sizes {}}}
     set devices {}
     set column 1
     set index 0
+    set sweep_index -1
     foreach sweep [sweeps $models $sizes] {
         lassign $sweep model w l
+        incr sweep_index
         set squares [::retina::devices::squares $w $l]
         set fitted [fit_sweep $name "corner $name: $model $w/$l" $table $column $squares $ut]
         incr column [expr {2 * [llength $body_offsets]}]
+        if {[device_type $name $model] eq "p"} {
+            if {![dict exists $values gate_c$sweep_index]} {
+                fail $name "the run log lacks gate_c$sweep_index, the gate of $model $w/$l"
+            }
+            dict set fitted gate_cap [dict get $values gate_c$sweep_index]
+        }
 
         if {[dict exists $devices $model]} {
             dict set devices $model sizes [list $w $l] [dict merge [dict create w $w l $l] $fitted]

@@ -183,6 +183,27 @@ proc ::retina::devices::saturation {data model area perimeter} {
     expr {[dict get $entry saturation_per_um2] * $area + [dict get $entry saturation_per_um] * $perimeter}
 }
 
+# Subthreshold slope factor of a device at its own size and body bias.
+proc ::retina::devices::kappa {data model w l vsb} {
+    set view [view $data $model $w $l]
+    across_body $data $model $view $vsb [list apply {{view offset} {
+        dict get $view body $offset kappa
+    }} $view]
+}
+
+# Gate capacitance of a p-type device in weak inversion, at its own size
+# where that was swept, else the reference's per um2.
+proc ::retina::devices::gate_cap {data model w l} {
+    set view [view $data $model $w $l]
+    if {![dict exists $view gate_cap]} {
+        fail "[dict get $data source]: $model has no gate capacitance (run retina characterise again)"
+    }
+    if {[dict get $view size] eq "reference"} {
+        return [expr {[dict get $view gate_cap] * $w * $l / ([dict get $view w] * [dict get $view l])}]
+    }
+    dict get $view gate_cap
+}
+
 proc ::retina::devices::unit_cap {data} {
     dict get $data mim c
 }

@@ -86,17 +86,20 @@ proc ::retina::photoreceptor::leak {data part {count 1}} {
     expr {$diffusions * [::retina::devices::saturation $data [dict get $part model] $area $perimeter]}
 }
 
-# Gate capacitance that the pixel hangs on each output, in F.
-proc ::retina::photoreceptor::loads {database} {
+# Gate capacitance that the pixel hangs on each output, in F, from the
+# characterised gates in weak inversion: pair halves on both, and the
+# filter's input chain (two pair devices and the cascode) on Vprout.
+proc ::retina::photoreceptor::loads {data database} {
     variable halves_on_vfb
     variable halves_on_vprout
-    set per_um2 $::retina::size::gate_cap_per_um2
     set half [dict get $database pair_half]
-    set half_area [expr {[dict get $half w] * [dict get $half l]}]
     set ota [dict get $database ota]
-    set input [expr {2 * [dict get $ota pair w] * [dict get $ota pair l] + [dict get $ota casc w] * [dict get $ota casc l]}]
-    dict create vfb [expr {$per_um2 * $halves_on_vfb * $half_area}] \
-        vprout [expr {$per_um2 * ($halves_on_vprout * $half_area + $input)}]
+    set per_half [::retina::devices::gate_cap $data [dict get $half model] [dict get $half w] [dict get $half l]]
+    set pair [dict get $ota pair]
+    set casc [dict get $ota casc]
+    set input [expr {2 * [::retina::devices::gate_cap $data [dict get $pair model] [dict get $pair w] [dict get $pair l]]
+                     + [::retina::devices::gate_cap $data [dict get $casc model] [dict get $casc w] [dict get $casc l]]}]
+    dict create vfb [expr {$halves_on_vfb * $per_half}] vprout [expr {$halves_on_vprout * $per_half + $input}]
 }
 
 # The element's current at zero bias: IBADAPT less the master's drain
@@ -130,21 +133,31 @@ proc ::retina::photoreceptor::expansive_current {data section copy level} {
     current_at $data [dict get $expansive model] $vgs [dict get $expansive w] [dict get $expansive l] 0.0
 }
 
+# Gain of Vprout - Vfb per unit of ln(photocurrent): every capacitance
+# from Vfb to ground over the coupling unit, times UT over kappa of the
+# feedback device with its source on PD.
+proc ::retina::photoreceptor::gain {data database} {
+    set section [dict get $database photoreceptor]
+    set ut [dict get $data ut]
+    set unit [::retina::devices::unit_cap $data]
+    set loads [loads $data $database]
+    set feedback [dict get $section feedback]
+    set pd [lindex [::retina::size::photoreceptor_level $data [dict get $database bias photocurrent]] 0]
+    set kappa [::retina::devices::kappa $data [dict get $feedback model] [dict get $feedback w] [dict get $feedback l] $pd]
+    set couple [expr {[dict get $section couple_units] * $unit}]
+    set ground [expr {[dict get $section ground_units] * $unit + [dict get $loads vfb]}]
+    dict create gain [expr {$ground / $couple * $ut / $kappa}] couple $couple ground $ground \
+        kappa $kappa loads $loads
+}
+
 # Predictions of one corner for the photoreceptor section of a database.
 proc ::retina::photoreceptor::corner {data database} {
     variable linear_span
     set section [dict get $database photoreceptor]
     set ut [dict get $data ut]
     set unit [::retina::devices::unit_cap $data]
-    set loads [loads $database]
-    set feedback [dict get $section feedback]
-    set kappa [dict get [::retina::devices::entry $data [dict get $feedback model]] kappa]
-
-    # GAIN of Vprout - Vfb, every capacitance from Vfb to ground over the
-    # coupling unit
-    set couple [expr {[dict get $section couple_units] * $unit}]
-    set ground [expr {[dict get $section ground_units] * $unit + [dict get $loads vfb]}]
-    set gain [expr {$ground / $couple * $ut / $kappa}]
+    set figures [gain $data $database]
+    dict with figures {}
     set contrast [dict get $database contrast]
 
     # ADAPTATION at both light levels

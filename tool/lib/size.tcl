@@ -40,8 +40,6 @@ namespace eval ::retina::size {
     variable feedback {model sky130_fd_pr__nfet_01v8_lvt w 2 l 2}
     variable half_gate_um2 30
     variable half_aspect 2
-    variable gate_cap_per_um2 2.45e-15
-    variable halves_on_vfb 8
 
     # bias range margins: the top of the range is raised and the bottom lowered
     variable high_margin 1.4
@@ -592,8 +590,6 @@ proc ::retina::size::design {spec corners crossing data contrast tables} {
     variable unit_side
     variable half_gate_um2
     variable half_aspect
-    variable gate_cap_per_um2
-    variable halves_on_vfb
     variable high_margin
     variable low_margin
     variable high_step
@@ -662,24 +658,28 @@ proc ::retina::size::design {spec corners crossing data contrast tables} {
     }
     set settings [list $low $nominal $high]
 
+    # PHOTORECEPTOR, whose loaded gain sets the swing
+    set receptor [dict merge [dict create couple_units 1 ground_units $ratio unit_side $unit_side \
+        ibpr [set ::retina::size::ibpr] amplifier [set ::retina::size::amplifier] \
+        feedback [set ::retina::size::feedback]] $::retina::photoreceptor::parts]
+    set loaded [dict create photoreceptor $receptor pair_half $half ota $ota \
+        bias [dict create photocurrent $photocurrent]]
+
     # HEADROOM, every corner and the crossing, signal at its largest; the
     # rectifier's input range with the pair's gates at their lowest
     set headroom {}
     set ranges {}
     dict for {name device} $data {
-        set ut [dict get $device ut]
         set limit [headroom_limit $device]
         lassign [photoreceptor_level $device $photocurrent] pd level
-        set unit [::retina::devices::unit_cap $device]
-        set load [expr {$gate_cap_per_um2 * $halves_on_vfb * $half_w * $half_l}]
-        set gain [expr {($ratio * $unit + $load) / $unit}]
-        set kappa [dict get $device devices [dict get [set ::retina::size::feedback] model] kappa]
-        set swing [expr {$gain * $ut / $kappa * $contrast}]
+        set figures [::retina::photoreceptor::gain $device $loaded]
+        set swing [expr {[dict get $figures gain] * $contrast}]
         set top [expr {$level + $swing}]
         set vdd [dict get $device vdd]
         set ota_tail [tail_voltage $device $lvt [expr {$high / 2.0}] 1 [expr {1.0 / [chain_squares $ota]}] $top]
         set pair_tail [tail_voltage $device $lvt [expr {$ibdiff / 2.0}] $half_w $half_l $top]
-        dict set headroom $name [dict create vprout $level vpd $pd swing $swing gain $gain \
+        dict set headroom $name [dict create vprout $level vpd $pd swing $swing \
+            gain [expr {[dict get $figures ground] / [dict get $figures couple]}] \
             ota_mv [expr {($vdd - $ota_tail) * 1e3}] pair_mv [expr {($vdd - $pair_tail) * 1e3}] \
             limit_mv [expr {$limit * 1e3}]]
         dict set ranges $name [rectifier_range $device $rectifier $half [expr {$level - $swing}] $ibdiff]
@@ -687,11 +687,8 @@ proc ::retina::size::design {spec corners crossing data contrast tables} {
     check_headroom $headroom
     check_rectifier_range $ranges
 
-    # PHOTORECEPTOR and one IBADAPT for every corner, tau_a at least the
-    # margin over its row
-    set receptor [dict merge [dict create couple_units 1 ground_units $ratio unit_side $unit_side \
-        ibpr [set ::retina::size::ibpr] amplifier [set ::retina::size::amplifier] \
-        feedback [set ::retina::size::feedback]] $::retina::photoreceptor::parts]
+    # ADAPTATION: one IBADAPT for every corner, tau_a at least the margin
+    # over its row
     set spec_data [dict filter $data script {name device} {expr {$name in [dict get $spec corners]}}]
     set ibadapt [::retina::photoreceptor::ibadapt $spec_data $receptor $tau_a_margin]
 
