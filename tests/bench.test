@@ -147,7 +147,7 @@ test bench-holds-1 {every transient bench holds no node with more than 1 mF and 
         lappend problems {*}[transient_problems $deck]
     }
     list $transients $problems
-} -result {3 {}}
+} -result {5 {}}
 
 test bench-holds-2 {the case with 1 uF and a stated step passes, and 1 mF exactly passes} -body {
     list [transient_problems [file join $::root tests cases hold_step.sp]] \
@@ -178,3 +178,62 @@ test bench-holds-7 {a missing deck fails} -body {
 test bench-holds-8 {a deck without a transient is not judged, so its 1 F hold passes} -body {
     transient_problems [hold_case acdeck "tran 10u 42m 0 10u" "ac dec 5 0.1 10" "cquiet level 0 1u" "cquiet level 0 1"]
 } -result {}
+
+# ADAPTATION ELEMENT
+# Second method for tau_a: the element with its bias chain, of the plan's
+# sizes and with drawn source and drain areas, drives one coupling unit
+# from a held Vprout. The corner of Vfb's response gives tau = C / g.
+
+# One unit of a group that shares its drain diffusions two by two, as the
+# tool counts them; the source keeps a diffusion of its own.
+proc element_device {name drain gate source body part count {drain_diffusion 1}} {
+    lassign [::retina::size::diffusion [dict get $part w]] area perimeter
+    set share [expr {$drain_diffusion * (($count + 1) / 2) / double($count)}]
+    format "%s %s %s %s %s %s w=%s l=%s ad=%.6g pd=%.6g as=%.6g ps=%.6g" $name $drain $gate $source $body \
+        [dict get $part model] [dict get $part w] [dict get $part l] \
+        [expr {$share * $area}] [expr {$share * $perimeter}] $area $perimeter
+}
+
+proc element_deck {database corner level} {
+    set section [dict get $database photoreceptor]
+    set master [dict get $section adapt_master]
+    set replica [dict get $section replica]
+    set sinks [dict get $section follower_sink count]
+    set lines [list {adaptation element alone on one coupling unit} \
+        {.include $ROOT/build/sizing/ab_pixel.sp} \
+        {vsupply vdd 0 {vdd}} {vground vss 0 0} {iadapt vdd ibadapt {ibadapt}} \
+        "vheld vprout vss dc $level ac 1" \
+        "cunit vfb vss [dict get $database predictions $corner photoreceptor c_couple]"]
+    for {set index 1} {$index <= [dict get $master count]} {incr index} {
+        lappend lines [element_device xmaster$index ibadapt ibadapt vss vss $master [dict get $master count]]
+    }
+    lappend lines [element_device xcopy va ibadapt vss vss $master 1]
+    for {set index 1} {$index <= $sinks} {incr index} {
+        lappend lines [element_device xsink$index pf ibadapt vss vss $master $sinks]
+    }
+    for {set index 1} {$index <= [dict get $replica count]} {incr index} {
+        lappend lines [element_device xreplica$index va va vprout vprout $replica [dict get $replica count]]
+    }
+    # the expansive device shares the element's diffusion on Vfb
+    lappend lines [element_device xelement vfb va vprout vprout [dict get $section element] 1] \
+        [element_device xfollower vdd vfb pf vss [dict get $section follower] 1] \
+        [element_device xexpansive vfb pf vprout vprout [dict get $section expansive] 1 0] \
+        .control {set noaskquit} {ac dec 50 0.01 100k} {let response = vdb(vfb)} \
+        {let level = response[0] - 3.0103} {meas ac corner_hz when vdb(vfb)=$&level fall=1} \
+        {let tau_ms = 1e3 / (2 * pi * corner_hz)} {echo "tau_ms = $&tau_ms"} .endc .end
+    makeFile [join $lines \n] element_$corner.sp
+}
+
+# Simulated and predicted tau_a in ms at 1 nA, Vprout at the tool's level.
+proc element_tau {corner temp} {
+    set database [::retina::sized::load $::database]
+    set data [::retina::devices::load [file join $::root build devices $corner.tcl]]
+    set level [lindex [::retina::size::photoreceptor_level $data 1e-9] 1]
+    set simulated [dict get [run_deck [element_deck $database $corner $level] $temp ""] tau_ms]
+    list $simulated [dict get $database predictions $corner photoreceptor tau_bright_ms]
+}
+
+test bench-element-1 {the element alone at tt gives tau_a within 20% of the tool's tau_bright_ms} -body {
+    lassign [element_tau tt 27] simulated predicted
+    list [within $simulated $predicted 0.2] [format %.3f $simulated] [format %.3f $predicted]
+} -match glob -result {1 *}

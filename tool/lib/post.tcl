@@ -93,12 +93,20 @@ proc ::retina::post::figures {kind {database_path ""}} {
             set database [::retina::sized::load $database_path]
             ${kind}_lines $text $database $::env(SIGNOFF_CORNER)
         }
+        photoreceptor_swing {
+            set database [::retina::sized::load $database_path]
+            photoreceptor_swing_lines $text $database $::env(SIGNOFF_CORNER)
+        }
+        photoreceptor_adapt {
+            photoreceptor_adapt_lines [waveform [file join $::env(SIGNOFF_DIR) photoreceptor_adapt.txt]] \
+                [adapt_schedule $text]
+        }
         rectifier_dc {rectifier_dc_lines $text}
         rectifier_tran {
             rectifier_tran_lines [samples [file join $::env(SIGNOFF_DIR) rectifier_tran.txt]] \
                 [single $text frequency_hz]
         }
-        default {fail "no post script '$kind' (gm, tau, rectifier_dc or rectifier_tran)"}
+        default {fail "no post script '$kind' (gm, tau, rectifier_dc, rectifier_tran, photoreceptor_swing or photoreceptor_adapt)"}
     }
 }
 
@@ -242,4 +250,247 @@ proc ::retina::post::rectifier_tran_lines {rows frequency} {
         [format "amplitude_na = %.6g" [expr {$amplitude * 1e9}]] [format "mean_na = %.6g" [expr {$mean * 1e9}]] \
         [format "input_mean_pa = %.6g" [expr {$input / $span * 1e12}]] \
         [format "dead_us = %.6g" [expr {$dead * 1e6}]] [format "dead_pct = %.6g" [expr {100.0 * $dead / $period}]]
+}
+
+# PHOTORECEPTOR
+
+# Transient gain of Vprout - Vfb against the database's prediction. The
+# amplitude of ln(photocurrent) for I0 (1 + c sin) is atanh(c), half its
+# peak-to-peak, as the bench takes half the peak-to-peak of the output.
+proc ::retina::post::photoreceptor_swing_lines {text database corner} {
+    if {![dict exists $database predictions $corner photoreceptor gain]} {
+        fail "the design database holds no photoreceptor gain prediction for corner '$corner'"
+    }
+    set predicted [dict get $database predictions $corner photoreceptor gain]
+    if {![string is double -strict $predicted] || !($predicted > 0)} {
+        fail "the gain prediction '$predicted' at corner $corner is not a positive number"
+    }
+    set contrast [single $text contrast]
+    set amplitude [single $text amplitude_mv]
+    if {!($contrast > 0 && $contrast < 1)} {
+        fail "the contrast $contrast does not lie between 0 and 1"
+    }
+    if {!($amplitude > 0)} {
+        fail "the amplitude $amplitude mV is not positive"
+    }
+    set gain [expr {$amplitude * 1e-3 / (0.5 * log((1.0 + $contrast) / (1.0 - $contrast)))}]
+    set error [expr {100.0 * ($gain - $predicted) / $predicted}]
+    list [format "measured_gain = %.6g" $gain] [format "predicted_gain = %.6g" $predicted] \
+        [format "signed_gain_error_pct = %.6g" $error] [format "gain_error_pct = %.6g" [expr {abs($error)}]]
+}
+
+# Times of the adaptation bench's events in s, from the step times that the
+# deck prints in ms; they must follow one another.
+proc ::retina::post::adapt_schedule {text} {
+    set schedule {}
+    set previous 0.0
+    foreach name {dim_step move bright_step up down} {
+        set value [single $text ${name}_ms]
+        if {!($value > $previous)} {
+            fail "${name}_ms is $value, not after the event before it at $previous ms"
+        }
+        dict set schedule $name [expr {$value / 1000.0}]
+        set previous $value
+    }
+    return $schedule
+}
+
+# Time and one vector on each line, as wrdata writes a single vector.
+proc ::retina::post::waveform {path} {
+    if {![file readable $path]} {
+        fail "$path: no waveform"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set previous ""
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 2} {
+            fail "$path: the line '$line' does not hold a time and a value"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value] || $value != $value} {
+                fail "$path: '$value' is not a number"
+            }
+        }
+        lassign $fields time value
+        if {$previous ne "" && $time <= $previous} {
+            fail "$path: time [format %.6g $time] does not follow [format %.6g $previous]"
+        }
+        set previous $time
+        lappend rows [list $time $value]
+    }
+    if {[llength $rows] < 3} {
+        fail "$path: [llength $rows] samples are too few"
+    }
+    return $rows
+}
+
+proc ::retina::post::window {rows from to} {
+    set inside {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $from && $time < $to} {
+            lappend inside $row
+        }
+    }
+    if {[llength $inside] < 10} {
+        fail "the waveform holds [llength $inside] samples from [format %.6g [expr {$from * 1e3}]] to [format %.6g [expr {$to * 1e3}]] ms"
+    }
+    return $inside
+}
+
+# Level a window ends on: the time-weighted mean of its last tenth.
+proc ::retina::post::final_level {inside} {
+    set from [lindex $inside 0 0]
+    set to [lindex $inside end 0]
+    set start [expr {$to - 0.1 * ($to - $from)}]
+    set sum 0.0
+    set span 0.0
+    foreach previous [lrange $inside 0 end-1] next [lrange $inside 1 end] {
+        lassign $previous t0 v0
+        lassign $next t1 v1
+        if {$t0 < $start} continue
+        set sum [expr {$sum + ($v0 + $v1) / 2.0 * ($t1 - $t0)}]
+        set span [expr {$span + $t1 - $t0}]
+    }
+    if {$span <= 0} {
+        fail "the window ending at [format %.6g [expr {$to * 1e3}]] ms has no samples in its last tenth"
+    }
+    expr {$sum / $span}
+}
+
+# Spread of the window's last tenth, which must be small for its mean to
+# stand for the level the waveform settles to.
+proc ::retina::post::tail_drift {inside} {
+    set from [lindex $inside 0 0]
+    set to [lindex $inside end 0]
+    set start [expr {$to - 0.1 * ($to - $from)}]
+    set values {}
+    foreach row $inside {
+        if {[lindex $row 0] >= $start} {
+            lappend values [lindex $row 1]
+        }
+    }
+    expr {[::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]}
+}
+
+# Time in ms from the start of a window until the waveform stays within
+# band of its final level. The last excursion must come before the
+# window's last tenth, or the level it is judged against has not settled.
+proc ::retina::post::settle_ms {rows from to band what} {
+    set inside [window $rows $from $to]
+    set final [final_level $inside]
+    set last ""
+    foreach row $inside {
+        lassign $row time value
+        if {abs($value - $final) > $band} {
+            set last $time
+        }
+    }
+    if {$last eq ""} {
+        fail "$what never moves Vprout - Vfb by more than [format %.6g [expr {$band * 1e3}]] mV"
+    }
+    set end [lindex $inside end 0]
+    if {$last >= $end - 0.1 * ($end - $from)} {
+        fail "$what does not settle within [format %.6g [expr {$band * 1e3}]] mV before [format %.6g [expr {$end * 1e3}]] ms"
+    }
+    set drift [tail_drift $inside]
+    if {$drift > $band / 5.0} {
+        fail "$what still moves by [format %.3g [expr {$drift * 1e3}]] mV over the last tenth of its window"
+    }
+    expr {($last - $from) * 1e3}
+}
+
+# Decay time constant in ms after a small step at from: a least-squares
+# line through ln|v - final| while the deviation falls from 0.6 to 0.2 of
+# its peak. The start skips the edge, which the amplifier's bandwidth
+# shapes, and the end keeps clear of the final level's own error. The
+# window must end nearer its level before the step than the peak lies.
+proc ::retina::post::decay_ms {rows from to what} {
+    set before ""
+    foreach row $rows {
+        if {[lindex $row 0] >= $from} break
+        set before [lindex $row 1]
+    }
+    if {$before eq ""} {
+        fail "the waveform holds no sample before $what"
+    }
+    set inside [window $rows $from $to]
+    set final [final_level $inside]
+    set peak_at 0
+    set peak 0.0
+    set index 0
+    foreach row $inside {
+        set deviation [expr {abs([lindex $row 1] - $final)}]
+        if {$deviation > $peak} {
+            set peak $deviation
+            set peak_at $index
+        }
+        incr index
+    }
+    set jump [expr {abs([lindex $inside $peak_at 1] - $before)}]
+    if {$jump <= 0 || abs($final - $before) > 0.2 * $jump} {
+        fail "$what does not decay: Vprout - Vfb ends [format %.3g [expr {($final - $before) * 1e3}]] mV from its level before the step, after a peak of [format %.3g [expr {($jump) * 1e3}]] mV"
+    }
+    set drift [tail_drift $inside]
+    if {$drift > 0.01 * $peak} {
+        fail "$what still moves by [format %.3g [expr {100.0 * $drift / $peak}]]% of its peak over the last tenth of its window"
+    }
+    set times {}
+    set logs {}
+    set ended 0
+    foreach row [lrange $inside $peak_at end] {
+        lassign $row time value
+        set deviation [expr {abs($value - $final)}]
+        if {$deviation < 0.2 * $peak} {
+            set ended 1
+            break
+        }
+        if {$deviation <= 0.6 * $peak} {
+            lappend times $time
+            lappend logs [expr {log($deviation)}]
+        }
+    }
+    if {!$ended || [llength $times] < 5} {
+        fail "$what does not decay through 0.6 and 0.2 of its peak in enough samples ([llength $times])"
+    }
+    set count [llength $times]
+    set mean_time [expr {[::tcl::mathop::+ {*}$times] / $count}]
+    set mean_log [expr {[::tcl::mathop::+ {*}$logs] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $times value $logs {
+        set covariance [expr {$covariance + ($time - $mean_time) * ($value - $mean_log)}]
+        set variance [expr {$variance + ($time - $mean_time) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    if {!($slope < 0)} {
+        fail "$what: the fitted deviation does not fall"
+    }
+    expr {-1e3 / $slope}
+}
+
+# Adaptation figures of the one run: tau_a after the small steps at both
+# means, their ratio, the slower recovery of the tenfold steps, and the
+# power-up's settling to the first mean.
+proc ::retina::post::photoreceptor_adapt_lines {rows schedule} {
+    set band 0.01
+    set stop [expr {[lindex $rows end 0] + 1e-12}]
+    dict with schedule {}
+    if {!($stop > $down)} {
+        fail "the waveform ends at [format %.6g [expr {[lindex $rows end 0] * 1e3}]] ms, before the step down"
+    }
+    set dim [decay_ms $rows $dim_step $move "the dim step"]
+    set bright [decay_ms $rows $bright_step $up "the bright step"]
+    set rise [settle_ms $rows $up $down $band "the tenfold step up"]
+    set fall [settle_ms $rows $down $stop $band "the tenfold step down"]
+    set startup [settle_ms $rows 0.0 $dim_step $band "the power-up"]
+    list [format "tau_dim_ms = %.6g" $dim] [format "tau_bright_ms = %.6g" $bright] \
+        [format "light_ratio = %.6g" [expr {max($dim, $bright) / min($dim, $bright)}]] \
+        [format "recovery_up_ms = %.6g" $rise] [format "recovery_down_ms = %.6g" $fall] \
+        [format "recovery_ms = %.6g" [expr {max($rise, $fall)}]] [format "startup_ms = %.6g" $startup]
 }
