@@ -237,3 +237,51 @@ test bench-element-1 {the element alone at tt gives tau_a within 20% of the tool
     lassign [element_tau tt 27] simulated predicted
     list [within $simulated $predicted 0.2] [format %.3f $simulated] [format %.3f $predicted]
 } -match glob -result {1 *}
+
+# PIXEL LOAD
+
+# Devices of the bench parameters' pixel_load, as {name drain gate source body}.
+proc pixel_load_lines {} {
+    set channel [open [file join $::root build sizing ab_pixel.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\.subckt pixel_load vdd vss vprout vfb\n(.*?)\n\.ends pixel_load} $text -> body]} {
+        error "build/sizing/ab_pixel.sp holds no pixel_load"
+    }
+    split $body \n
+}
+
+test bench-load-1 {the pixel load hangs 8 pair halves on VFB and 4 with the ota's three input devices on VPROUT} -body {
+    set gates {}
+    foreach line [pixel_load_lines] {
+        if {[string match x* $line]} {
+            dict incr gates [lindex $line 2]
+        }
+    }
+    set gates
+} -result {vfb 8 vprout 7}
+
+test bench-load-2 {each group's common source carries IBDIFF/4 a half, and the ota input half the nominal IBTAU} -body {
+    set bias [dict get [::retina::sized::load $::database] bias]
+    set sources {}
+    foreach line [pixel_load_lines] {
+        if {[string match i* $line]} {
+            lappend sources [lindex $line 2] [spice_value [lindex $line 3]]
+        }
+    }
+    list [within [dict get $sources vfb_common] [expr {8 * [dict get $bias ibdiff] / 4}] 1e-6] \
+        [within [dict get $sources vprout_common] [expr {4 * [dict get $bias ibdiff] / 4}] 1e-6] \
+        [within [dict get $sources ota_tail] [expr {[lindex [dict get $bias ibtau] 1] / 2}] 1e-5]
+} -result {1 1 1}
+
+test bench-load-3 {the halves are the database's pair half, with their bodies on VDD} -body {
+    set half [dict get [::retina::sized::load $::database] pair_half]
+    set wanted "[dict get $half model] w=[dict get $half w] l=[dict get $half l]"
+    set odd {}
+    foreach line [pixel_load_lines] {
+        if {[string match x*_half* $line] && ([lindex $line 4] ne "vdd" || [lrange $line 5 end] ne $wanted)} {
+            lappend odd $line
+        }
+    }
+    set odd
+} -result {}

@@ -287,3 +287,10 @@ test photoreceptor-adapt-command-3 {a garbled waveform exits 1} -body {
     lassign [run_adapt $folder] code output
     list $code [string match {*'nan' is not a number} $output]
 } -result {1 1}
+
+test photoreceptor-adapt-command-4 {a run folder without run.log exits 1} -body {
+    set folder [makeDirectory photoreceptor_adapt_nolog]
+    write_waveform [adapt_rows] $folder
+    lassign [run_adapt $folder] code output
+    list $code [string match {*photoreceptor_adapt_nolog/run.log: no run log} $output]
+} -result {1 1}
