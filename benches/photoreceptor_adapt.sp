@@ -2,8 +2,8 @@ photoreceptor adaptation: power-up, small steps at two means and a tenfold step
 * One run from VDD at 0 V. At 100 pA the mean steps by 1% once the
 * power-up has settled, then moves to 1 nA, steps by 1% again, goes up
 * tenfold and back down. The 1% steps move Vprout - Vfb by under 10 mV,
-* well under UT, so the element stays linear. The step times are printed
-* and retina post photoreceptor_adapt reads Vprout - Vfb from
+* under half of UT, so the element stays close to linear. The step times
+* are printed, and retina post photoreceptor_adapt reads Vprout - Vfb from
 * photoreceptor_adapt.txt.
 
 .include $ROOT/build/sizing/ab_pixel.sp

@@ -5,7 +5,6 @@ photoreceptor swing for a sinusoidal photocurrent
 * over the four whole periods after that.
 
 .include $ROOT/build/sizing/ab_pixel.sp
-.csparam mean={photocurrent_pa*1e-12}
 .csparam depth={contrast}
 .csparam settled={ceil(0.04*frequency_hz)/frequency_hz}
 .csparam stop={(ceil(0.04*frequency_hz)+4)/frequency_hz}
