@@ -209,6 +209,10 @@ test photoreceptor-adapt-12 {a waveform that ends before the step down fails} -b
     adapt_figures [lrange [adapt_rows] 0 9000]
 } -returnCodes error -result {the waveform ends at 450 ms, before the step down}
 
+test photoreceptor-adapt-13 {a dim step that decays with 25 ms still moves at the end of its 80 ms window, and fails} -body {
+    adapt_figures [adapt_rows dim_step {150 0.009 25}]
+} -returnCodes error -result {the dim step still moves by 1.61% of its peak over the last tenth of its window}
+
 # FILES AND SCHEDULE
 
 test photoreceptor-adapt-file-1 {a missing waveform fails} -body {

@@ -409,7 +409,8 @@ proc ::retina::post::settle_ms {rows from to band what} {
 # line through ln|v - final| while the deviation falls from 0.6 to 0.2 of
 # its peak. The start skips the edge, which the amplifier's bandwidth
 # shapes, and the end keeps clear of the final level's own error. The
-# window must end nearer its level before the step than the peak lies.
+# window must end within a fifth of the jump from the level before the
+# step, and its last tenth must be flat to 1% of the peak.
 proc ::retina::post::decay_ms {rows from to what} {
     set before ""
     foreach row $rows {
