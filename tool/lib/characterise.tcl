@@ -15,10 +15,13 @@ namespace eval ::retina::characterise {
     # 1 - exp(-V / UT), gives that Is before the generation current, which
     # grows with the reverse bias, adds to it.
     variable saturation_bias 0.01
-    # Source-gate voltage at which p-type gates are measured, in weak
-    # inversion as the pixel's pair halves run, with the source and the
-    # well on the supply and the drain at ground
-    variable gate_vsg 0.3
+    # Current per square at which p-type gates are measured, that of the
+    # pixel's pair halves (IBDIFF / 4 in 30 um2 at an aspect of 2), with the
+    # source and the well on the supply and the drain at ground
+    variable gate_density 0.25e-9
+    # photodiode area (um2), perimeter (um) and cathode level (V) for its
+    # dark current
+    variable photodiode {100 40 0.3}
     # the photoreceptor's amplifier and feedback devices are nfet_01v8_lvt
     variable always {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt
         sky130_fd_pr__nfet_01v8_lvt}
@@ -156,21 +159,38 @@ proc ::retina::characterise::deck {name corner kit models {sizes {}}} {
     }
 
     # p-type gate capacitance in weak inversion, one source each, so every
-    # gate's current is its own
-    variable gate_vsg
+    # gate's current is its own. A diode-connected twin at the pixel's
+    # current density sets each gate's level. The second device's source
+    # moves with its gate, so it reads the gate less its capacitance to the
+    # source.
+    variable gate_density
     set gates {}
     set index 0
     foreach sweep [sweeps $models $sizes] {
         lassign $sweep model w l
         if {[device_type $name $model] eq "p"} {
-            lappend lines "xcg$index 0 cg$index csource csource $model w=$w l=$l ad=0 as=0 pd=0 ps=0" \
-                "vcg$index cg$index 0 dc [expr {$vdd - $gate_vsg}] ac 1"
+            set current [expr {$gate_density * [::retina::devices::squares $w $l]}]
+            lappend lines "xcr$index cr$index cr$index csource csource $model w=$w l=$l ad=0 as=0 pd=0 ps=0" \
+                "icr$index cr$index 0 $current" "ecr$index cb$index 0 cr$index 0 1" \
+                "xcg$index 0 cg$index csource csource $model w=$w l=$l ad=0 as=0 pd=0 ps=0" \
+                "vcg$index cg$index cb$index dc 0 ac 1" \
+                "xcf$index 0 cf$index cfs$index csource $model w=$w l=$l ad=0 as=0 pd=0 ps=0" \
+                "vcf$index cf$index cb$index dc 0 ac 1" \
+                "vcfs$index cfs$index 0 dc $vdd ac 1"
             lappend gates "let gate_c$index = abs(imag(i(vcg$index))) / (2 * pi * 1e6)" \
-                "echo \"gate_c$index = \$&gate_c$index\""
+                "echo \"gate_c$index = \$&gate_c$index\"" \
+                "let gate_f$index = abs(imag(i(vcf$index))) / (2 * pi * 1e6)" \
+                "echo \"gate_f$index = \$&gate_f$index\""
         }
         incr index
     }
     lappend lines "vcsource csource 0 $vdd"
+
+    # the photodiode's dark current at a typical cathode level
+    variable photodiode
+    lassign $photodiode area perimeter bias
+    lappend lines "xphotodiode 0 pdark sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=$perimeter" "vphotodiode pdark 0 $bias"
+    lappend prints "let photodiode_dark = abs(i(vphotodiode))" "echo \"photodiode_dark = \$&photodiode_dark\""
 
     lappend lines "xmim top 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_w l=$mim_l" "vmim top 0 dc 0 ac 1"
     lappend lines ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
@@ -212,8 +232,8 @@ proc ::retina::characterise::models_of {plans} {
 
 # Sizes to sweep: all that the sizing can draw, then any transistor of
 # fixed size that a plan template names.
-proc ::retina::characterise::sizes_of {plans} {
-    set sizes [::retina::size::drawn]
+proc ::retina::characterise::sizes_of {plans {photoreceptor 1}} {
+    set sizes [::retina::size::drawn $photoreceptor]
     foreach path $plans {
         set channel [open $path]
         set text [read $channel]
@@ -403,6 +423,7 @@ proc ::retina::characterise::fit_sweep {name what table column squares ut} {
 
 proc ::retina::characterise::reduce {name corner models values table {sizes {}}} {
     variable saturation_bias
+    variable photodiode
     variable reference_w
     variable reference_l
     variable body_offsets
@@ -425,7 +446,11 @@ proc ::retina::characterise::reduce {name corner models values table {sizes {}}}
             if {![dict exists $values gate_c$sweep_index]} {
                 fail $name "the run log lacks gate_c$sweep_index, the gate of $model $w/$l"
             }
+            if {![dict exists $values gate_f$sweep_index]} {
+                fail $name "the run log lacks gate_f$sweep_index, the gate of $model $w/$l with its source following"
+            }
             dict set fitted gate_cap [dict get $values gate_c$sweep_index]
+            dict set fitted gate_source_cap [expr {[dict get $values gate_c$sweep_index] - [dict get $values gate_f$sweep_index]}]
         }
 
         if {[dict exists $devices $model]} {
@@ -465,12 +490,17 @@ proc ::retina::characterise::reduce {name corner models values table {sizes {}}}
         fail $name "the run log lacks the MiM unit's capacitance"
     }
     set mim [dict get $values mim_f]
+    if {![dict exists $values photodiode_dark]} {
+        fail $name "the run log lacks the photodiode's dark current"
+    }
     if {$mim <= 0} {
         fail $name "the MiM unit reads $mim F"
     }
     dict create corner $name process [dict get $corner process] vdd [dict get $corner vdd] \
         temp [dict get $corner temp] res [dict get $corner res] cap [dict get $corner cap] \
-        ut $ut devices $devices mim [dict create w $mim_w l $mim_l c $mim]
+        ut $ut devices $devices mim [dict create w $mim_w l $mim_l c $mim] \
+        photodiode [dict create area [lindex $photodiode 0] perimeter [lindex $photodiode 1] \
+            bias [lindex $photodiode 2] dark [dict get $values photodiode_dark]]
 }
 
 # WRITE

@@ -204,6 +204,27 @@ proc ::retina::devices::gate_cap {data model w l} {
     dict get $view gate_cap
 }
 
+# The part of a p-type gate's capacitance that goes to its source, in
+# weak inversion, at its own size or the reference's per um2.
+proc ::retina::devices::gate_source_cap {data model w l} {
+    set view [view $data $model $w $l]
+    if {![dict exists $view gate_source_cap]} {
+        fail "[dict get $data source]: $model has no gate-source capacitance (run retina characterise again)"
+    }
+    if {[dict get $view size] eq "reference"} {
+        return [expr {[dict get $view gate_source_cap] * $w * $l / ([dict get $view w] * [dict get $view l])}]
+    }
+    dict get $view gate_source_cap
+}
+
+# Dark current of the photodiode at the characterised cathode level.
+proc ::retina::devices::dark_current {data} {
+    if {![dict exists $data photodiode dark]} {
+        fail "[dict get $data source]: no photodiode dark current (run retina characterise again)"
+    }
+    dict get $data photodiode dark
+}
+
 proc ::retina::devices::unit_cap {data} {
     dict get $data mim c
 }

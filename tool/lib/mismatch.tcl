@@ -344,7 +344,7 @@ proc ::retina::mismatch::characterise {model corners kit plans folder source} {
     file delete -force $output
     set tt_data [::retina::devices::load [file join $folder tt.tcl]]
     set sizes {}
-    foreach size [::retina::characterise::sizes_of $plans] {
+    foreach size [::retina::characterise::sizes_of $plans 0] {
         lassign $size name w l
         if {$name eq $model} {
             lappend sizes [list $w $l]

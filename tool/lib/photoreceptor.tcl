@@ -133,21 +133,36 @@ proc ::retina::photoreceptor::expansive_current {data section copy level} {
     current_at $data [dict get $expansive model] $vgs [dict get $expansive w] [dict get $expansive l] 0.0
 }
 
-# Gain of Vprout - Vfb per unit of ln(photocurrent): every capacitance
-# from Vfb to ground over the coupling unit, times UT over kappa of the
-# feedback device with its source on PD.
+# Gain of Vprout - Vfb per unit of ln(light). The coupling unit faces
+# every capacitance from Vfb to ground; UT over kappa of the feedback
+# device, with its source on PD, is Vfb's step per unit of ln. Each pair's
+# tail follows the mean of its gates, so a half on Vfb couples half its
+# gate-source capacitance to its partner: to Vprout for the pairs against
+# Vprout, which adds to the coupling unit, and to the filter's output,
+# which is still at a step, for the others. The photodiode's dark current
+# dilutes the light, so the gain per unit of ln(light) falls by its share.
 proc ::retina::photoreceptor::gain {data database} {
+    variable halves_on_vfb
+    variable halves_on_vprout
     set section [dict get $database photoreceptor]
     set ut [dict get $data ut]
     set unit [::retina::devices::unit_cap $data]
     set loads [loads $data $database]
+    set half [dict get $database pair_half]
+    set total [::retina::devices::gate_cap $data [dict get $half model] [dict get $half w] [dict get $half l]]
+    set source [::retina::devices::gate_source_cap $data [dict get $half model] [dict get $half w] [dict get $half l]]
+    set against_filter [expr {$halves_on_vfb - $halves_on_vprout}]
     set feedback [dict get $section feedback]
-    set pd [lindex [::retina::size::photoreceptor_level $data [dict get $database bias photocurrent]] 0]
+    set light [dict get $database bias photocurrent]
+    set pd [lindex [::retina::size::photoreceptor_level $data $light] 0]
     set kappa [::retina::devices::kappa $data [dict get $feedback model] [dict get $feedback w] [dict get $feedback l] $pd]
-    set couple [expr {[dict get $section couple_units] * $unit}]
-    set ground [expr {[dict get $section ground_units] * $unit + [dict get $loads vfb]}]
-    dict create gain [expr {$ground / $couple * $ut / $kappa}] couple $couple ground $ground \
-        kappa $kappa loads $loads
+    set couple [expr {[dict get $section couple_units] * $unit + $halves_on_vprout * $source / 2.0}]
+    set ground [expr {[dict get $section ground_units] * $unit + $halves_on_vfb * ($total - $source)
+                      + $against_filter * $source / 2.0}]
+    set circuit [expr {$ground / $couple * $ut / $kappa}]
+    set share [expr {$light / ($light + [::retina::devices::dark_current $data])}]
+    dict create gain [expr {$circuit * $share}] circuit_gain $circuit light_share $share \
+        couple $couple ground $ground kappa $kappa loads $loads
 }
 
 # Predictions of one corner for the photoreceptor section of a database.
@@ -192,7 +207,8 @@ proc ::retina::photoreceptor::corner {data database} {
     # LINEAR RANGE of the pairs and the filter against the swing
     set swing [expr {$gain * $contrast}]
     set linear [expr {$linear_span * $ut / $kappa}]
-    dict create gain $gain swing_mv [expr {1e3 * $swing}] linear_mv [expr {1e3 * $linear}] \
+    dict create gain $gain circuit_gain $circuit_gain light_share $light_share \
+        swing_mv [expr {1e3 * $swing}] linear_mv [expr {1e3 * $linear}] \
         kappa_feedback $kappa c_couple $couple c_ground $ground c_vprout [dict get $loads vprout] \
         ibadapt $ibadapt copy [dict get $currents copy] element [dict get $currents element] \
         junction $junction leak_vfb $leak_vfb offset_mv $offset_mv \

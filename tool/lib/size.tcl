@@ -100,8 +100,10 @@ proc ::retina::size::half_size {} {
 
 # DRAWN SIZES
 # Every {model w l} that the sizing can write into the database, so that
-# characterisation measures each at its own size.
-proc ::retina::size::drawn {} {
+# characterisation measures each at its own size. The photoreceptor has no
+# mismatch row, and its sizes are left out of the mismatch decks, whose
+# fixed seed would otherwise draw every other device's samples anew.
+proc ::retina::size::drawn {{photoreceptor 1}} {
     variable lvt
     variable pfet
     variable nfet
@@ -137,7 +139,9 @@ proc ::retina::size::drawn {} {
     foreach device [concat [list $casc $dummy $mirror_top $amplifier $feedback] [dict values $rectifier_parts]] {
         lappend sizes [list [dict get $device model] [dict get $device w] [dict get $device l]]
     }
-    lappend sizes {*}[::retina::photoreceptor::drawn]
+    if {$photoreceptor} {
+        lappend sizes {*}[::retina::photoreceptor::drawn]
+    }
     lsort -unique $sizes
 }
 
