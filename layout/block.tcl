@@ -16,15 +16,28 @@ proc ::retina::layout::centre {rectangle axis} {
 
 # Direction and use of a port, from the terminals it reaches, through
 # subcells too. A net on the gate and the drain of one device (a diode) is
-# both ways; one that reaches any drain is an output.
+# both ways; one that reaches any drain is an output. A body net is a
+# supply, unless a device of the same type in another well drives it (the
+# photoreceptor's output, which is the body of its element's well).
 proc ::retina::layout::port_kind {plan net} {
     set kinds {}
+    set supply ""
+    set driven {}
+    dict for {name device} [dict get $plan devices] {
+        if {[dict exists $device b] && [dict get $device d] eq $net && [dict get $device b] ne $net} {
+            lappend driven [string match *pfet* [dict get $device model]]
+        }
+    }
     dict for {name device} [dict get $plan devices] {
         set reached {}
         foreach terminal [::retina::plan::terminals $device] {
             if {[dict get $device $terminal] ne $net} continue
             if {$terminal eq "b"} {
-                return [expr {[string match *pfet* [dict get $device model]] ? "inout power" : "inout ground"}]
+                set pfet [string match *pfet* [dict get $device model]]
+                if {$pfet ni $driven} {
+                    set supply [expr {$pfet ? "inout power" : "inout ground"}]
+                }
+                continue
             }
             lappend reached [expr {$terminal eq "g" ? "g" : "d"}]
         }
@@ -48,6 +61,9 @@ proc ::retina::layout::port_kind {plan net} {
                 lappend kinds [lindex $kind 0]
             }
         }
+    }
+    if {$supply ne ""} {
+        return $supply
     }
     foreach kind {inout output} {
         if {$kind in $kinds} {

@@ -51,11 +51,12 @@ devices {
     MS   {leaf core role follower  model @follower.model  w @follower.w  l @follower.l  nf 1 d VDD g VFB s PF     b VSS}
     MX   {leaf core role expansive model @expansive.model w @expansive.w l @expansive.l nf 1 d VFB g PF  s VPROUT b VPROUT}
 
-    CC   {leaf mim role couple model sky130_fd_pr__cap_mim_m3_1 w @unit_side l @unit_side count @couple_units top VFB bottom VPROUT}
+    CC   {leaf couple role couple model sky130_fd_pr__cap_mim_m3_1 w @unit_side l @unit_side count @couple_units top VFB bottom VPROUT}
     CG   {leaf mim role ground model sky130_fd_pr__cap_mim_m3_1 w @unit_side l @unit_side count @ground_units top VFB bottom VSS}
 }
 
-# photodiode beside the core, the MiM array over both; areas in um2. The
-# photodiode is left out of the pixel's area row.
-tiles {{photodiode core} {mim}}
-budget {photoreceptor 1000 photodiode 150 core 200 mim 650}
+# photodiode beside the core, the ground array over both and the coupling
+# unit on its own plate over the core; areas in um2. The photodiode is left
+# out of the pixel's area row.
+tiles {{photodiode core} {mim couple}}
+budget {photoreceptor 1000 photodiode 150 core 200 mim 560 couple 90}

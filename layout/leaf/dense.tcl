@@ -54,6 +54,11 @@ proc ::retina::layout::grid_down {value} {
 
 # STRIPS
 
+# Gate item of a named device for a strip.
+proc ::retina::layout::item {devices name} {
+    list g $name [dict get $devices $name model] [dict get $devices $name l]
+}
+
 # One diffusion strip of type n or p from x, its lower edge at y, w wide.
 # Items run west to east: {c NET ?span?} is a contact column, {g NAME MODEL
 # L} a gate. Gates that follow each other share the diffusion between them
@@ -255,6 +260,10 @@ proc ::retina::layout::rail {kind x1 x2 y} {
     rect mcon [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]
     set rail [rect m1 $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]]
     list [lindex $rail 2] [lindex $rail 4]
+}
+
+proc ::retina::layout::m2_pad {x y} {
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
 }
 
 # The leaf's box: the bounds given, out to the pitch grid.

@@ -164,11 +164,3 @@ proc ::retina::layout::rectifier {plan leaf {levels {0.92 1.84 2.76}}} {
     dict create box $box pins $pins rails [list $ground $ground_rail $supply $supply_rail] \
         wells [list nwell [list 3.1 $by2]] units {} devices [dict keys $devices]
 }
-
-proc ::retina::layout::item {devices name} {
-    list g $name [dict get $devices $name model] [dict get $devices $name l]
-}
-
-proc ::retina::layout::m2_pad {x y} {
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-}

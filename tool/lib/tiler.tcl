@@ -409,7 +409,10 @@ proc ::retina::tiler::shield_role {leaf} {
 # Metal3 rectangles of the shield on net over the placed leaves. A plate on
 # the shield's net is joined to its neighbours by a frame from its ring out
 # to its box. A plate on another net must hold capm.11 reach inside its box,
-# so that a neighbour's shield at the box edge stays clear of its capm.
+# so that a neighbour's shield at the box edge stays clear of its capm. A
+# covered leaf lower than its row (the photoreceptor's core beside its
+# photodiode) is covered on up to the lowest leaf over it, so that its
+# shield meets the plate or the shield there.
 proc ::retina::tiler::shield {placed net} {
     variable tolerance
     variable capm_reach
@@ -424,6 +427,10 @@ proc ::retina::tiler::shield {placed net} {
         switch -- [lindex $role 0] {
             cover {
                 lappend rectangles [list $x1 $y1 $x2 $y2]
+                set above [above $placed $name]
+                if {$above ne "" && $above > $y2 + $tolerance} {
+                    lappend rectangles [list $x1 $y2 $x2 $above]
+                }
             }
             plate {
                 lassign $role - plate ring capm
@@ -449,6 +456,23 @@ proc ::retina::tiler::shield {placed net} {
         }
     }
     return $rectangles
+}
+
+# South edge of the lowest leaf over the named one that shares some of its
+# span in x, or an empty string.
+proc ::retina::tiler::above {placed name} {
+    variable tolerance
+    lassign [dict get $placed $name box] x1 - x2 y2
+    set lowest ""
+    dict for {other leaf} $placed {
+        if {$other eq $name} continue
+        lassign [dict get $leaf box] ox1 oy1 ox2
+        if {$oy1 < $y2 - $tolerance || min($x2, $ox2) - max($x1, $ox1) <= $tolerance} continue
+        if {$lowest eq "" || $oy1 < $lowest} {
+            set lowest $oy1
+        }
+    }
+    return $lowest
 }
 
 # The first point of the pitch grid along a rail, from its west end, where
