@@ -115,7 +115,7 @@ proc array_columns {plan leaves ground couple pitch} {
         set couple_width [::retina::layout::grid_up [expr {max($reach, $::retina::tiler::capm_reach) + $span + $::retina::tiler::capm_reach}]]
         if {$top_x - $::retina::layout::climb_half >= $::retina::layout::climb_margin
                 && $x + $couple_width <= $width_under + $::retina::tiler::tolerance} {
-            return [list $columns $top_x [dict get $found $bottom]]
+            return [list $columns [::retina::tiler::tidy $top_x] [::retina::tiler::tidy [dict get $found $bottom]]]
         }
     }
     return -code error "$cell: no column count of the ground array leaves room for the coupling array's climb over the $top pin"

@@ -438,6 +438,58 @@ test tiler-shield-10 {a shift moves the ring and the capm with the box} -body {
     dict get [::retina::tiler::shift [tiler_plate VSS] 0.46 0.92] shield
 } -result {plate VSS {0.76 1.22 20.4 11.66} {1.48 1.94 19.68 10.94}}
 
+# SHIELD UP TO THE ROW OVER A SHORT LEAF
+
+# The mirror leaf (36.8 x 5.52 um) under a block with its own shield, whose
+# south edge is given; the block adds no metal of its own.
+proc tiler_under {south args} {
+    set placed [dict create mirror [tiler_mirror] \
+        ota [dict create name ota box [list 0 $south 36.8 [expr {$south + 4.6}]] shield own]]
+    foreach {name box role} $args {
+        dict set placed $name [dict create name $name box $box shield $role]
+    }
+    return $placed
+}
+
+test tiler-shield-11 {a covered leaf lower than the leaf over it is covered on up to it} -body {
+    ::retina::tiler::shield [tiler_under 5.98] VSS
+} -result {{0 0 36.8 5.52} {0 5.52 36.8 5.98}}
+
+test tiler-shield-12 {a leaf over the covered one on its north edge adds nothing} -body {
+    ::retina::tiler::shield [tiler_under 5.52] VSS
+} -result {{0 0 36.8 5.52}}
+
+test tiler-shield-13 {a gap of one step over the covered leaf is covered too} -body {
+    ::retina::tiler::shield [tiler_under 5.525] VSS
+} -result {{0 0 36.8 5.52} {0 5.52 36.8 5.525}}
+
+# Two leaves over the mirror, side by side at 5.98 and 6.44 um, listed in
+# both orders: the lower one sets the top of the piece.
+test tiler-shield-14 {the lowest of two leaves over it ends the piece, in either order} -body {
+    set placed [dict create mirror [tiler_mirror]]
+    set first [dict merge $placed [dict create west {name west box {0 5.98 18.4 9.2} shield own} \
+        east {name east box {18.4 6.44 36.8 9.2} shield own}]]
+    set second [dict merge $placed [dict create east {name east box {18.4 6.44 36.8 9.2} shield own} \
+        west {name west box {0 5.98 18.4 9.2} shield own}]]
+    list [lindex [::retina::tiler::shield $first VSS] 1] [lindex [::retina::tiler::shield $second VSS] 1]
+} -result {{0 5.52 36.8 5.98} {0 5.52 36.8 5.98}}
+
+test tiler-shield-15 {a leaf that only touches the covered leaf's corner or lies beside it is not over it} -body {
+    set placed [dict create mirror [tiler_mirror] \
+        corner {name corner box {36.8 5.98 41.4 9.2} shield own} \
+        beside {name beside box {36.8 0 41.4 9.2} shield own}]
+    ::retina::tiler::shield $placed VSS
+} -result {{0 0 36.8 5.52}}
+
+test tiler-shield-16 {a photodiode lower than the leaf over it gets no piece} -body {
+    ::retina::tiler::shield [dict create photodiode {name photodiode box {0 0 11.04 10.58} shield open} \
+        mim {name mim box {0 11.04 11.04 15.18} shield own}] VSS
+} -result {}
+
+test tiler-shield-17 {a garbled box of the leaf over the covered one fails} -body {
+    ::retina::tiler::shield [dict create mirror [tiler_mirror] ota {name ota box {0 5.98 36.8} shield own}] VSS
+} -returnCodes error -result {leaf ota: box '0 5.98 36.8' is not four numbers x1 y1 x2 y2}
+
 # TIES
 
 # The rail runs 0 to 9.2 um at y 0.09 to 0.57; a tie needs its 0.2 um pad

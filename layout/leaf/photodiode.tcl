@@ -29,9 +29,6 @@ proc ::retina::layout::photodiode {plan {leaf photodiode} {pin_y ""}} {
     }
     set name [lindex [dict keys $devices] 0]
     set device [dict get $devices $name]
-    if {[dict get $device model] ne "sky130_fd_pr__diode_pw2nd_05v5"} {
-        return -code error "$leaf: $name is a [dict get $device model], not the n+ diffusion diode"
-    }
     set side [dict get $device w]
     if {[dict get $device l] != $side} {
         return -code error "$leaf: $name must be square, not [dict get $device w] x [dict get $device l] um"

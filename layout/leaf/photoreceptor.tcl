@@ -5,6 +5,8 @@ if {[info commands ::retina::layout::strip] eq ""} {
 namespace eval ::retina::layout {
     variable well_space 1.27        ;# nwell to nwell (nwell.2a)
     variable tap_side 0.41          ;# a lone well tap around its contact
+    variable bare_clear 0.1         ;# diffusion to a poly bar with no contact
+    variable shared_clear 0.16      ;# diffusion to a bar whose contacts keep licon.14's 0.19 um
 }
 
 # PHOTORECEPTOR CORE
@@ -117,6 +119,8 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
     variable endcap
     variable well_clear
     variable well_space
+    variable bare_clear
+    variable shared_clear
     variable tap_side
     variable rail_inset
     variable rail_half
@@ -172,7 +176,7 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
     }
     lappend items [list c $ground]
     set strip_a [strip n $x0 $y_a $w_slow $items]
-    set low_a [poly_bar $strip_a north [concat $adapt_copy $masters]]
+    set low_a [expr {[dict get $strip_a y2] + $shared_clear}]
 
     set first [lindex [dict get $strip_a contacts] 1 1]
     set x_sinks [expr {$first - $cut / 2.0 - $cut_side}]
@@ -184,13 +188,34 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
         }
         lappend sink_rows $items
     }
-    set y_b [expr {$low_a + $bar_height + $bar_clear}]
+    set y_b [expr {$low_a + $bar_height + $shared_clear}]
     set strip_b [strip n $x_sinks $y_b $w_slow [lindex $sink_rows 0]]
-    poly_bar $strip_b south [lrange $sinks 0 3]
+
+    # The bar between the two lower rows takes gates from both sides, so it
+    # keeps only the space that its contacts need from the diffusions.
+    foreach {strip names} [list $strip_a [concat $adapt_copy $masters] $strip_b [lrange $sinks 0 3]] {
+        foreach name $names {
+            lassign [dict get $strip gates $name] g1 g2
+            rect poly $g1 [expr {min([dict get $strip y2], $low_a)}] $g2 [expr {max([dict get $strip y1], $low_a + $bar_height)}]
+        }
+    }
+    lassign [dict get $strip_a gates $adapt_copy] g1
+    lassign [dict get $strip_a gates [lindex $masters end]] - g2
+    rect poly $g1 $low_a $g2 [expr {$low_a + $bar_height}]
     set y_c [expr {$y_b + $w_slow + 2 * $endcap + $poly_space}]
     set strip_c [strip n $x_sinks $y_c $w_slow [lindex $sink_rows 1]]
-    set low_c [poly_bar $strip_c north [lrange $sinks 4 7]]
+
+    # The top row's bar holds no contact, so it keeps only poly.4's space
+    # to the diffusions on either side.
+    set low_c [expr {[dict get $strip_c y2] + $bare_clear}]
     set top_slow [expr {$low_c + $bar_height}]
+    foreach name [lrange $sinks 4 7] {
+        lassign [dict get $strip_c gates $name] g1 g2
+        rect poly $g1 [dict get $strip_c y2] $g2 $top_slow
+    }
+    lassign [dict get $strip_c gates [lindex $sinks 4]] g1
+    lassign [dict get $strip_c gates [lindex $sinks 7]] - g2
+    rect poly $g1 $low_c $g2 $top_slow
 
     # the two bars join on a poly strap west of the sinks, over the copy's gate
     set strap_x2 [expr {$x_sinks - 0.11}]   ;# poly.4 asks 0.075 um to the sinks' diffusion
@@ -205,7 +230,7 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
     set x_supply [contact_x $fast_a $supply]
 
     # the follower beside the sinks, its supply contact under the feedback
-    # device's
+    # device's, its gate contact south in the free end of the middle row
     set l_follower [dict get $devices $follower l]
     set x_follower [expr {$x_supply - $l_follower - 2 * $cut_gate - $cut - $cut_side - $cut / 2.0}]
     if {$x_follower + 2 * $cut + 2 * $cut_side + 2 * $cut_gate + $l_follower + 0.075 > $strap_x1} {
@@ -213,9 +238,11 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
     }
     set strip_f [strip n $x_follower $y_c $w_slow [list [list c $follower_node] [item $devices $follower] [list c $supply]]]
     lassign [dict get $strip_f gates $follower] f1 f2
-    rect poly $f1 [dict get $strip_f y2] $f2 $top_slow
+    set low_f [expr {$low_a + $bar_height + $poly_space}]
+    rect poly $f1 $low_f $f2 $y_c
     set x_follower_gate [gate_x $strip_f $follower]
-    poly_contact $x_follower_gate $low_c
+    poly_contact $x_follower_gate $low_f
+    set y_follower_gate [expr {$low_f + 0.135}]
 
     # ground columns from the top sink row down to the rail, adapt contacts
     # up to the bar
@@ -420,11 +447,11 @@ proc ::retina::layout::photoreceptor {plan {leaf core}} {
 
     # feedback node: the follower's gate, the feedback device's gate, the
     # shared drain, and the pin beside the output's
-    mcon $x_follower_gate [expr {$low_c + 0.135}]
-    via1 $x_follower_gate [expr {$low_c + 0.135}]
+    mcon $x_follower_gate $y_follower_gate
+    via1 $x_follower_gate $y_follower_gate
     mcon $x_feedback_gate $y_pad
     via1 $x_feedback_gate $y_pad
-    m2_wire $x_follower_gate [expr {$low_c + 0.135}] $x_feedback_gate $y_pad
+    m2_wire $x_follower_gate $y_follower_gate $x_feedback_gate $y_pad
     set x_feedback [contact_x $well_strip $feedback_node]
     m1_wire $x_feedback_gate $y_pad $x_feedback $y_pad
     via1 $x_feedback $y_pad
