@@ -166,10 +166,42 @@ proc ::retina::devices::leakage {data model area perimeter} {
     expr {[dict get $entry leak_per_um2] * $area + [dict get $entry leak_per_um] * $perimeter}
 }
 
-# Saturation current of a diffusion's junction, which a junction near zero
-# bias conducts over UT.
+# Saturation current of a diffusion's junction, the reverse current a few
+# UT from zero bias; near zero bias the junction conducts it over UT.
 proc ::retina::devices::saturation {data model area perimeter} {
-    expr {0.53 * [leakage $data $model $area $perimeter]}
+    foreach value [list $area $perimeter] {
+        if {![string is double -strict $value] || $value < 0} {
+            fail "diffusion '$area $perimeter' is not an area and a perimeter of zero or more"
+        }
+    }
+    set entry [entry $data $model]
+    foreach key {saturation_per_um2 saturation_per_um} {
+        if {![dict exists $entry $key]} {
+            fail "[dict get $data source]: $model has no $key (run retina characterise again)"
+        }
+    }
+    expr {[dict get $entry saturation_per_um2] * $area + [dict get $entry saturation_per_um] * $perimeter}
+}
+
+# Subthreshold slope factor of a device at its own size and body bias.
+proc ::retina::devices::kappa {data model w l vsb} {
+    set view [view $data $model $w $l]
+    across_body $data $model $view $vsb [list apply {{view offset} {
+        dict get $view body $offset kappa
+    }} $view]
+}
+
+# Gate capacitance of a p-type device in weak inversion, at its own size
+# where that was swept, else the reference's per um2.
+proc ::retina::devices::gate_cap {data model w l} {
+    set view [view $data $model $w $l]
+    if {![dict exists $view gate_cap]} {
+        fail "[dict get $data source]: $model has no gate capacitance (run retina characterise again)"
+    }
+    if {[dict get $view size] eq "reference"} {
+        return [expr {[dict get $view gate_cap] * $w * $l / ([dict get $view w] * [dict get $view l])}]
+    }
+    dict get $view gate_cap
 }
 
 proc ::retina::devices::unit_cap {data} {
