@@ -37,6 +37,13 @@ From `retina area` after `make all` and the `signoff run` of each block with the
 | rectifier control | 6 | 17 | 170.6 | 175 |
 | rectifier mirror | 8 | 38 | 133.3 | 135 |
 | doubled_pair | 10 | 199 | 561.2 | 120 (over by 441) |
+| photoreceptor | 28 + photodiode + 16 MiM units | 48 | 853.2 | 1000 |
+| photoreceptor photodiode | 1 | - | 116.8 | 150 |
+| photoreceptor core | 28 | 48 | 193.0 | 200 |
+| photoreceptor ground array (mim) | 15 units | 240 of plate | 377.1 | 560 |
+| photoreceptor coupling unit (couple) | 1 unit | 16 of plate | 57.1 | 90 |
+
+The photoreceptor's rows come from `retina area` on its layout of 2026-12-21, and its box equals signoff's CELL.area_um2 of 853.17 um2 from that day's `signoff run signoff/photoreceptor.toml --only drc,lvs,pex,lef,rebuilt`. Its lower row is as high as the photodiode and its upper row as the ground array, so 22.08 x 1.84 um over the core and 8.28 x 8.28 um over the coupling unit hold no device (doc/photoreceptor.md).
 
 The shield fills each leaf box with metal 3, so the ota's and the rectifier's boxes are now their leaf boxes. They were 626.2 and 413.9 um2 before it (doc/shield.md). With a ring around every device the boxes had been 1225 um2 (ota, 220 um2 of gate), 2584 um2 (lpf) and 575 um2 (rectifier). The doubled pair's width is set by its 2/16 master and tail in the bias row (its pair rows are 22 um long in a 36 um box).
 
@@ -44,8 +51,8 @@ The shield fills each leaf box with metal 3, so the ota's and the rectifier's bo
 
 | line | budget (um2) | drawn |
 |---|---|---|
-| MiM array with its keep-out ring | 1350 | not drawn |
-| photoreceptor core | 200 | not drawn |
+| MiM array with its keep-out ring | 1350 | photoreceptor 434.2 (ground array 377.1, coupling unit 57.1) |
+| photoreceptor core | 200 | 193.0 (core) |
 | filter ota | 630 | 629.5 (ota) |
 | motion unit | 2170 | four rectifiers 1672.5, four doubled pairs 2244.7 |
 | routing outside the array | 650 | not drawn |

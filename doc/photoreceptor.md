@@ -54,3 +54,49 @@ The probes are plain ngspice runs of a hand-written copy of the circuit with ide
 - swing_mv and linear_mv: the swing at the spec's 10% contrast against the pairs' linear range of 2 UT / kappa. With the 30 um2 halves the swing is over the range at every corner, which `retina size` prints as a note. The motion unit's resize to its own prediction (the next issue) sets the halves and with them this swing.
 
 `retina size` stops when one IBADAPT setting does not hold tau_a of 3 ms at both light levels, the light ratio of 2 and the offset of 10 mV at every corner. No junction joins VFB to a fixed level, so the predicted offset is zero.
+
+## Layout
+
+The block is drawn by layout/photoreceptor.tcl from four leaves on the 0.46 um grid. The photodiode and the core form the lower row, and the ground array and the coupling unit sit over them, the coupling unit over the east end of the core.
+
+| leaf | cell | contents | box (um) | box (um2) | budget (um2) |
+|---|---|---|---|---|---|
+| photodiode | photodiode | DPD, 10 x 10 um of n+ on the substrate | 11.04 x 10.58 | 116.8 | 150 |
+| core | photoreceptor_core | the 28 transistors | 22.08 x 8.74 | 193.0 | 200 |
+| mim | photoreceptor_mim | CG, 15 units in 5 columns on one VSS plate | 24.84 x 15.18 | 377.1 | 560 |
+| couple | photoreceptor_couple | CC, one unit on its own VPROUT plate | 8.28 x 6.90 | 57.1 | 90 |
+| block | photoreceptor | | 33.12 x 25.76 | 853.2 | 1000 |
+
+The coupling unit has a leaf of its own (CC is on leaf couple in the plan), because its bottom plate is on VPROUT and the tiler gives a MiM leaf one plate. Its box holds capm.11's 1.34 um from the capm on every side. The top plate climbs from metal 2 to metal 4 in the same box, west of the capm, and a metal-4 strap as tall as the unit joins it to the ground array's top plate. The via2 onto the VPROUT plate lies in the plate's ring south of the capm, 0.22 um from it (capm.8 asks 0.1 um). Both pins of the coupling leaf stand over the core's VFB and VPROUT pins, and the block joins each pair with a straight metal-2 wire.
+
+### Core
+
+The core is drawn in three rows over the ground rail:
+
+- The slow nfets on three strips: MAC and the four masters on the lowest, the eight sinks on two strips over it whose contacts stand over the lowest strip's, so that the ground contacts of all three join on one li column each. MS sits west of the sinks.
+- The low-threshold row: MF, then MCL as four 2 um fingers with MA and MC on one strip (X has no contact), then MCU.
+- The well on VPROUT with its own tap and one strip (MR4 to MR1, ME, MX), and east of it, 1.27 um away, the well on VDD with ML and MLC on one strip and MBM under them.
+
+ME and MX share the one p+ diffusion on VFB. VFB reaches no other diffusion, and its well is on VPROUT with a tap of its own, so no junction joins VFB to a fixed level. The lower bar between the slow strips takes gates from both sides and keeps only licon.14's space to them, which saved a grid step of height. The core's shield is carried up to the arrays, because the photodiode sets the row's height (doc/shield.md).
+
+Drawn source and drain junctions of the core's small nodes, summed from signoff's RC netlist (`signoff run signoff/photoreceptor.toml --only drc,lvs,pex,lef,rebuilt`, 2026-12-21). Magic splits a shared diffusion between its two devices, so VFB's one diffusion shows as two terminals.
+
+| node | diffusions | device terminals | area (um2) | perimeter (um) |
+|---|---|---|---|---|
+| VFB | 1 (p+, shared by ME and MX) | 2 | 0.118 | 1.40 |
+| VA | 3 (two p+ shared by replica pairs, MAC's n+ end) | 5 | 0.347 | 4.17 |
+| PF | 5 (four n+ shared by sink pairs, MS's n+ end) | 9 | 0.582 | 6.97 |
+| PD | 1 (MF's n+ end), besides the photodiode | 1 | 0.530 | 4.53 |
+
+### Checks
+
+From the runs of 2026-12-21 on this layout:
+
+| check | result |
+|---|---|
+| `signoff run signoff/photoreceptor.toml --only drc,lvs,pex,lef,rebuilt` | drc no violation (kit deck and Magic), lvs 45 devices and 7 ports match, pex 88.25 fF and 480 resistors, lef 7 pins, rebuilt equal |
+| `make check-shield` | 118.045 um2 of junction outside the photodiode, 100.000% covered, all on VSS; 1 photodiode |
+| `make check-capm10` | 16 capacitor shapes, 0 edges under them |
+
+LVS takes the netlist writer's diode line (`area=100 perim=40`) as it is. The benches were not run with this layout. tests/photoreceptor_layout.test builds the block and checks its ports and shield, the photodiode's pin limits, and the core's and the arrays' refusals.
+

@@ -13,7 +13,7 @@ The tiler paints metal 3 on VSS over the box of every leaf that holds junctions,
 | own | a block placed inside another (the ota in the filter) | carries its own shield |
 | open | a photodiode | left free of metal |
 
-A via stack ties the shield to the VSS rail of each covered leaf that has one. The tie sits at the first grid point from the rail's west end whose 0.4 um metal 2 pad keeps 0.14 um from every metal 2 the layout procedures have drawn in the cell and its placed leaves. The doubled pair has no device on VSS, so its plan names VSS as its shield port (key `shield`) and the label sits on the shield itself.
+A covered leaf lower than the leaves over it is covered on up to the lowest of them, so that its shield meets their shield or plate (the photoreceptor's core, which is lower than its photodiode, under the arrays). A via stack ties the shield to the VSS rail of each covered leaf that has one. The tie sits at the first grid point from the rail's west end whose 0.4 um metal 2 pad keeps 0.14 um from every metal 2 the layout procedures have drawn in the cell and its placed leaves. The doubled pair has no device on VSS, so its plan names VSS as its shield port (key `shield`) and the label sits on the shield itself.
 
 Metal 3 of another net inside a block must keep 0.3 um from the shield, and the tiler stops when it does not. The filter is the only block with such metal 3. Its output and inverting input used to climb to metal 4 at their pins over the ota, where the hole in the shield would have opened the pair's well to light. They now drop on metal 2 under the array's first row and climb east of the array, 1.34 um clear of its capm, where no junction lies.
 
@@ -38,11 +38,11 @@ tests/shield.test writes its GDS cases at run time with tests/cases/shield_gds.p
 - Ties: a shield tied through via2, metal 2 and via1 to a metal 1 rail labelled VSS, the same without its via2, a shield tied to a rail labelled OTHER, two shield pieces of which one is untied (drawn in both orders), a VSS label on the shield itself and on the metal 3 pin purpose, a label on the rail's edge and one a grid step off it, VSS on two separate nets, and a tie inside a placed cell.
 - Inputs that must fail: no VSS label with `--net VSS`, an empty cell, a missing metal 3 or diff layer, a missing, cut or non-GDS file and an unknown cell.
 
-tests/tiler.test covers the shield's plan (a plate on VSS and on another net one grid step short of capm.11 reach on the west and north, a leaf with no role, a garbled role) and the tie's search (metal 2 exactly at spacing and one step inside, a rail with no free point).
+tests/tiler.test covers the shield's plan (a plate on VSS and on another net one grid step short of capm.11 reach on the west and north, a leaf with no role, a garbled role, a covered leaf under a higher row with gaps of one step and more, the lower of two leaves over it in both orders, and leaves that only touch it) and the tie's search (metal 2 exactly at spacing and one step inside, a rail with no free point).
 
 ## Results
 
-Coverage from `make check-shield` and `make check-capm10` on the layouts of this issue (2026-12-21):
+Coverage from `make check-shield` and `make check-capm10` on the layouts of this issue (2026-12-21), the photoreceptor's from the run on its own layout that day:
 
 | cell | junction area | covered, all on VSS | capm.10 |
 |---|---|---|---|
@@ -50,6 +50,7 @@ Coverage from `make check-shield` and `make check-capm10` on the layouts of this
 | lpf | 545.3 um2 | 100% | 29 capacitors, no edge under them |
 | rectifier | 146.8 um2 | 100% | no capacitor |
 | doubled_pair | 561.2 um2 | 100% | no capacitor |
+| photoreceptor | 118.0 um2 | 100%, one photodiode | 16 capacitors, no edge under them |
 
 The shield adds no leaf and moves none. The ota's and the rectifier's boxes grow by the margin between their drawn shapes and their leaf boxes, which the shield now fills (ota 626.2 to 629.5 um2, rectifier 413.9 to 418.1 um2, filter and doubled pair unchanged), and both stay inside their budgets.
 
