@@ -77,6 +77,20 @@ test receptor-layout-2 {the output is a signal port though it is a well's body; 
     lmap name {VPROUT VFB VDD VSS} {receptor_pin $lef $name}
 } -result {{OUTPUT SIGNAL} {OUTPUT SIGNAL} {INOUT POWER} {INOUT GROUND}}
 
+# Without the load, only the cascode (an nfet) drives VPROUT from another
+# well, so the well's body net is a supply again.
+test receptor-layout-9 {a body net is a signal only while a device of its own type drives it from another well} -body {
+    set kinds [interp create]
+    $kinds eval [list source [file join $::root tool lib plan.tcl]]
+    $kinds eval [list source [file join $::root layout block.tcl]]
+    set plan [$kinds eval [list ::retina::plan::read $::receptor_plan]]
+    set result [lmap net {VPROUT VDD VSS} {$kinds eval [list ::retina::layout::port_kind $plan $net]}]
+    dict unset plan devices ML
+    lappend result [$kinds eval [list ::retina::layout::port_kind $plan VPROUT]]
+    interp delete $kinds
+    set result
+} -result {{output signal} {inout power} {inout ground} {inout power}}
+
 test receptor-layout-3 {the built block is all shielded on VSS and keeps metal off the photodiode's opening} -body {
     if {![info exists ::env(PYTHON_EXE)]} {
         error "test setup: PYTHON_EXE is not set"

@@ -382,6 +382,24 @@ test tiler-arrange-12 {drawn leaves that are not a dict fail} -body {
     ::retina::tiler::arrange [dict get $tiler_cell tiles] {pair_a}
 } -returnCodes error -result {the drawn leaves are not a dict of names and records}
 
+# The photoreceptor's photodiode as drawn (11.04 x 10.58 um, its pin at
+# 10.58 5.52) beside the mirror leaf, and the same one grid step off.
+proc tiler_photodiode {box pin} {
+    set leaves [dict create photodiode [dict create name photodiode box $box pins [list [list PD {*}$pin]] \
+        rails {} wells {} shield open] mirror [tiler_mirror name mirror]]
+    ::retina::tiler::arrange {{photodiode mirror}} $leaves
+}
+
+test tiler-arrange-13 {a photodiode on the pitch is placed west of its neighbour} -body {
+    set placed [tiler_photodiode {0 0 11.04 10.58} {10.58 5.52}]
+    list [tiler_box $placed photodiode] [tiler_box $placed mirror]
+} -result {{0 0 11.04 10.58} {11.04 0 47.84 5.52}}
+
+test tiler-arrange-14 {a photodiode whose box or pin is one step off the pitch stops the placement} -body {
+    list [catch {tiler_photodiode {0 0 11.045 10.58} {10.58 5.52}} one] $one \
+        [catch {tiler_photodiode {0 0 11.04 10.58} {10.58 5.525}} two] $two
+} -result {1 {leaf photodiode: east edge at 11.045 um is off the 0.46 um pitch} 1 {leaf photodiode: pin PD at 10.58 5.525 is off the 0.46 um pitch}}
+
 # LIGHT SHIELD
 
 # A MiM leaf 20.24 x 11.04 um: its ring 0.3 um inside the box and its capm

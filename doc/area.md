@@ -14,7 +14,7 @@ Every leaf is drawn on one or two diffusion strips per device type, with no ring
 - **Wells and taps.** A p-type leaf has one nwell over its whole box and a tap strip under its VDD rail. An n-type leaf has a substrate tap strip under its VSS rail.
 - **Rails.** The rails are metal1 bars 0.48 um wide whose centre lines lie 0.33 um inside the box, across the full width. Leaves placed side by side therefore join their rails by abutment (VSS of the rectifier's control and mirror leaves).
 - **Pitch.** Leaf boxes and pins sit on a 0.46 um grid. A pin is a metal2 pad on a grid point.
-- **Tiler.** The tiler places the leaves as the plan's `tiles` key says (rows south to north, leaves west to east). It stops on a leaf whose box edge or pin is off the grid, naming the leaf and the edge, and on neighbours whose rails or nwell miss (tool/lib/tiler.tcl, tests tiler-pitch-1 to tiler-arrange-12).
+- **Tiler.** The tiler places the leaves as the plan's `tiles` key says (rows south to north, leaves west to east). It stops on a leaf whose box edge or pin is off the grid, naming the leaf and the edge, and on neighbours whose rails or nwell miss (tool/lib/tiler.tcl, tests tiler-pitch-1 to tiler-arrange-14, the photodiode in tiler-arrange-13 and 14).
 
 ### Pair placement
 
