@@ -251,35 +251,39 @@ proc pixel_load_lines {} {
     split $body \n
 }
 
-test bench-load-1 {the pixel load hangs 8 pair halves on VFB and 4 with the ota's three input devices on VPROUT} -body {
+test bench-load-1 {the pixel load hangs 8 pair halves on VFB, 4 on VPROUT with the ota's three input devices, and 4 on the filter's output} -body {
     set gates {}
     foreach line [pixel_load_lines] {
         if {[string match x* $line]} {
             dict incr gates [lindex $line 2]
         }
     }
-    set gates
-} -result {vfb 8 vprout 7}
+    lsort -stride 2 $gates
+} -result {vfb 8 vprfilt 4 vprout 7}
 
-test bench-load-2 {each group's common source carries IBDIFF/4 a half, and the ota input half the nominal IBTAU} -body {
+test bench-load-2 {each pair's tail carries IBDIFF, the ota input half the nominal IBTAU, and the filter's output lags by 1 ms} -body {
     set bias [dict get [::retina::sized::load $::database] bias]
-    set sources {}
+    set tails {}
+    set ota ""
+    set r ""
+    set c ""
     foreach line [pixel_load_lines] {
-        if {[string match i* $line]} {
-            lappend sources [lindex $line 2] [spice_value [lindex $line 3]]
+        switch -glob -- $line {
+            itail* {lappend tails [within [spice_value [lindex $line 3]] [dict get $bias ibdiff] 1e-6]}
+            iota_input* {set ota [within [spice_value [lindex $line 3]] [expr {[lindex [dict get $bias ibtau] 1] / 2}] 1e-5]}
+            rfilter* {set r [spice_value [lindex $line 3]]}
+            cfilter* {set c [spice_value [lindex $line 3]]}
         }
     }
-    list [within [dict get $sources vfb_common] [expr {8 * [dict get $bias ibdiff] / 4}] 1e-6] \
-        [within [dict get $sources vprout_common] [expr {4 * [dict get $bias ibdiff] / 4}] 1e-6] \
-        [within [dict get $sources ota_tail] [expr {[lindex [dict get $bias ibtau] 1] / 2}] 1e-5]
-} -result {1 1 1}
+    list $tails $ota [within [expr {$r * $c}] 1e-3 1e-9]
+} -result {{1 1 1 1} 1 1}
 
 test bench-load-3 {the halves are the database's pair half, with their bodies on VDD} -body {
     set half [dict get [::retina::sized::load $::database] pair_half]
     set wanted "[dict get $half model] w=[dict get $half w] l=[dict get $half l]"
     set odd {}
     foreach line [pixel_load_lines] {
-        if {[string match x*_half* $line] && ([lindex $line 4] ne "vdd" || [lrange $line 5 end] ne $wanted)} {
+        if {[string match xpair* $line] && ([lindex $line 4] ne "vdd" || [lrange $line 5 end] ne $wanted)} {
             lappend odd $line
         }
     }
