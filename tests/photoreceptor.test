@@ -21,22 +21,32 @@ proc adapted {dim bright offset} {
 
 # GAIN
 
-# Hand figures at tt, from the characterised unit (34.445 fF), the 30 um2
-# halves of the database (7.75 x 3.85 um) at 2.45 fF/um2, UT at 27 C and
-# the feedback device's kappa (0.7954):
-#   C_ground = 15 x 34.445 + 8 x 2.45 x 29.8375 = 516.68 + 584.82 = 1101.5 fF
-#   gain = 1101.5 / 34.445 x 25.85 mV / 0.7954 = 31.98 x 32.50 mV = 1.039 V
+# Hand figures at tt, from the characterised unit (34.445 fF), one 30 um2
+# half's gate in weak inversion (59.777 fF, of which 2.4225 fF to its
+# source), UT at 27 C (25.865 mV), the feedback device's kappa at its
+# source level (0.8297) and the dark current (0.214 pA at 1 nA):
+#   C_couple = 34.445 + 4 x 2.4225 / 2 = 39.290 fF
+#   C_ground = 15 x 34.445 + 8 x (59.777 - 2.4225) + 4 x 2.4225 / 2 = 980.36 fF
+#   gain = 980.36 / 39.290 x 25.865 / 0.8297 mV x 1000 / 1000.214 = 0.7776 V
 test photoreceptor-gain-1 {the gain of Vprout - Vfb at tt against C_ground / C_couple UT / kappa by hand} -body {
     set prediction [::retina::photoreceptor::corner $corner_data(tt) $database]
-    list [within [dict get $prediction gain] 1.039 0.01] [format %.3f [dict get $prediction gain]]
+    list [within [dict get $prediction gain] 0.7776 0.01] [format %.4f [dict get $prediction gain]]
 } -match glob -result {1 *}
 
 test photoreceptor-gain-2 {the pair gates on Vfb raise the gain over the bare divider's 15 UT / kappa} -body {
     set prediction [::retina::photoreceptor::corner $corner_data(tt) $database]
     set kappa [dict get $prediction kappa_feedback]
     set bare [expr {15 * [dict get $corner_data(tt) ut] / $kappa}]
-    expr {[dict get $prediction gain] > 1.9 * $bare}
+    expr {[dict get $prediction gain] > 1.5 * $bare}
 } -result 1
+
+test photoreceptor-gain-4 {at hot the dark current takes its share of the gain per unit of ln(light)} -body {
+    set prediction [::retina::photoreceptor::corner $corner_data(hot) $database]
+    set dark [::retina::devices::dark_current $corner_data(hot)]
+    list [within [dict get $prediction light_share] [expr {1e-9 / (1e-9 + $dark)}] 1e-9] \
+        [within [dict get $prediction gain] [expr {[dict get $prediction circuit_gain] * [dict get $prediction light_share]}] 1e-9] \
+        [expr {$dark > 20e-12}]
+} -result {1 1 1}
 
 test photoreceptor-gain-3 {halves of half the area give a lower gain} -body {
     set smaller [dict replace $database pair_half [dict create model sky130_fd_pr__pfet_01v8_lvt w 3.875 l 3.85]]
@@ -49,7 +59,7 @@ test photoreceptor-gain-3 {halves of half the area give a lower gain} -body {
 test photoreceptor-tau-1 {tau_a at tt is C_couple UT over the element's, the expansive device's and the junction's currents} -body {
     set prediction [::retina::photoreceptor::corner $corner_data(tt) $database]
     set net [expr {[dict get $prediction element] + [dict get $prediction expansive_bright] + [dict get $prediction junction]}]
-    set hand [expr {1e3 * [::retina::devices::unit_cap $corner_data(tt)] * [dict get $corner_data(tt) ut] / $net}]
+    set hand [expr {1e3 * [dict get $prediction c_couple] * [dict get $corner_data(tt) ut] / $net}]
     within [dict get $prediction tau_bright_ms] $hand 1e-9
 } -result 1
 
@@ -163,7 +173,7 @@ test photoreceptor-database-1 {the database names the counts that the template w
 } -result {4 8 4 1 1 15}
 
 test photoreceptor-database-2 {a database without the pair halves fails in the loads} -body {
-    ::retina::photoreceptor::loads [dict remove $database pair_half]
+    ::retina::photoreceptor::loads $corner_data(tt) [dict remove $database pair_half]
 } -returnCodes error -match glob -result {*pair_half*}
 
 cleanupTests
