@@ -5,6 +5,8 @@ MAKEFLAGS += --jobs=$(shell nproc)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCKS := ota lpf rectifier photoreceptor
+# blocks with rows over mismatch samples, whose predictions retina predicted checks
+SAMPLED := ota lpf rectifier
 # cells built for layout and LVS only, judged in a block's configuration
 CELLS := doubled_pair
 SPEC := spec/ab_pixel.spec
@@ -104,7 +106,7 @@ signoff: all
 	@status=0; for block in $(BLOCKS); do \
 		signoff run signoff/$$block.toml 2>&1 | tee build/log/signoff-$$block.txt; \
 		tail -n 1 build/log/signoff-$$block.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
-		tclsh tool/retina predicted $(DATABASE) $$block || status=1; \
+		if [[ " $(SAMPLED) " == *" $$block "* ]]; then tclsh tool/retina predicted $(DATABASE) $$block || status=1; fi; \
 	done; \
 	tclsh tool/retina area $(foreach block,$(BLOCKS),--report $(block)=build/signoff/$(block)) \
 		--report doubled_pair=build/signoff/ota plan/area.tcl build/plans build/gds $(BLOCKS) $(CELLS) || status=1; \
@@ -142,7 +144,7 @@ sims: all
 # mismatch rows against 300 fixed-seed samples, one block after another;
 # not part of CI
 mc: all
-	tclsh tool/retina mc $(DATABASE) $(BLOCKS)
+	tclsh tool/retina mc $(DATABASE) $(SAMPLED)
 
 clean:
 	rm -rf build

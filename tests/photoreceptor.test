@@ -176,4 +176,3 @@ test photoreceptor-database-2 {a database without the pair halves fails in the l
     ::retina::photoreceptor::loads $corner_data(tt) [dict remove $database pair_half]
 } -returnCodes error -match glob -result {*pair_half*}
 
-cleanupTests
