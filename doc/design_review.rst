@@ -69,8 +69,18 @@ Findings of the first review
    * - R3
      - A bias voltage cannot hold tau_a across corners (10 us at hot).
      - high
-     - IBADAPT through a replica that follows Vfb.
-     - Not covered yet (pixel issue).
+     - IBADAPT through a replica whose source is Vprout, which follows
+       Vfb; one element unit in a well on Vprout, its gate from four
+       replica units (doc/photoreceptor.md).
+     - photoreceptor rows adapt_dim, adapt_bright and adapt_light_ratio
+       at every corner on the extracted layout: tau_a 3.63 to 12.76 ms,
+       light ratio at most 1.054 (``signoff run
+       signoff/photoreceptor.toml`` in ``make test``, 2026-12-21). The
+       tool predicts tau_a per corner at 100 pA and 1 nA and stops when one
+       IBADAPT misses a row (tests photoreceptor-check-1 to -6); the
+       element alone in an .ac run agrees with the prediction at tt within
+       20% (bench-element-1). tau_a in the motion prediction comes with
+       the motion unit.
    * - R4
      - The kit's ss and ff sections carry typical capacitance, so tau would
        be 17% low at ss.
@@ -132,7 +142,12 @@ Findings of the first review
        grating at 100 pA.
      - medium
      - Benches run at 1 nA; the crossings study repeats at 100 pA.
-     - Not covered yet (crossings study).
+     - The characterisation reads the dark current of the 10 x 10 um
+       photodiode at every corner (58.0 pA at hot), and the gain
+       prediction takes its share of the light (test
+       photoreceptor-gain-4). The photoreceptor's swing row holds at hot
+       with 71.1 mV at 1 nA (doc/photoreceptor.md). The motion rows at
+       100 pA come with the crossings study.
    * - R10
      - The 180 ms stretch needs 0.3 pA, below the master's own leakage at
        hot.
@@ -235,7 +250,10 @@ yet. The rectifier's case S3 is taken up in the section after the table.
      - ab_pair: each photoreceptor has its own replica that follows its own
        Vfb and receives IBADAPT as a current. Its area is counted in the
        ab_pixel budget. A motion run with 1 nA and 100 pA on the two
-       photodiodes is added to the pixel's benches.
+       photodiodes is added to the pixel's benches. The photoreceptor block
+       holds its replica in its core leaf, with its source on its own
+       VPROUT (193.0 um2 for the whole core, doc/photoreceptor.md); the
+       two-pixel run comes with the pair.
    * - S2
      - orthogonal_ok counts a signed orthogonal mean at or below 0.30 of the
        preferred mean, so a large negative orthogonal output passes.
@@ -249,7 +267,10 @@ yet. The rectifier's case S3 is taken up in the section after the table.
        whose input rests near 0.9 V gets no positive current in the pixel.
      - rectifier: ``retina size`` states, for each corner, the input-voltage
        range that the pair and mirror can drive, and the rectifier bench
-       drives its input through that pair and mirror.
+       drives its input through that pair and mirror. photoreceptor: its dc
+       bench prints the adapted Vprout and Vfb at 100 pA and 1 nA at every
+       corner, 0.452 V (hot, 100 pA) to 0.806 V (cold, 1 nA), which bound
+       the pairs' inputs with the swing (doc/photoreceptor.md).
    * - S4
      - A pixel inside a row drives two motion units, twice the load of the
        signed-off pair, so tau rises by about 11% and the Vfb array sees
@@ -388,10 +409,9 @@ from ``make devices``, ``signoff run`` and ``make mc`` of 2026-12-21
 Findings of the pixel review
 ----------------------------
 
-The fourth review read the plan for the pixel pair. Its findings P1 and P3
-to P5 concern the photoreceptor, the light shield and the pixel, and are
-kept with those issues. P2 is covered by the dense tiler and P5 by the
-light shield.
+The fourth review read the plan for the pixel pair. Its findings P1, P3
+and P4 concern the photoreceptor and are covered by its block, P2 by the
+dense tiler and P5 by the light shield.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +442,47 @@ light shield.
        so the pixel row is not expected to hold at this density
        (doc/area.md). pixel_area_um2 on ab_pair comes with the pixel
        issue.
+   * - P1
+     - With one 35 fF coupling unit, 3 ms allows the element about 0.3 pA
+       at 85 C, and an n+ terminal on Vfb leaks 0.43 pA.
+     - high
+     - A pfet element in a well on Vprout, one unit, sharing its one p+
+       diffusion on Vfb with the expansive device; nothing else on Vfb
+       has a junction. An 85 C probe came before the drawing and found a
+       second limit: near zero bias that p+ junction conducts its
+       saturation current over UT, about as much as the element, and a
+       series chain puts its inner nodes' junctions across the element
+       (1.6 ms in the probe). The characterisation measures the saturation
+       current at 10 mV of reverse bias, and the tool counts it.
+     - adapt_dim and adapt_bright at hot on the extracted layout, 3.66
+       and 3.63 ms, and dc_offset at hot, 1.39 and 1.56 mV (``make test``,
+       2026-12-21). Tests photoreceptor-tau-2 and photoreceptor-saturation-1
+       to -3. The element alone at hot in an .ac run reads about 40% under
+       the tool's prediction (bench-element-1 states it without a bound).
+   * - P3
+     - An element that saturates at IBADAPT slews Vfb after power-up and a
+       tenfold brightening (1.3 s and 220 ms).
+     - medium
+     - An expansive device between Vprout and Vfb, gated one follower Vgs
+       under Vfb, off at zero bias and expansive both ways; the element
+       itself is expansive when Vfb is above Vprout.
+     - recovery at every corner on the layout, at most 41.1 ms (ss); the
+       adapt bench starts from 0 V and prints startup_ms, 12.1 to 51.5 ms
+       (``make test``, 2026-12-21).
+   * - P4
+     - Without the pixel's load the photoreceptor would be signed off at the
+       wrong gain and bandwidth.
+     - medium
+     - The benches load VPROUT and VFB with the pixel's gates from the
+       database (subcircuit pixel_load of build/sizing/ab_pixel.sp: four
+       doubled pairs against VPROUT and the filter's output, and the
+       filter's input). The prediction counts the halves' weak-inversion
+       gate capacitance, which the characterisation measures, and the part
+       of it that the pairs' tails couple to Vprout. IBPR is 15 nA.
+     - swing, gain_error and bandwidth rows at every corner with the load:
+       gain_error at most 15.9%, bandwidth at least 6.4 kHz at 100 pA
+       (``make test``, 2026-12-21); tests bench-load-1 to bench-load-3 and
+       photoreceptor-gain-1 (the gain by hand with the load counted).
    * - P5
      - The dense tiler closed the area before the capm.11 rings were drawn,
        and the coverage check's photodiode branches had neither a test
@@ -438,6 +499,8 @@ light shield.
        across the photodiode's edge, metal 3 one grid step into the
        opening, a stray metal 1 of the photodiode, the cathode contact).
        ``make check-shield`` reports 100% coverage on the ota, the filter,
-       the rectifier and the doubled pair (doc/shield.md, 2026-12-21). The
-       photoreceptor block's run comes with its issue. The shield's cost in
-       area and wiring capacitance is in doc/shield.md.
+       the rectifier and the doubled pair (doc/shield.md, 2026-12-21), and
+       on the photoreceptor block with its photodiode (118.0 um2 of
+       junction outside it, 100% covered), where ``make check-capm10``
+       finds no edge under its 16 capacitors. The shield's cost in area and
+       wiring capacitance is in doc/shield.md.

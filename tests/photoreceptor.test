@@ -54,6 +54,15 @@ test photoreceptor-gain-3 {halves of half the area give a lower gain} -body {
           < [dict get [::retina::photoreceptor::corner $corner_data(tt) $database] gain]}
 } -result 1
 
+test photoreceptor-linear-1 {the linear range is 2 UT over the pair half's kappa, and the swing is the gain at the spec's contrast} -body {
+    set prediction [::retina::photoreceptor::corner $corner_data(tt) $database]
+    set half [dict get $database pair_half]
+    set kappa [::retina::devices::kappa $corner_data(tt) [dict get $half model] [dict get $half w] [dict get $half l] 0.0]
+    list [within [dict get $prediction linear_mv] [expr {2e3 * [dict get $corner_data(tt) ut] / $kappa}] 1e-9] \
+        [within [dict get $prediction swing_mv] [expr {1e3 * [dict get $prediction gain] * [dict get $database contrast]}] 1e-9] \
+        [expr {$kappa > 0.5 && $kappa < 0.95}]
+} -result {1 1 1}
+
 # ADAPTATION
 
 test photoreceptor-tau-1 {tau_a at tt is C_couple UT over the element's, the expansive device's and the junction's currents} -body {

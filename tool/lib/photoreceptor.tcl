@@ -27,7 +27,8 @@ namespace eval ::retina::photoreceptor {
     variable offset_most_mv 10
     # IBADAPT steps
     variable ibadapt_step 0.5e-12
-    # linear input range of a pair and of the filter's ota, in units of UT / kappa
+    # linear input range of a pair and of the filter's ota, in units of UT
+    # over the pair half's kappa
     variable linear_span 2.0
 }
 
@@ -206,7 +207,9 @@ proc ::retina::photoreceptor::corner {data database} {
 
     # LINEAR RANGE of the pairs and the filter against the swing
     set swing [expr {$gain * $contrast}]
-    set linear [expr {$linear_span * $ut / $kappa}]
+    set half [dict get $database pair_half]
+    set pair_kappa [::retina::devices::kappa $data [dict get $half model] [dict get $half w] [dict get $half l] 0.0]
+    set linear [expr {$linear_span * $ut / $pair_kappa}]
     dict create gain $gain circuit_gain $circuit_gain light_share $light_share \
         swing_mv [expr {1e3 * $swing}] linear_mv [expr {1e3 * $linear}] \
         kappa_feedback $kappa c_couple $couple c_ground $ground c_vprout [dict get $loads vprout] \

@@ -98,5 +98,60 @@ From the runs of 2026-12-21 on this layout:
 | `make check-shield` | 118.045 um2 of junction outside the photodiode, 100.000% covered, all on VSS; 1 photodiode |
 | `make check-capm10` | 16 capacitor shapes, 0 edges under them |
 
-LVS takes the netlist writer's diode line (`area=100 perim=40`) as it is. The benches were not run with this layout. tests/photoreceptor_layout.test builds the block and checks its ports and shield, the photodiode's pin limits, and the core's and the arrays' refusals.
+LVS takes the netlist writer's diode line (`area=100 perim=40`) as it is. tests/photoreceptor_layout.test builds the block and checks its ports and shield, the photodiode's pin limits, and the core's and the arrays' refusals.
 
+
+## Benches
+
+Every bench loads VPROUT and VFB with the pixel's gates, written by `retina size` from the database into the subcircuit pixel_load of build/sizing/ab_pixel.sp: four doubled pairs of the database's half size with their halves on VFB, two against VPROUT and two against the filter's output, each tail at IBDIFF, and the filter's input chain on VPROUT. The filter's output is a bench low-pass of VPROUT at 1 ms. A resize of the pair halves therefore judges the block again at its new load. The photocurrent is an ideal source from PD to VSS, present only in the benches.
+
+| bench | deck | what it prints |
+|---|---|---|
+| swing | benches/photoreceptor_swing.sp | amplitude_mv of Vprout - Vfb for a 10% sine at 200 Hz on 1 nA, over whole periods after the high-pass has settled; `retina post photoreceptor_swing` adds gain_error_pct, the amplitude over atanh(contrast) against the prediction |
+| adapt | benches/photoreceptor_adapt.sp | one run: power-up from 0 V at 100 pA (startup_ms), a 1% step at 100 pA and at 1 nA (tau_dim_ms, tau_bright_ms, light_ratio), a tenfold step up from 1 nA and back (recovery_ms, the longer), all fitted by `retina post photoreceptor_adapt` |
+| ac | benches/photoreceptor_ac.sp | the upper -3 dB frequency of Vprout from the peak of its band-pass response, at 100 pA and 1 nA |
+| dc | benches/photoreceptor_dc.sp | offset_abs_mv and the adapted levels of Vprout and Vfb, at 100 pA and 1 nA |
+| noise | benches/photoreceptor_noise.sp | noise of Vprout - Vfb from 1 Hz to 1 kHz at 1 nA; the ideal photocurrent carries no shot noise |
+
+## Results
+
+From `make test` on 2026-12-21 (`signoff run signoff/photoreceptor.toml`, SIGNOFF PASS, every figure on the RC-extracted layout):
+
+| row | limit | tt | ss | ff | hot | cold |
+|---|---|---|---|---|---|---|
+| swing (mV) | at least 20 | 68.2 | 66.9 | 69.0 | 71.1 | 57.0 |
+| gain_error (%) | at most 25 | 12.6 | 10.1 | 15.9 | 14.9 | 9.7 |
+| adapt_dim (ms) | at least 3 | 6.74 | 12.76 | 5.69 | 3.66 | 5.43 |
+| adapt_bright (ms) | at least 3 | 6.45 | 12.11 | 5.46 | 3.63 | 5.27 |
+| adapt_light_ratio | at most 2 | 1.045 | 1.054 | 1.041 | 1.009 | 1.032 |
+| recovery (ms) | at most 100 | 32.4 | 41.1 | 31.7 | 14.5 | 37.2 |
+| bandwidth at 100 pA (Hz) | at least 2000 | 7016 | 6441 | 7672 | 7503 | 8277 |
+| bandwidth at 1 nA (Hz) | at least 2000 | 9501 | 8932 | 9895 | 8888 | 9908 |
+| dc_offset at 100 pA (mV) | at most 10 | 3.50 | 3.68 | 3.21 | 1.39 | 3.84 |
+| dc_offset at 1 nA (mV) | at most 10 | 3.79 | 3.96 | 3.47 | 1.56 | 4.06 |
+| output_noise (mV) | at most 2 | 0.83 | 0.84 | 0.83 | 0.87 | 0.74 |
+
+Figures without a row, from the same runs:
+
+| figure | tt | ss | ff | hot | cold |
+|---|---|---|---|---|---|
+| measured gain, V per unit of ln (swing) | 0.680 | 0.666 | 0.688 | 0.709 | 0.568 |
+| predicted gain (database) | 0.778 | 0.741 | 0.818 | 0.834 | 0.630 |
+| Vprout / Vfb at 100 pA (V) | 0.578 / 0.581 | 0.627 / 0.630 | 0.529 / 0.532 | 0.452 / 0.453 | 0.746 / 0.750 |
+| Vprout / Vfb at 1 nA (V) | 0.649 / 0.653 | 0.698 / 0.702 | 0.600 / 0.604 | 0.522 / 0.524 | 0.802 / 0.806 |
+| recovery up / down (ms) | 5.5 / 32.4 | 7.1 / 41.1 | 6.8 / 31.7 | 5.7 / 14.5 | 26.9 / 37.2 |
+| startup from 0 V (ms) | 39.1 | 51.5 | 37.3 | 12.1 | 46.8 |
+| response peak at 100 pA / 1 nA (kHz) | 4.37 / 0.79 | 4.17 / 0.72 | 4.57 / 0.83 | 4.37 / 0.91 | 5.01 / 0.76 |
+
+- The adapted Vprout and Vfb bound the pairs' inputs (case S3): with the swing, Vprout spans about 0.45 V (hot, 100 pA, less the swing) to 0.84 V (cold, 1 nA, with it). The tool's headroom table uses its own level of Vprout at 1 nA, which lies within 5 mV of these.
+- Vprout sits 1.4 to 4.1 mV under Vfb once adapted. Nothing in the drawing joins VFB to a fixed level, so the element carries back a few femtoamperes that reach VFB through the gates on it. The tool predicts no offset.
+- The measured gain is 10 to 16% under the prediction on the layout and 3 to 9% under it on the schematic (`signoff sim ... swing --schematic` at each corner, the same day). The extracted wiring between the coupling unit's pins and the core adds to the coupling, which the prediction does not count.
+- At ss the adaptation time constant is 12.1 ms on the layout against 7.0 ms predicted, and 6.9 ms on the schematic (with the earlier pixel load). This difference is not explained yet; every other corner lies within 30% of its prediction.
+- At 85 C the junction on VFB carries most of the adaptation: the tool counts 0.29 pA of its saturation current against 0.05 pA in the element. tau_a of 3.63 ms there is the row's tightest margin.
+- The ac response peaks at 100 pA (0.84 V per unit of ln at tt against 0.72 at 1 nA), because the photodiode's pole and the amplifier's loop form a second-order response with little damping at low light; the bandwidth is taken from that peak. On a tenfold step down Vprout rings from about 0.2 V up toward the supply within 50 us before it settles.
+
+### At 85 C: the photodiode's dark current and the leakage on VFB
+
+The characterisation reads the photodiode's dark current at a 0.3 V cathode as 58.0 pA at hot (0.21 pA at tt). At 1 nA it dilutes a 10% grating to 9.45%, which the gain prediction counts, and at 100 pA to 6.3% (design review R9). It also raises Vfb by UT / kappa ln(1 + 58 / 100) = 17 mV at 100 pA and by 1.7 mV at 1 nA, a level shift that Vprout follows, not an offset of Vprout - Vfb.
+
+No junction joins VFB to a fixed level, so nothing leaks off VFB against IBADAPT. The one p+ diffusion on VFB sits in the well on VPROUT near zero bias and conducts its saturation current over UT, counted as 0.29 pA at hot against the element's 0.05 pA (IBADAPT 2.5 pA, of which the masters' and the replica node's junctions take most at 85 C). The offset of Vprout - Vfb at hot is 1.39 mV at 100 pA and 1.56 mV at 1 nA, the smallest of all corners, because the junction's conductance adds to the element's.

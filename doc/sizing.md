@@ -19,11 +19,14 @@ Each deck loads the kit's FET section of the corner's process and swaps in the c
 | gm/ID against IC | on a fixed grid from IC 1e-4 to 10, at body offsets of 0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V |
 | junction leakage per um2 and per um | drain current less source current of three off devices whose drains differ only in area or only in perimeter, at VDD/2 reverse bias |
 | zero-gate channel current | source current of the first of those devices |
+| junction saturation current per um2 and per um | the same three devices at 10 mV of reverse bias, divided by 1 - exp(-10 mV / UT); near zero bias a junction conducts this current over UT |
+| p-type gate capacitance | every swept p-type size at 0.25 nA per square (a pair half's density), driven at 1 MHz with source and well on the supply; a second device whose source follows its gate gives the part that goes to the source |
+| photodiode dark current | a 10 x 10 um sky130_fd_pr__diode_pw2nd_05v5 at a 0.3 V cathode |
 | MiM unit | one 4 x 4 um cap_mim_m3_1 driven at 1 MHz |
 
 The channel current is read at the source, and a twin device with its drain on its source carries the junction current alone, which is subtracted. A sweep is used only where the channel current stands 100 times above that junction floor. At a body offset where too little remains (pfet_01v8 above 0 V, not used by any tail or pair) the offset is marked missing, and any lookup there fails. A p-type pair's source sits up to about 1.1 V under its well at 85 C, so the offsets reach 1.4 V, and the tail-voltage iteration holds the body bias at that top offset. A gate-voltage lookup interpolates the stored curve, which keeps only the top of the sweep where the current rises at every step. The lookup fails when more than one voltage carries the asked current or the curve falls through it, so a damaged device file cannot hand the sizing one of several answers.
 
-Every size that the sizing can write into the database is swept too: its candidate lengths and its fixed sizes, 32 in all, listed by `::retina::size::drawn`, and any fixed transistor size that a plan template names. Lookups take the device's own size, and the 2/20 reference data stay for sizes not drawn, such as the equivalent device of a series chain. Scaling the 2/20 data had put the photoreceptor's level 58 mV and the pair half's source 26 to 75 mV low. With the own-size data the tool's level lies within 2 mV of the photoreceptor's dc loop at 27 and 85 C (test bench-level-1), and the pair half's source within 1.1 mV of a plain ngspice run (test rectifier-range-8).
+Every size that the sizing can write into the database is swept too: its candidate lengths and its fixed sizes, listed by `::retina::size::drawn` (with the photoreceptor's parts), and any fixed transistor size that a plan template names. The mismatch decks leave the photoreceptor's sizes out: it has no mismatch row, and the decks' one fixed seed would otherwise draw every other device's samples anew and move the ota's sizing. Lookups take the device's own size, and the 2/20 reference data stay for sizes not drawn, such as the equivalent device of a series chain. Scaling the 2/20 data had put the photoreceptor's level 58 mV and the pair half's source 26 to 75 mV low. With the own-size data the tool's level lies within 2 mV of the photoreceptor's dc loop at 27 and 85 C (test bench-level-1), and the pair half's source within 1.1 mV of a plain ngspice run (test rectifier-range-8).
 
 ## Device data
 
@@ -129,24 +132,24 @@ Gate area of the blocks at the mismatch issue, with the box from `signoff run` (
 | ota mirror | two 1/12 nfet_01v8 segments under a 1/1 nfet_01v8 | chosen with the input chains; 1 um wide to keep its n+ junctions small at 85 C (doc/lpf.md); the kit bins nfet_01v8 no longer than 20 um, and the template is drawn for two segments |
 | ota master and tail | 2/16 pfet_01v8, and a 2/1 pfet_01v8_lvt dummy on the master's drain | the shortest length at width 2 whose measured current spread at the nominal pin current is within 75% of the 5% tau matching row (3.31% against 3.75%); the dummy copies the pair sources' junctions onto the bias node |
 | filter | 29 MiM units (1.0 pF at tt) | the spec's filter_cap_pf |
-| photoreceptor | 1 coupling and 15 ground units, 2/2 nfet_01v8_lvt amplifier and feedback, IBPR 10 nA | low-threshold devices keep Vprout at 0.79 V at slow and cold |
+| photoreceptor | 1 coupling and 15 ground units, 2/2 nfet_01v8_lvt amplifier and feedback, IBPR 15 nA, and the fixed parts of doc/photoreceptor.md | low-threshold devices keep Vprout at 0.85 V at slow and cold; 15 nA keeps the upper corner over 2 kHz with the pixel's load |
 | pair halves | 7.75/3.85 pfet_01v8_lvt | 30 um2 of gate from the area table, W/L 2 |
 | rectifier chains | two 1/8 nfet_01v8 segments under a 1/2 top and a 1/1 switch | the shortest segments, two of them as the template is drawn, whose asymmetry at 1 nA (1.88% of systematic copy error plus 3 sigma from the measured spreads) is within 80% of the 15% row (11.34% against 12%); the other rectifier devices are fixed sizes from simulation (doc/rectifier.md) |
 | rectifier bias | 50 pA amplifier load, 200 pA enable load | IBDIFF through pfet_01v8 0.5/20 and 0.5/5 mirrors of a 1/1 master |
 | IBTAU | 5, 77 and 130 pA | 1.4 times the highest current for 1 ms (92 pA at ss) and the lowest for 10 ms (5.8 pA at cold) over 1.1, rounded; 77 pA gives 1 ms at tt. The ota is sized at this nominal current, which itself follows from the ota's gm, so the sizing repeats until the rounded current settles |
 | IBDIFF | 2 nA | the spec's output_scale_na |
-| IBADAPT | 0.15 pA | tau_a at least 1.5 times 3 ms at every corner |
+| IBADAPT | 2.5 pA | the element's share (a quarter of a quarter) at least 1.5 times 3 ms of tau_a at every corner, in 0.5 pA steps |
 
-The sizing stops, and writes nothing, when a tail keeps less than 4 UT + 50 mV with the signal at its largest. The signal is Vprout plus its swing at the largest contrast of any locked row (10%), with the loaded gain of Vprout - Vfb (the 15 ground units plus 2.45 fF/um2 on eight pair halves, about 32 at tt). The ota tail carries the highest IBTAU split over both sides, and a pair tail carries all of IBDIFF through one side. Tail voltages are found by iterating on the body bias of the p-type devices.
+The sizing stops, and writes nothing, when a tail keeps less than 4 UT + 50 mV with the signal at its largest. The signal is Vprout plus its swing at the largest contrast of any locked row (10%), with the loaded gain of Vprout - Vfb (the photoreceptor's gain prediction below, a capacitor ratio of about 25 at tt). The ota tail carries the highest IBTAU split over both sides, and a pair tail carries all of IBDIFF through one side. Tail voltages are found by iterating on the body bias of the p-type devices.
 
 | corner | Vprout (V) | swing (mV) | ota tail (mV) | pair tail (mV) | 4 UT + 50 mV |
 |---|---|---|---|---|---|
-| tt | 0.632 | 104 | 677 | 687 | 153 |
-| ss | 0.682 | 96 | 423 | 434 | 153 |
-| ff | 0.583 | 114 | 934 | 943 | 153 |
-| hot | 0.497 | 124 | 877 | 887 | 173 |
-| cold | 0.789 | 81 | 442 | 453 | 130 |
-| slow_cold | 0.838 | 75 | 191 | 202 | 130 |
+| tt | 0.650 | 78 | 685 | 695 | 153 |
+| ss | 0.699 | 74 | 427 | 438 | 153 |
+| ff | 0.600 | 82 | 947 | 955 | 153 |
+| hot | 0.518 | 83 | 894 | 904 | 173 |
+| cold | 0.803 | 63 | 445 | 456 | 130 |
+| slow_cold | 0.852 | 60 | 192 | 202 | 130 |
 
 With nfet_01v8 in the photoreceptor Vprout reached 1.03 V at slow and cold, and the sizing stopped with -21 mV on the ota tail. That is the R1 failure moved from the pairs to the filter, so the photoreceptor issue inherits the low-threshold devices.
 
@@ -170,18 +173,20 @@ The pair half's source comes from the half's own 7.75/3.85 data and lies within 
 | ota gm | gm/ID of the input chain (summed squares, 1/12.25) at its IC and body bias, times half the tail current that remains after node leakage; below the table's lowest IC gm/ID keeps its weak-inversion value |
 | tau | C / gm at the photoreceptor level, with and without leakage |
 | tail current after leakage | (pin current less the junctions of the master's drain and its dummy) times the mirror ratio, plus the junctions on the tail node |
-| tau_a | C_couple UT / (IBADAPT - I_leak), with the leakage of a minimum p+ terminal at 10 mV of residual bias |
+| photoreceptor gain | (15 C_unit + the pair halves' weak-inversion gates on Vfb) over (C_unit + the part the pairs' tails couple to Vprout), times UT / kappa of the feedback device at its source level, times the light's share against the photodiode's dark current |
+| tau_a | C_couple UT over the element's current, the expansive device's and the saturation current of the p+ junction on Vfb, at 100 pA and 1 nA; the element's current is IBADAPT less the junctions on the masters' and the replica's nodes, over 16 |
+| photoreceptor bandwidth | gm of the amplifier times kappa times C_couple / (C_couple + C_ground), over the capacitance on Vprout |
 | tuning | A.11 at six temporal frequencies from 0.25 / tau to 8 / tau, h1 from tau_a and h2, phi2 from tau, normalised to its peak |
 
-The database from `make sizing` (2026-12-21, with the ota of the mismatch issue) predicts, at 5, 77 and 130 pA:
+The database from `make sizing` (2026-12-21, with the photoreceptor's own tau_a) predicts, at 5, 77 and 130 pA:
 
 | corner | ota gm (nS) | tau (ms) | tau_a (ms) | tuning peak (Hz) |
 |---|---|---|---|---|
-| tt | 0.072, 0.997, 1.63 | 13.8, 1.00, 0.61 | 5.8 | 199 |
-| ss | 0.071, 0.986, 1.61 | 16.4, 1.18, 0.72 | 6.8 | 168 |
-| ff | 0.073, 1.006, 1.64 | 11.6, 0.84, 0.52 | 4.9 | 236 |
-| hot | 0.062, 0.882, 1.45 | 16.0, 1.12, 0.68 | 22.3 | 174 |
-| cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.5 | 221 |
+| tt | 0.072, 0.997, 1.63 | 13.8, 1.00, 0.61 | 6.3 | 198 |
+| ss | 0.071, 0.986, 1.61 | 16.4, 1.18, 0.72 | 7.0 | 168 |
+| ff | 0.073, 1.006, 1.64 | 11.6, 0.84, 0.52 | 5.6 | 235 |
+| hot | 0.062, 0.882, 1.45 | 16.1, 1.12, 0.68 | 3.7 | 182 |
+| cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.7 | 220 |
 
 With the dummy on the master the database's leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. These figures count one 0.29 um source or drain for each device, and they choose the bias settings. The post scripts judge the benches against the predictions from the drawn junctions below.
 
@@ -228,6 +233,8 @@ The ota's gm bench and the filter's tau bench print error_pct against drawn.tcl.
 | rectifier chains' 3 sigma | plain ngspice Monte Carlo of 200 chain pairs at 1 nA | within the sampling bound (25%); 10.98% against 9.46% | mismatch-chain-2 |
 | pair spread | the model card's vth0 term times gm/ID, pfet_01v8 2/16 at 100 pA, by hand | within the sampling bound; 1.04 | mismatch-card-8 |
 | photoreceptor level | the photoreceptor's dc loop in plain ngspice at 27 and 85 C | within 10 mV (2 mV seen) | bench-level-1 |
+| photoreceptor gain | C_ground / C_couple UT / kappa by hand at tt, the pair halves' gates and the dark current counted | within 1% | photoreceptor-gain-1 |
+| tau_a | an .ac run of the element alone (masters, copies, replica, element, follower and expansive device with drawn-style junctions) on one coupling unit | within 20% at tt; at hot about 40% short, stated without a bound | bench-element-1 |
 | rectifier bias currents | IBDIFF times the ratio of squares, by hand | exact | rectifier-size-5 |
 | rectifier diode level at IBDIFF | plain ngspice run of the chain at 27 and 85 C | within 15 mV | rectifier-range-7 |
 | pair half's source in the drive range | plain ngspice run of the half at 27 and 85 C | within 15 mV (1.1 mV seen) | rectifier-range-8 |
