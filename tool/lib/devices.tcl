@@ -191,30 +191,26 @@ proc ::retina::devices::kappa {data model w l vsb} {
     }} $view]
 }
 
-# Gate capacitance of a p-type device in weak inversion, at its own size
+# A p-type gate's capacitance in weak inversion (gate_cap), or the part of
+# it that goes to the source (gate_source_cap), at the device's own size
 # where that was swept, else the reference's per um2.
-proc ::retina::devices::gate_cap {data model w l} {
+proc ::retina::devices::gate_figure {data model w l key} {
     set view [view $data $model $w $l]
-    if {![dict exists $view gate_cap]} {
-        fail "[dict get $data source]: $model has no gate capacitance (run retina characterise again)"
+    if {![dict exists $view $key]} {
+        fail "[dict get $data source]: $model has no $key (run retina characterise again)"
     }
     if {[dict get $view size] eq "reference"} {
-        return [expr {[dict get $view gate_cap] * $w * $l / ([dict get $view w] * [dict get $view l])}]
+        return [expr {[dict get $view $key] * $w * $l / ([dict get $view w] * [dict get $view l])}]
     }
-    dict get $view gate_cap
+    dict get $view $key
 }
 
-# The part of a p-type gate's capacitance that goes to its source, in
-# weak inversion, at its own size or the reference's per um2.
+proc ::retina::devices::gate_cap {data model w l} {
+    gate_figure $data $model $w $l gate_cap
+}
+
 proc ::retina::devices::gate_source_cap {data model w l} {
-    set view [view $data $model $w $l]
-    if {![dict exists $view gate_source_cap]} {
-        fail "[dict get $data source]: $model has no gate-source capacitance (run retina characterise again)"
-    }
-    if {[dict get $view size] eq "reference"} {
-        return [expr {[dict get $view gate_source_cap] * $w * $l / ([dict get $view w] * [dict get $view l])}]
-    }
-    dict get $view gate_source_cap
+    gate_figure $data $model $w $l gate_source_cap
 }
 
 # Dark current of the photodiode at the characterised cathode level.

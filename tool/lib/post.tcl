@@ -150,9 +150,10 @@ proc ::retina::post::rectifier_dc_lines {text} {
         [format "asymmetry_pct = %.6g" $asymmetry] [format "symmetry_pct = %.6g" [expr {abs($asymmetry)}]]
 }
 
-# Reads the transient bench's waveform as ngspice's wrdata writes two
-# vectors: time and input, then time and output, on each line.
-proc ::retina::post::samples {path} {
+# Rows of time and values from a file that ngspice's wrdata wrote: a time
+# and a value for each vector on every line, all times equal. The words
+# describe a line's fields for the message.
+proc ::retina::post::wrdata {path vectors words} {
     if {![file readable $path]} {
         fail "$path: no waveform"
     }
@@ -164,28 +165,37 @@ proc ::retina::post::samples {path} {
     foreach line [split [string trim $text] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
-        if {[llength $fields] != 4} {
-            fail "$path: the line '$line' does not hold time, input, time and output"
+        if {[llength $fields] != 2 * $vectors} {
+            fail "$path: the line '$line' does not hold $words"
         }
         foreach value $fields {
             if {![string is double -strict $value] || $value != $value} {
                 fail "$path: '$value' is not a number"
             }
         }
-        lassign $fields time input again output
-        if {$again != $time} {
-            fail "$path: the output's time [format %.6g $again] is not the input's [format %.6g $time]"
+        set time [lindex $fields 0]
+        set row [list $time]
+        foreach {again value} $fields {
+            if {$again != $time} {
+                fail "$path: the output's time [format %.6g $again] is not the input's [format %.6g $time]"
+            }
+            lappend row $value
         }
         if {$previous ne "" && $time <= $previous} {
             fail "$path: time [format %.6g $time] does not follow [format %.6g $previous]"
         }
         set previous $time
-        lappend rows [list $time $input $output]
+        lappend rows $row
     }
     if {[llength $rows] < 3} {
         fail "$path: [llength $rows] samples are too few"
     }
     return $rows
+}
+
+# The transient bench's waveform: time, input and output.
+proc ::retina::post::samples {path} {
+    wrdata $path 2 "time, input, time and output"
 }
 
 # Mean output over whole periods after the first, against 2/pi of the
@@ -297,36 +307,7 @@ proc ::retina::post::adapt_schedule {text} {
 
 # Time and one vector on each line, as wrdata writes a single vector.
 proc ::retina::post::waveform {path} {
-    if {![file readable $path]} {
-        fail "$path: no waveform"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    set previous ""
-    foreach line [split [string trim $text] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 2} {
-            fail "$path: the line '$line' does not hold a time and a value"
-        }
-        foreach value $fields {
-            if {![string is double -strict $value] || $value != $value} {
-                fail "$path: '$value' is not a number"
-            }
-        }
-        lassign $fields time value
-        if {$previous ne "" && $time <= $previous} {
-            fail "$path: time [format %.6g $time] does not follow [format %.6g $previous]"
-        }
-        set previous $time
-        lappend rows [list $time $value]
-    }
-    if {[llength $rows] < 3} {
-        fail "$path: [llength $rows] samples are too few"
-    }
-    return $rows
+    wrdata $path 1 "a time and a value"
 }
 
 proc ::retina::post::window {rows from to} {
