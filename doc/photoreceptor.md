@@ -10,7 +10,7 @@ The photoreceptor is the adaptive photoreceptor of the AB pixel ("Analog VLSI Im
 | PD | analog | photodiode cathode; the benches draw the photocurrent out of it |
 | IBPR | bias current | drawn out of the pin to VSS (15 nA); the amplifier's load and the cascode bias mirror it 1:1 |
 | IBADAPT | bias current | fed into the pin (2.5 pA); a quarter of it sets the element's replica and twice it the follower |
-| VPROUT | analog out | the amplifier's output, 0.50 V (hot) to 0.79 V (cold) at 1 nA |
+| VPROUT | analog out | the amplifier's output, 0.52 V (hot) to 0.80 V (cold) at 1 nA |
 | VFB | analog out | the feedback node, equal to VPROUT once adapted |
 
 IBPR enters through a pfet diode from VDD and IBADAPT through four nfet diodes to VSS. In an array the masters would move to the array edge, and each photoreceptor keeps its replica, so the element follows its own Vprout (design review S1).
@@ -48,8 +48,8 @@ The probes are plain ngspice runs of a hand-written copy of the circuit with ide
 
 `retina size` writes a photoreceptor section into the database and these predictions for every corner (predictions, CORNER, photoreceptor):
 
-- gain: (15 C_unit + the pair gates on VFB) / C_unit times UT / kappa of the feedback device, with the pair gates at 2.45 fF/um2 for eight halves of the database's size (case S4).
-- tau_dim_ms and tau_bright_ms: C_unit UT over the element's current, the expansive device's current at zero bias and the junction's saturation current, at 100 pA and 1 nA. The element's current is IBADAPT less the masters' drain leakage, shared by the master units, with the replica node's junctions added and taken, over the replica's four units.
+- gain: C_ground / C_couple times UT / kappa of the feedback device at its source level, times the light's share against the photodiode's dark current. C_ground is the 15 units and the weak-inversion gates of the eight pair halves on VFB (case S4), as the characterisation measures them at a half's current density. Each pair's tail follows the mean of its gates, so a half on VFB couples half its gate-source capacitance to its partner: for the two pairs against VPROUT that adds to C_couple, and for the two against the filter's output, which a step has not reached yet, to C_ground. The plan's 2.45 fF/um2 put the gain 25 to 32% over the benches; the measured gates (2.0 fF/um2 at tt, 0.08 of it to the source) and kappa at the source level bring it to 3 to 9% on the schematic.
+- tau_dim_ms and tau_bright_ms: C_couple UT over the element's current, the expansive device's current at zero bias and the junction's saturation current, at 100 pA and 1 nA. The element's current is IBADAPT less the masters' drain leakage, shared by the master units, with the replica node's junctions added and taken, over the replica's four units.
 - bandwidth_hz: the loop's crossing, gm of the amplifier times kappa times the divider, over the capacitance on VPROUT.
 - swing_mv and linear_mv: the swing at the spec's 10% contrast against the pairs' linear range of 2 UT / kappa. With the 30 um2 halves the swing is over the range at every corner, which `retina size` prints as a note. The motion unit's resize to its own prediction (the next issue) sets the halves and with them this swing.
 
