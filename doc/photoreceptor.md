@@ -42,7 +42,16 @@ The element is therefore one unit, its replica four units, and the element and t
 
 The element alone saturates at its zero-bias current when Vprout rises over Vfb, so a tenfold brightening would be slewed at a fraction of a picoampere (finding P3). The expansive device takes the large steps. Its gate sits one follower Vgs under VFB, so it is off at zero bias and turns on as Vprout - Vfb grows. Gating it from PD instead would put its gate capacitance on the amplifier's input: in the probes that cut the upper corner at 100 pA from 2.3 to 0.9 kHz. A fixed diode-connected device would turn on at 0.2 V at 85 C and at 0.5 V at -40 C, which left a slewed recovery of 84 ms at -40 C.
 
-The probes are plain ngspice runs of a hand-written copy of the circuit with ideal capacitors and the pixel's load as 590 fF on VFB and 500 fF on VPROUT; they are not kept. The figures of the block come from the benches below.
+The figures above come from plain ngspice probes of a hand-written copy of the circuit with ideal capacitors and the pixel's load as 590 fF on VFB and 500 fF on VPROUT, run before the drawing; those decks are not kept. benches/probes/photoreceptor_hot.sp keeps the 85 C comparison of the paths across the coupling unit, each as the current that conducts its zero-bias conductance over UT (plain ngspice, 2026-12-21):
+
+| path at 85 C | current (pA) |
+|---|---|
+| allowed for tau_a of 3 ms with one 34.4 fF unit | 0.354 |
+| the element, one unit, its replica's node without junctions | 0.289 |
+| the drawn p+ diffusion on VFB (0.118 um2, 1.40 um) alone | 0.201 |
+| four element units in series with their inner junctions | 0.157, where 0.072 would be the chain alone |
+
+In the block the replica's node carries its own junctions, which at 85 C take most of the element's current (the tool counts 0.05 pA), so the junction on VFB sets tau_a there. The figures of the block come from the benches below.
 
 ## Predictions
 
