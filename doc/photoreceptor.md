@@ -155,7 +155,7 @@ Figures without a row, from the same runs:
 - The adapted Vprout and Vfb bound the pairs' inputs (case S3): with the swing, Vprout spans about 0.45 V (hot, 100 pA, less the swing) to 0.84 V (cold, 1 nA, with it). The tool's headroom table uses its own level of Vprout at 1 nA, which lies within 5 mV of these.
 - Vprout sits 1.4 to 4.1 mV under Vfb once adapted. Nothing in the drawing joins VFB to a fixed level, so the element carries back a few femtoamperes that reach VFB through the gates on it. The tool predicts no offset.
 - The measured gain is 10 to 16% under the prediction on the layout and 3 to 9% under it on the schematic (`signoff sim ... swing --schematic` at each corner, the same day). The extracted wiring between the coupling unit's pins and the core adds to the coupling, which the prediction does not count.
-- At ss the adaptation time constant is 12.1 ms on the layout against 7.0 ms predicted, and 6.9 ms on the schematic (with the earlier pixel load). This difference is not explained yet; every other corner lies within 30% of its prediction.
+- At ss the adaptation time constant is 12.1 ms on the layout against 7.0 ms predicted, and 7.5 ms on the schematic (`signoff sim ... adapt --corner ss --schematic`). On the extracted netlist at ss the transient settles with Vprout 15.8 mV over Vfb, while the dc bench's operating point puts it 3.7 mV under; a plain ngspice transient started from that operating point drifts to the same +15.8 mV within 100 ms, and an operating point started from the transient's end returns to -3.7 mV. The schematic shows no such difference, and neither do the layout's other corners in the adapt bench, whose levels before each step equal their dc offsets. The small steps at ss therefore decay about a level that the element holds in its saturating direction, which lengthens their fit. The cause is not found; the rows hold at ss.
 - At 85 C the junction on VFB carries most of the adaptation: the tool counts 0.29 pA of its saturation current against 0.05 pA in the element. tau_a of 3.63 ms there is the row's tightest margin.
 - The ac response peaks at 100 pA (0.84 V per unit of ln at tt against 0.72 at 1 nA), because the photodiode's pole and the amplifier's loop form a second-order response with little damping at low light; the bandwidth is taken from that peak. On a tenfold step down Vprout rings from about 0.2 V up toward the supply within 50 us before it settles.
 
