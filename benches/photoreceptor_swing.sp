@@ -1,6 +1,6 @@
 photoreceptor swing for a sinusoidal photocurrent
 * The photocurrent swings by the row's contrast about its mean. The first
-* 40 ms, over 5 tau_a at every corner, let the adaptation settle from the
+* 40 ms, three to ten tau_a over the corners, let the adaptation settle from the
 * operating point; the amplitude is half the peak-to-peak of Vprout - Vfb
 * over the four whole periods after that.
 

@@ -73,8 +73,8 @@ Findings of the first review
        Vfb; one element unit in a well on Vprout, its gate from four
        replica units (doc/photoreceptor.md).
      - photoreceptor rows adapt_dim, adapt_bright and adapt_light_ratio
-       at every corner on the extracted layout: tau_a 3.63 to 12.76 ms,
-       light ratio at most 1.054 (``signoff run
+       at every corner on the extracted layout: tau_a 3.99 to 10.87 ms,
+       light ratio at most 1.042 (``signoff run
        signoff/photoreceptor.toml`` in ``make test``, 2026-12-21). The
        tool predicts tau_a per corner at 100 pA and 1 nA and stops when one
        IBADAPT misses a row (tests photoreceptor-check-1 to -6); the
@@ -452,13 +452,16 @@ dense tiler and P5 by the light shield.
        second limit: near zero bias that p+ junction conducts its
        saturation current over UT, about as much as the element, and a
        series chain puts its inner nodes' junctions across the element
-       (1.6 ms in the probe). The characterisation measures the saturation
+       (1.6 ms in an exploratory probe, not kept; benches/probes/photoreceptor_hot.sp
+       keeps the currents). The characterisation measures the saturation
        current at 10 mV of reverse bias, and the tool counts it.
-     - adapt_dim and adapt_bright at hot on the extracted layout, 3.66
-       and 3.63 ms, and dc_offset at hot, 1.39 and 1.56 mV (``make test``,
+     - adapt_dim and adapt_bright at hot on the extracted layout, 4.04
+       and 3.99 ms, and dc_offset at hot, 3 and 34 nV (``make test``,
        2026-12-21). Tests photoreceptor-tau-2 and photoreceptor-saturation-1
-       to -3. The element alone at hot in an .ac run reads about 40% under
-       the tool's prediction (bench-element-1 states it without a bound).
+       to -3. The element alone at hot in an .ac run reads 2.87 ms against
+       the tool's 4.13 ms (bench-element-3, a listed miss), because the tool
+       counts the replica node's and VFB's junctions at their saturation
+       currents.
    * - P3
      - An element that saturates at IBADAPT slews Vfb after power-up and a
        tenfold brightening (1.3 s and 220 ms).
@@ -466,8 +469,8 @@ dense tiler and P5 by the light shield.
      - An expansive device between Vprout and Vfb, gated one follower Vgs
        under Vfb, off at zero bias and expansive both ways; the element
        itself is expansive when Vfb is above Vprout.
-     - recovery at every corner on the layout, at most 41.1 ms (ss); the
-       adapt bench starts from 0 V and prints startup_ms, 12.1 to 51.5 ms
+     - recovery at every corner on the layout, at most 51.9 ms (cold); the
+       adapt bench starts from 0 V and prints startup_ms, 14.4 to 64.0 ms
        (``make test``, 2026-12-21).
    * - P4
      - Without the pixel's load the photoreceptor would be signed off at the
@@ -480,7 +483,7 @@ dense tiler and P5 by the light shield.
        gate capacitance, which the characterisation measures, and the part
        of it that the pairs' tails couple to Vprout. IBPR is 15 nA.
      - swing, gain_error and bandwidth rows at every corner with the load:
-       gain_error at most 15.9%, bandwidth at least 6.4 kHz at 100 pA
+       gain_error at most 15.1%, bandwidth at least 6.4 kHz at 100 pA
        (``make test``, 2026-12-21); tests bench-load-1 to bench-load-3 and
        photoreceptor-gain-1 (the gain by hand with the load counted).
    * - P5

@@ -238,6 +238,19 @@ test bench-element-1 {the element alone at tt gives tau_a within 20% of the tool
     list [within $simulated $predicted 0.2] [format %.3f $simulated] [format %.3f $predicted]
 } -match glob -result {1 *}
 
+test bench-element-2 {the element alone at cold gives tau_a within 20% of the tool's tau_bright_ms} -body {
+    lassign [element_tau cold -40] simulated predicted
+    list [within $simulated $predicted 0.2] [format %.3f $simulated] [format %.3f $predicted]
+} -match glob -result {1 *}
+
+# At 85 C the replica's node and the junction on Vfb carry most of the
+# current, and the tool counts them at their saturation currents; this
+# case fails and is listed in tests/misses.
+test bench-element-3 {the element alone at hot gives tau_a within 20% of the tool's tau_bright_ms} -body {
+    lassign [element_tau hot 85] simulated predicted
+    list [within $simulated $predicted 0.2] [format %.3f $simulated] [format %.3f $predicted]
+} -match glob -result {1 *}
+
 # PIXEL LOAD
 
 # Devices of the bench parameters' pixel_load, as {name drain gate source body}.

@@ -95,12 +95,37 @@ test photoreceptor-ibadapt-1 {IBADAPT is a whole number of 0.5 pA steps, the ele
     list [expr {abs($steps - round($steps)) < 1e-6}] [expr {$value > 0}]
 } -result {1 1}
 
+test photoreceptor-ibadapt-3 {IBADAPT lies at or under the current that gives exactly the margin, within one step} -body {
+    set data [dict create tt $corner_data(tt) hot $corner_data(hot) cold $corner_data(cold)]
+    set value [::retina::photoreceptor::ibadapt $data $section 1.5]
+    set least 1.0
+    dict for {name entry} $data {
+        set least [expr {min($least, [::retina::devices::unit_cap $entry] * [dict get $entry ut])}]
+    }
+    set exact [expr {$least / (1.5 * 3e-3) * 16}]
+    list [expr {$value <= $exact * (1 + 1e-9)}] [expr {$value > $exact - 0.5e-12}]
+} -result {1 1}
+
 test photoreceptor-ibadapt-2 {the corner with the least C UT sets IBADAPT, in either order of the corners} -body {
     set one [::retina::photoreceptor::ibadapt [dict create tt $corner_data(tt) cold $corner_data(cold)] $section 1.5]
     set two [::retina::photoreceptor::ibadapt [dict create cold $corner_data(cold) tt $corner_data(tt)] $section 1.5]
     set cold [::retina::photoreceptor::ibadapt [dict create cold $corner_data(cold)] $section 1.5]
     list [expr {$one == $two}] [expr {$one == $cold}]
 } -result {1 1}
+
+# BANDWIDTH
+
+test photoreceptor-bandwidth-1 {the bandwidth at tt against kappa I / UT of the amplifier through the divider onto Vprout's load, by hand} -body {
+    set prediction [::retina::photoreceptor::corner $corner_data(tt) $database]
+    set amplifier [dict get $section amplifier]
+    set kappa_amplifier [dict get $corner_data(tt) devices [dict get $amplifier model] kappa]
+    set gm [expr {$kappa_amplifier * [dict get $section ibpr] / [dict get $corner_data(tt) ut]}]
+    set couple [dict get $prediction c_couple]
+    set ground [dict get $prediction c_ground]
+    set out [expr {[dict get $prediction c_vprout] + $couple * $ground / ($couple + $ground)}]
+    set hand [expr {$gm * [dict get $prediction kappa_feedback] * $couple / ($couple + $ground) / $out / (2 * acos(-1))}]
+    list [within [dict get $prediction bandwidth_hz] $hand 0.15] [format %.0f [dict get $prediction bandwidth_hz]] [format %.0f $hand]
+} -match glob -result {1 *}
 
 # ADAPTATION ROWS
 

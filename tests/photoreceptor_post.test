@@ -57,6 +57,10 @@ test photoreceptor-swing-6 {a database with predictions but no photoreceptor fai
     ::retina::post::photoreceptor_swing_lines [swing_log 1.0] {predictions {tt {gm 1e-9}}} tt
 } -returnCodes error -result {the design database holds no photoreceptor gain prediction for corner 'tt'}
 
+test photoreceptor-swing-7b {an infinite gain prediction fails} -body {
+    ::retina::post::photoreceptor_swing_lines [swing_log 1.0] {predictions {tt {photoreceptor {gain Inf}}}} tt
+} -returnCodes error -result {the gain prediction 'Inf' at corner tt is not a positive number}
+
 test photoreceptor-swing-7 {a gain prediction of 0 fails} -body {
     ::retina::post::photoreceptor_swing_lines [swing_log 1.0] {predictions {tt {photoreceptor {gain 0}}}} tt
 } -returnCodes error -result {the gain prediction '0' at corner tt is not a positive number}
@@ -167,6 +171,11 @@ test photoreceptor-adapt-3 {6.1 ms against 3 ms lies past a ratio of 2} -body {
     expr {[dict get $figures light_ratio] > 2}
 } -result 1
 
+test photoreceptor-adapt-3b {6.1 ms at 1 nA against 3 ms at 100 pA lies past a ratio of 2 too} -body {
+    set figures [adapt_figures [adapt_rows dim_step {150 0.009 3} bright_step {330 0.007 6.1}]]
+    expr {[dict get $figures light_ratio] > 2}
+} -result 1
+
 test photoreceptor-adapt-4 {a slower step up sets the recovery: 10 ms up, 5 ms down} -body {
     set figures [adapt_figures [adapt_rows up {410 1.0 10} down {610 -1.0 5}]]
     set settle [expr {10 * log(100)}]
@@ -182,6 +191,11 @@ test photoreceptor-adapt-5 {a slower step down sets the recovery: 5 ms up, 10 ms
 
 test photoreceptor-adapt-6 {a step down that settles after 100.5 ms lies past 100 ms} -body {
     set figures [adapt_figures [adapt_rows down [list 610 -1.0 [expr {100.5 / log(100)}]]]]
+    expr {[dict get $figures recovery_ms] > 100}
+} -result 1
+
+test photoreceptor-adapt-6b {a step up that settles after 100.5 ms lies past 100 ms} -body {
+    set figures [adapt_figures [adapt_rows up [list 410 1.0 [expr {100.5 / log(100)}]]]]
     expr {[dict get $figures recovery_ms] > 100}
 } -result 1
 

@@ -220,8 +220,9 @@ proc ::retina::photoreceptor::corner {data database} {
         bandwidth_hz $bandwidth
 }
 
-# One IBADAPT for every corner: the least step whose element current gives
-# every corner's unit at most tau_a_least_ms times margin.
+# One IBADAPT for every corner: the largest whole step whose element
+# current leaves tau_a at least margin times tau_a_least_ms at every
+# corner, counting the coupling unit alone.
 proc ::retina::photoreceptor::ibadapt {data_by_corner section margin} {
     variable tau_a_least_ms
     variable ibadapt_step
@@ -233,7 +234,7 @@ proc ::retina::photoreceptor::ibadapt {data_by_corner section margin} {
         set least [expr {min($least, $value)}]
     }
     set element [expr {$least / ($margin * $tau_a_least_ms * 1e-3)}]
-    expr {max(1, round($element * $scale / $ibadapt_step)) * $ibadapt_step}
+    expr {max(1, int(floor($element * $scale / $ibadapt_step + 1e-9))) * $ibadapt_step}
 }
 
 # The adaptation rows and the offset row against one corner's predictions;

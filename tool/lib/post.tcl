@@ -169,7 +169,7 @@ proc ::retina::post::wrdata {path vectors words} {
             fail "$path: the line '$line' does not hold $words"
         }
         foreach value $fields {
-            if {![string is double -strict $value] || $value != $value} {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
                 fail "$path: '$value' is not a number"
             }
         }
@@ -272,7 +272,7 @@ proc ::retina::post::photoreceptor_swing_lines {text database corner} {
         fail "the design database holds no photoreceptor gain prediction for corner '$corner'"
     }
     set predicted [dict get $database predictions $corner photoreceptor gain]
-    if {![string is double -strict $predicted] || !($predicted > 0)} {
+    if {![string is double -strict $predicted] || !($predicted > 0) || $predicted > 1e30} {
         fail "the gain prediction '$predicted' at corner $corner is not a positive number"
     }
     set contrast [single $text contrast]

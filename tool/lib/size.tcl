@@ -32,7 +32,7 @@ namespace eval ::retina::size {
     variable unit_side 4
 
     # photoreceptor and pair operating point
-    # 15 nA keeps the upper corner over 2 kHz at 85 C with the pixel's load
+    # the most that the pixel review allows, for the upper corner at 85 C
     variable ibpr 15e-9
     # low-threshold photoreceptor devices keep Vprout low enough for the
     # p-type tails at slow and cold

@@ -9,7 +9,7 @@ The photoreceptor is the adaptive photoreceptor of the AB pixel ("Analog VLSI Im
 | VDD, VSS | supply | 1.8 V and ground; VSS is also the substrate and the photodiode's anode |
 | PD | analog | photodiode cathode; the benches draw the photocurrent out of it |
 | IBPR | bias current | drawn out of the pin to VSS (15 nA); the amplifier's load and the cascode bias mirror it 1:1 |
-| IBADAPT | bias current | fed into the pin (2.5 pA); a quarter of it sets the element's replica and twice it the follower |
+| IBADAPT | bias current | fed into the pin (2.0 pA); a quarter of it sets the element's replica and twice it the follower |
 | VPROUT | analog out | the amplifier's output, 0.52 V (hot) to 0.80 V (cold) at 1 nA |
 | VFB | analog out | the feedback node, equal to VPROUT once adapted |
 
@@ -21,7 +21,7 @@ IBPR enters through a pfet diode from VDD and IBADAPT through four nfet diodes t
 |---|---|---|
 | amplifier MA, feedback MF | nfet_01v8_lvt 2/2 | low-threshold devices keep Vprout low, which leaves the pairs' tails their headroom at slow and cold (design review R1) |
 | cascode MC, cascode bias MCU and MCL | nfet_01v8_lvt 2/1, 2/1 and 8/0.5 | the wide lower diode sets the cascode's source about 80 mV under PD, so the amplifier keeps its gain at the bottom of the swing; the cascode keeps MA's gate-drain capacitance off PD |
-| IBPR master MBM, load ML, bias copy MLC | pfet_01v8 1/2 | copies by count of the master's own geometry; 15 nA keeps the upper corner over 2 kHz at 85 C with the pixel's load |
+| IBPR master MBM, load ML, bias copy MLC | pfet_01v8 1/2 | copies by count of the master's own geometry; 15 nA, the most that finding P4 allows, because exploratory probes with the load as 590 and 500 fF put the upper corner at 1 nA and 85 C under 2 kHz at 10 nA (not kept); at 15 nA the ac bench reads 6.4 kHz or more with the final load, and 10 nA was not run with it |
 | IBADAPT master MAM1 to MAM4, copies MAC and MSC1 to MSC8 | nfet_01v8 0.42/4 | copies by count |
 | replica MR1 to MR4, element ME | pfet_01v8 0.42/1, wells on VPROUT | four replica units set the element's gate so that it carries a quarter of the replica's current at zero bias |
 | follower MS | nfet_01v8 0.42/1 | holds PF one Vgs under VFB at eight master units' current |
@@ -35,8 +35,8 @@ One coupling unit and tau_a of at least 3 ms allow a conductance of C_couple / 3
 
 - A replica whose source follows Vprout sets the element. A bias voltage would give 10 us at 85 C (design review R3), and one replica for two pixels would give tau_a 17 times apart (case S1).
 - An nfet element puts an n+ junction on VFB that leaks about 0.4 pA to the substrate at 85 C (finding P1). A pfet element in a well on VPROUT puts its p+ terminal on VFB near zero bias, so it leaks nothing off VFB, but near zero bias a junction conducts its saturation current over UT, in both directions. One minimum p+ diffusion conducts about 0.2 pA over UT at 85 C, which is more than half of the element's whole allowance.
-- A chain of element units in series puts the junctions of its inner nodes across the chain as well. In the probe runs below, four units in series with four replica units gave tau_a of 1.6 ms at 85 C, against 5.0 ms without junctions.
-- A low-threshold element would halve the junction's perimeter leakage, but at a few picoamperes its replica needs a negative Vsg, and its drain then forward-biases into the well: tau_a fell to 0.03 ms at ff and at 85 C.
+- A chain of element units in series puts the junctions of its inner nodes across the chain as well. In exploratory probes (plain ngspice, not kept), four units in series with four replica units gave tau_a of 1.6 ms at 85 C, against 5.0 ms without junctions; the kept probe below shows the same effect as a current.
+- A low-threshold element would halve the junction's perimeter leakage, but at a few picoamperes its replica needs a negative Vsg, and its drain then forward-biases into the well: in exploratory probes (not kept) tau_a fell to 0.03 ms at the ff and hot corners.
 
 The element is therefore one unit, its replica four units, and the element and the expansive device share one p+ diffusion on VFB, which is the only diffusion on that node. The tool counts that junction's saturation current beside the element's and the expansive device's currents. The characterisation measures it at 10 mV of reverse bias for every model and corner.
 
@@ -51,16 +51,16 @@ The figures above come from plain ngspice probes of a hand-written copy of the c
 | the drawn p+ diffusion on VFB (0.118 um2, 1.40 um) alone | 0.201 |
 | four element units in series with their inner junctions | 0.157, where 0.072 would be the chain alone |
 
-In the block the replica's node carries its own junctions, which at 85 C take most of the element's current (the tool counts 0.05 pA), so the junction on VFB sets tau_a there. The figures of the block come from the benches below.
+In the block the replica's node carries its own junctions, which at 85 C take most of the element's current (the tool counts 0.015 pA), so the junction on VFB sets tau_a there. The figures of the block come from the benches below.
 
 ## Predictions
 
 `retina size` writes a photoreceptor section into the database and these predictions for every corner (predictions, CORNER, photoreceptor):
 
-- gain: C_ground / C_couple times UT / kappa of the feedback device at its source level, times the light's share against the photodiode's dark current. C_ground is the 15 units and the weak-inversion gates of the eight pair halves on VFB (case S4), as the characterisation measures them at a half's current density. Each pair's tail follows the mean of its gates, so a half on VFB couples half its gate-source capacitance to its partner: for the two pairs against VPROUT that adds to C_couple, and for the two against the filter's output, which a step has not reached yet, to C_ground. The plan's 2.45 fF/um2 put the gain 25 to 32% over the benches; the measured gates (2.0 fF/um2 at tt, 0.08 of it to the source) and kappa at the source level bring it to 3 to 9% on the schematic.
+- gain: C_ground / C_couple times UT / kappa of the feedback device at its source level, times the light's share against the photodiode's dark current. C_ground is the 15 units and the weak-inversion gates of the eight pair halves on VFB (case S4), as the characterisation measures them at a half's current density. Each pair's tail follows the mean of its gates, so a half on VFB couples half its gate-source capacitance to its partner: for the two pairs against VPROUT that adds to C_couple, and for the two against the filter's output, which a step has not reached yet, to C_ground. With the plan's 2.45 fF/um2 the schematic's swing bench read 25 to 32% under the prediction at tt, ff and hot (`signoff sim` runs with an earlier load of separate tails, not kept); the measured gates (2.0 fF/um2 at tt, 0.04 of it to the source) and kappa at the source level bring it to 3 to 9% on the schematic.
 - tau_dim_ms and tau_bright_ms: C_couple UT over the element's current, the expansive device's current at zero bias and the junction's saturation current, at 100 pA and 1 nA. The element's current is IBADAPT less the masters' drain leakage, shared by the master units, with the replica node's junctions added and taken, over the replica's four units.
 - bandwidth_hz: the loop's crossing, gm of the amplifier times kappa times the divider, over the capacitance on VPROUT.
-- swing_mv and linear_mv: the swing at the spec's 10% contrast against the pairs' linear range of 2 UT / kappa. With the 30 um2 halves the swing is over the range at every corner, which `retina size` prints as a note. The motion unit's resize to its own prediction (the next issue) sets the halves and with them this swing.
+- swing_mv and linear_mv: the swing at the spec's 10% contrast against the pairs' linear range of 2 UT over the pair half's kappa (taken at zero body bias, though the halves' wells sit on VDD). With the 30 um2 halves the swing lies over the range at tt, ff and cold (78 against 76, 82 against 76 and 63 against 58 mV) and under it at ss and hot, and `retina size` prints a note for each corner over it. The motion unit's resize to its own prediction (the next issue) sets the halves and with them this swing.
 
 `retina size` stops when one IBADAPT setting does not hold tau_a of 3 ms at both light levels, the light ratio of 2 and the offset of 10 mV at every corner. No junction joins VFB to a fixed level, so the predicted offset is zero.
 
@@ -124,43 +124,56 @@ Every bench loads VPROUT and VFB with the pixel's gates, written by `retina size
 
 ## Results
 
-From `make test` on 2026-12-21 (`signoff run signoff/photoreceptor.toml`, SIGNOFF PASS, every figure on the RC-extracted layout):
+From `signoff run signoff/photoreceptor.toml` on 2026-12-21 (SIGNOFF PASS, every figure on the extracted layout with its capacitances):
 
 | row | limit | tt | ss | ff | hot | cold |
 |---|---|---|---|---|---|---|
-| swing (mV) | at least 20 | 68.2 | 66.9 | 69.0 | 71.1 | 57.0 |
-| gain_error (%) | at most 25 | 12.6 | 10.1 | 15.9 | 14.9 | 9.7 |
-| adapt_dim (ms) | at least 3 | 6.74 | 12.76 | 5.69 | 3.66 | 5.43 |
-| adapt_bright (ms) | at least 3 | 6.45 | 12.11 | 5.46 | 3.63 | 5.27 |
-| adapt_light_ratio | at most 2 | 1.045 | 1.054 | 1.041 | 1.009 | 1.032 |
-| recovery (ms) | at most 100 | 32.4 | 41.1 | 31.7 | 14.5 | 37.2 |
-| bandwidth at 100 pA (Hz) | at least 2000 | 7016 | 6441 | 7672 | 7503 | 8277 |
-| bandwidth at 1 nA (Hz) | at least 2000 | 9501 | 8932 | 9895 | 8888 | 9908 |
-| dc_offset at 100 pA (mV) | at most 10 | 3.50 | 3.68 | 3.21 | 1.39 | 3.84 |
-| dc_offset at 1 nA (mV) | at most 10 | 3.79 | 3.96 | 3.47 | 1.56 | 4.06 |
-| output_noise (mV) | at most 2 | 0.83 | 0.84 | 0.83 | 0.87 | 0.74 |
+| swing (mV) | at least 20 | 68.3 | 67.3 | 69.7 | 71.4 | 57.2 |
+| gain_error (%) | at most 25 | 12.4 | 9.5 | 15.1 | 14.6 | 9.5 |
+| adapt_dim (ms) | at least 3 | 9.64 | 10.87 | 8.41 | 4.04 | 8.29 |
+| adapt_bright (ms) | at least 3 | 9.36 | 10.43 | 8.23 | 3.99 | 8.13 |
+| adapt_light_ratio | at most 2 | 1.030 | 1.042 | 1.023 | 1.011 | 1.020 |
+| recovery (ms) | at most 100 | 42.9 | 41.3 | 42.9 | 15.7 | 51.9 |
+| bandwidth at 100 pA (Hz) | at least 2000 | 7058 | 6435 | 7725 | 7605 | 8275 |
+| bandwidth at 1 nA (Hz) | at least 2000 | 9611 | 9027 | 10020 | 9132 | 9887 |
+| dc_offset at 100 pA (mV) | at most 10 | 0.000004 | 0.00004 | 0.00003 | 0.000003 | 0.00001 |
+| dc_offset at 1 nA (mV) | at most 10 | 0.007 | 0.00002 | 0.00004 | 0.00003 | 0.00002 |
+| output_noise (mV) | at most 2 | 0.85 | 0.85 | 0.85 | 0.86 | 0.77 |
 
-Figures without a row, from the same runs:
+Figures without a row, from the same runs, and the database's predictions:
 
 | figure | tt | ss | ff | hot | cold |
 |---|---|---|---|---|---|
-| measured gain, V per unit of ln (swing) | 0.680 | 0.666 | 0.688 | 0.709 | 0.568 |
-| predicted gain (database) | 0.778 | 0.741 | 0.818 | 0.834 | 0.630 |
-| Vprout / Vfb at 100 pA (V) | 0.578 / 0.581 | 0.627 / 0.630 | 0.529 / 0.532 | 0.452 / 0.453 | 0.746 / 0.750 |
-| Vprout / Vfb at 1 nA (V) | 0.649 / 0.653 | 0.698 / 0.702 | 0.600 / 0.604 | 0.522 / 0.524 | 0.802 / 0.806 |
-| recovery up / down (ms) | 5.5 / 32.4 | 7.1 / 41.1 | 6.8 / 31.7 | 5.7 / 14.5 | 26.9 / 37.2 |
-| startup from 0 V (ms) | 39.1 | 51.5 | 37.3 | 12.1 | 46.8 |
-| response peak at 100 pA / 1 nA (kHz) | 4.37 / 0.79 | 4.17 / 0.72 | 4.57 / 0.83 | 4.37 / 0.91 | 5.01 / 0.76 |
+| measured gain, V per unit of ln (swing) | 0.681 | 0.671 | 0.694 | 0.712 | 0.570 |
+| predicted gain | 0.778 | 0.741 | 0.818 | 0.834 | 0.630 |
+| predicted tau_a at 100 pA / 1 nA (ms) | 7.98 / 7.90 | 8.91 / 8.71 | 7.05 / 7.02 | 4.15 / 4.13 | 5.96 / 5.94 |
+| Vprout = Vfb at 100 pA (V) | 0.581 | 0.630 | 0.532 | 0.453 | 0.750 |
+| Vprout = Vfb at 1 nA (V) | 0.653 | 0.702 | 0.604 | 0.524 | 0.806 |
+| recovery up / down (ms) | 0.1 / 42.9 | 18.1 / 41.3 | 7.4 / 42.9 | 6.3 / 15.7 | 42.0 / 51.9 |
+| startup from 0 V (ms) | 51.1 | 50.9 | 49.7 | 14.4 | 64.0 |
+| response peak at 100 pA / 1 nA (kHz) | 4.57 / 0.76 | 4.17 / 0.72 | 4.79 / 0.79 | 4.57 / 0.91 | 5.01 / 0.72 |
 
-- The adapted Vprout and Vfb bound the pairs' inputs (case S3): with the swing, Vprout spans about 0.45 V (hot, 100 pA, less the swing) to 0.84 V (cold, 1 nA, with it). The tool's headroom table uses its own level of Vprout at 1 nA, which lies within 5 mV of these.
-- Vprout sits 1.4 to 4.1 mV under Vfb once adapted. Nothing in the drawing joins VFB to a fixed level, so the element carries back a few femtoamperes that reach VFB through the gates on it. The tool predicts no offset.
-- The measured gain is 10 to 16% under the prediction on the layout and 3 to 9% under it on the schematic (`signoff sim ... swing --schematic` at each corner, the same day). The extracted wiring between the coupling unit's pins and the core adds to the coupling, which the prediction does not count.
-- At ss the adaptation time constant is 12.1 ms on the layout against 7.0 ms predicted, and 7.5 ms on the schematic (`signoff sim ... adapt --corner ss --schematic`). On the extracted netlist at ss the transient settles with Vprout 15.8 mV over Vfb, while the dc bench's operating point puts it 3.7 mV under; a plain ngspice transient started from that operating point drifts to the same +15.8 mV within 100 ms, and an operating point started from the transient's end returns to -3.7 mV. The schematic shows no such difference, and neither do the layout's other corners in the adapt bench, whose levels before each step equal their dc offsets. The small steps at ss therefore decay about a level that the element holds in its saturating direction, which lengthens their fit. The cause is not found; the rows hold at ss.
-- At 85 C the junction on VFB carries most of the adaptation: the tool counts 0.29 pA of its saturation current against 0.05 pA in the element. tau_a of 3.63 ms there is the row's tightest margin.
-- The ac response peaks at 100 pA (0.84 V per unit of ln at tt against 0.72 at 1 nA), because the photodiode's pole and the amplifier's loop form a second-order response with little damping at low light; the bandwidth is taken from that peak. On a tenfold step down Vprout rings from about 0.2 V up toward the supply within 50 us before it settles.
+- The adapted Vprout and Vfb bound the pairs' inputs (case S3): adapted, they lie between 0.453 V (hot, 100 pA) and 0.806 V (cold, 1 nA), and with the measured swing Vprout spans about 0.38 to 0.86 V. The tool's headroom table uses its own level of Vprout at 1 nA, which lies within 6 mV of these.
+- The measured gain is 8 to 15% under the prediction on the layout and 3 to 9% under it on the schematic (`signoff sim ... swing --schematic` at each corner, the same day). The extracted wiring between the coupling unit's pins and the core adds to the coupling, which the prediction does not count.
+- The measured tau_a lies within 3% of the prediction at hot and 18 to 38% over it at the other corners, where the element alone sets it. In an .ac run of the element alone on the coupling unit (tests bench-element-1 to -3) it reads 7.65 ms against 7.90 at tt, 6.57 against 5.94 at cold and 2.87 against 4.13 at hot. The last is a listed miss: there the replica's node and the junction on VFB carry most of the current, the tool counts both at their saturation currents, and the fit of the junction's saturation current from the 2 um reference devices lies about 40% over a direct run of the drawn 0.42 um diffusion (0.29 against 0.20 pA, benches/probes/photoreceptor_hot.sp). In the block the two errors offset each other at hot.
+- The ac response peaks at 100 pA (0.83 V per unit of ln at tt against 0.71 at 1 nA), because the photodiode's pole and the amplifier's loop form a second-order response with little damping at low light; the bandwidth is taken from that peak. The tool's bandwidth, the amplifier's loop alone, is 4.9 to 6.5 kHz and lies under every measured figure.
+
+### Extraction of the block
+
+The block is extracted with its capacitances only (`parasitics = "c"` in signoff/photoreceptor.toml). With the resistor mesh that `"rc"` extracts, VFB carries sub-ohm resistors on the MiM top plates (conductances up to about 62 S) while its only DC path is the element's few pS. The linear solve then loses femtoamperes at every step, which across the element is millivolts: on the rc netlist the dc bench read offsets of 1.4 to 4.1 mV, and at ss the adapt bench held Vprout 15.8 mV over Vfb, where the operating point put it 3.7 mV under. Plain ngspice runs of the rc netlist at ss (100 pA, a transient from the operating point over 100 ms, 2026-12-21, not kept) showed the cause:
+
+| variant of the rc netlist | operating point | after 100 ms |
+|---|---|---|
+| as extracted | -3.77 mV | +15.79 mV |
+| every wire resistor merged | -0.09 uV | +0.36 uV |
+| only VFB's wire resistors merged | +0.05 uV | +0.28 uV |
+| VFB's resistors raised to at least 1000 ohm | 0.0 uV | 0.5 uV |
+| as extracted, with the KLU solver | +5.99 mV | -3.93 mV |
+
+Changing only the linear solver reverses both levels, which no current in the circuit would do, and zeroing every junction area or dropping every wiring capacitor leaves the drift. The plates carry femtoamperes, so their resistance drops nanovolts, and the capacitance-only netlist keeps every wiring capacitance that the gain and tau_a see. With it the offsets are microvolts and every corner settles at its operating point.
 
 ### At 85 C: the photodiode's dark current and the leakage on VFB
 
-The characterisation reads the photodiode's dark current at a 0.3 V cathode as 58.0 pA at hot (0.21 pA at tt). At 1 nA it dilutes a 10% grating to 9.45%, which the gain prediction counts, and at 100 pA to 6.3% (design review R9). It also raises Vfb by UT / kappa ln(1 + 58 / 100) = 17 mV at 100 pA and by 1.7 mV at 1 nA, a level shift that Vprout follows, not an offset of Vprout - Vfb.
+The characterisation reads the photodiode's dark current at a 0.3 V cathode as 58.0 pA at hot (0.21 pA at tt). At 1 nA it dilutes a 10% grating to 9.45%, which the gain prediction counts, and at 100 pA to 6.3% (design review R9). It also raises Vfb by UT / kappa ln(1 + 58 / 100) = 17 mV at 100 pA and by 2.1 mV at 1 nA, a level shift that Vprout follows, not an offset of Vprout - Vfb.
 
-No junction joins VFB to a fixed level, so nothing leaks off VFB against IBADAPT. The one p+ diffusion on VFB sits in the well on VPROUT near zero bias and conducts its saturation current over UT, counted as 0.29 pA at hot against the element's 0.05 pA (IBADAPT 2.5 pA, of which the masters' and the replica node's junctions take most at 85 C). The offset of Vprout - Vfb at hot is 1.39 mV at 100 pA and 1.56 mV at 1 nA, the smallest of all corners, because the junction's conductance adds to the element's.
+No junction joins VFB to a fixed level, so nothing leaks off VFB against IBADAPT. The one p+ diffusion on VFB sits in the well on VPROUT near zero bias and conducts its saturation current over UT, counted as 0.29 pA at hot against the element's 0.015 pA (IBADAPT 2.0 pA, of which the masters' and the replica node's junctions take nearly all at 85 C). The offset of Vprout - Vfb at hot is 3 and 34 nV at 100 pA and 1 nA. The replica's own node is not held near zero bias: its p+ drains sit a few hundred millivolts in reverse, and at 85 C they take most of the copy's current, which leaves the junction on VFB to set tau_a there.

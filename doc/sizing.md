@@ -138,7 +138,7 @@ Gate area of the blocks at the mismatch issue, with the box from `signoff run` (
 | rectifier bias | 50 pA amplifier load, 200 pA enable load | IBDIFF through pfet_01v8 0.5/20 and 0.5/5 mirrors of a 1/1 master |
 | IBTAU | 5, 77 and 130 pA | 1.4 times the highest current for 1 ms (92 pA at ss) and the lowest for 10 ms (5.8 pA at cold) over 1.1, rounded; 77 pA gives 1 ms at tt. The ota is sized at this nominal current, which itself follows from the ota's gm, so the sizing repeats until the rounded current settles |
 | IBDIFF | 2 nA | the spec's output_scale_na |
-| IBADAPT | 2.5 pA | the element's share (a quarter of a quarter) at least 1.5 times 3 ms of tau_a at every corner, in 0.5 pA steps |
+| IBADAPT | 2.0 pA | the largest whole 0.5 pA step whose element share (a quarter of a quarter) leaves tau_a at least 1.5 times 3 ms at every corner, with the coupling unit alone |
 
 The sizing stops, and writes nothing, when a tail keeps less than 4 UT + 50 mV with the signal at its largest. The signal is Vprout plus its swing at the largest contrast of any locked row (10%), with the loaded gain of Vprout - Vfb (the photoreceptor's gain prediction below, a capacitor ratio of about 25 at tt). The ota tail carries the highest IBTAU split over both sides, and a pair tail carries all of IBDIFF through one side. Tail voltages are found by iterating on the body bias of the p-type devices.
 
@@ -182,11 +182,11 @@ The database from `make sizing` (2026-12-21, with the photoreceptor's own tau_a)
 
 | corner | ota gm (nS) | tau (ms) | tau_a (ms) | tuning peak (Hz) |
 |---|---|---|---|---|
-| tt | 0.072, 0.997, 1.63 | 13.8, 1.00, 0.61 | 6.3 | 198 |
-| ss | 0.071, 0.986, 1.61 | 16.4, 1.18, 0.72 | 7.0 | 168 |
-| ff | 0.073, 1.006, 1.64 | 11.6, 0.84, 0.52 | 5.6 | 235 |
-| hot | 0.062, 0.882, 1.45 | 16.1, 1.12, 0.68 | 3.7 | 182 |
-| cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 4.7 | 220 |
+| tt | 0.072, 0.997, 1.63 | 13.8, 1.00, 0.61 | 7.9 | 197 |
+| ss | 0.071, 0.986, 1.61 | 16.4, 1.18, 0.72 | 8.7 | 167 |
+| ff | 0.073, 1.006, 1.64 | 11.6, 0.84, 0.52 | 7.0 | 234 |
+| hot | 0.062, 0.882, 1.45 | 16.1, 1.12, 0.68 | 4.1 | 180 |
+| cold | 0.088, 1.113, 1.78 | 11.5, 0.90, 0.56 | 5.9 | 219 |
 
 With the dummy on the master the database's leakage takes 5.8% of the lowest IBTAU at hot (the output node's junctions), within the 20% the sizing allows. These figures count one 0.29 um source or drain for each device, and they choose the bias settings. The post scripts judge the benches against the predictions from the drawn junctions below.
 
@@ -234,7 +234,7 @@ The ota's gm bench and the filter's tau bench print error_pct against drawn.tcl.
 | pair spread | the model card's vth0 term times gm/ID, pfet_01v8 2/16 at 100 pA, by hand | within the sampling bound; 1.04 | mismatch-card-8 |
 | photoreceptor level | the photoreceptor's dc loop in plain ngspice at 27 and 85 C | within 10 mV (2 mV seen) | bench-level-1 |
 | photoreceptor gain | C_ground / C_couple UT / kappa by hand at tt, the pair halves' gates and the dark current counted | within 1% | photoreceptor-gain-1 |
-| tau_a | an .ac run of the element alone (masters, copies, replica, element, follower and expansive device with drawn-style junctions) on one coupling unit | within 20% at tt; at hot about 40% short, stated without a bound | bench-element-1 |
+| tau_a | an .ac run of the element alone (masters, copies, replica, element, follower and expansive device with drawn-style junctions) on the coupling capacitance | within 20% at tt and cold (7.65 against 7.90 ms, 6.57 against 5.94 ms); at hot 2.87 against 4.13 ms, a listed miss | bench-element-1 to -3 |
 | rectifier bias currents | IBDIFF times the ratio of squares, by hand | exact | rectifier-size-5 |
 | rectifier diode level at IBDIFF | plain ngspice run of the chain at 27 and 85 C | within 15 mV | rectifier-range-7 |
 | pair half's source in the drive range | plain ngspice run of the half at 27 and 85 C | within 15 mV (1.1 mV seen) | rectifier-range-8 |
