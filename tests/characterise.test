@@ -195,6 +195,51 @@ test characterise-collect-8 {a log without the MiM unit fails in the fits} -body
     ::retina::characterise::reduce tt [dict get $locked tt] $models $values $table $sizes
 } -returnCodes error -result {corner tt: the run log lacks the MiM unit's capacitance}
 
+test characterise-collect-9 {a log without a p-type gate's capacitance fails in the fits, with or without its source follower} -body {
+    set results {}
+    foreach key {gate_c gate_f} {
+        set folder [broken_run no$key run.log [string map [list KEY $key] {
+            regsub -all -line {^KEY\d+\s*=.*$} $text {} text
+            return $text
+        }]]
+        lassign [::retina::characterise::collect tt $models $folder $sizes] values table
+        catch {::retina::characterise::reduce tt [dict get $locked tt] $models $values $table $sizes} message
+        lappend results [string match "corner tt: the run log lacks ${key}*" $message]
+    }
+    set results
+} -result {1 1}
+
+test characterise-collect-10 {a log without the photodiode's dark current fails in the fits} -body {
+    set folder [broken_run nodark run.log {
+        regsub -line {^photodiode_dark\s*=.*$} $text {} text
+        return $text
+    }]
+    lassign [::retina::characterise::collect tt $models $folder $sizes] values table
+    ::retina::characterise::reduce tt [dict get $locked tt] $models $values $table $sizes
+} -returnCodes error -result {corner tt: the run log lacks the photodiode's dark current}
+
+test characterise-collect-11 {a log without a junction near zero bias fails in the fits} -body {
+    set folder [broken_run nosaturation run.log {
+        regsub -line {^k0a_drain\s*=.*$} $text {} text
+        return $text
+    }]
+    lassign [::retina::characterise::collect tt $models $folder $sizes] values table
+    ::retina::characterise::reduce tt [dict get $locked tt] $models $values $table $sizes
+} -returnCodes error -result {corner tt: the run log lacks k0a_drain}
+
+test characterise-figures-3 {the saturation current at 10 mV is the reverse current over 1 - exp(-10 mV / UT), by hand from the run log at hot} -body {
+    set text [read [set channel [open [file join $::root build devices run-hot run.log]]]]
+    close $channel
+    foreach key {k0a_drain k0a_source k0b_drain k0b_source} {
+        regexp -line "^$key\\s*=\\s*(\\S+)" $text -> value($key)
+    }
+    set ut [expr {8.617333e-5 * (273.15 + 85)}]
+    set hand [expr {(($value(k0b_drain) - $value(k0b_source)) - ($value(k0a_drain) - $value(k0a_source))) / 10.0 / (1 - exp(-0.01 / $ut))}]
+    set hot [::retina::devices::load [file join $::root build devices hot.tcl]]
+    set model [lindex $::retina::characterise::always 0]
+    expr {abs([dict get $hot devices $model saturation_per_um2] - $hand) <= 1e-3 * abs($hand)}
+} -result 1
+
 # COMMAND
 
 test characterise-command-1 {a corner the limits do not define fails and writes nothing} -body {

@@ -103,7 +103,7 @@ From the runs of 2026-12-21 on this layout:
 
 | check | result |
 |---|---|
-| `signoff run signoff/photoreceptor.toml --only drc,lvs,pex,lef,rebuilt` | drc no violation (kit deck and Magic), lvs 45 devices and 7 ports match, pex 88.25 fF and 480 resistors, lef 7 pins, rebuilt equal |
+| `signoff run signoff/photoreceptor.toml --only drc,lvs,pex,lef,rebuilt` | drc no violation (kit deck and Magic), lvs 45 devices and 7 ports match, pex 88.25 fF and 480 resistors (with the rc extraction of that day, since replaced by capacitances only), lef 7 pins, rebuilt equal |
 | `make check-shield` | 118.045 um2 of junction outside the photodiode, 100.000% covered, all on VSS; 1 photodiode |
 | `make check-capm10` | 16 capacitor shapes, 0 edges under them |
 
