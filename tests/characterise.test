@@ -228,13 +228,18 @@ test characterise-collect-11 {a log without a junction near zero bias fails in t
 } -returnCodes error -result {corner tt: the run log lacks k0a_drain}
 
 test characterise-figures-3 {the saturation current at 10 mV is the reverse current over 1 - exp(-10 mV / UT), by hand from the run log at hot} -body {
-    set text [read [set channel [open [file join $::root build devices run-hot run.log]]]]
+    set channel [open [file join $::root build devices run-hot run.log]]
+    set text [read $channel]
     close $channel
+    set logged {}
     foreach key {k0a_drain k0a_source k0b_drain k0b_source} {
-        regexp -line "^$key\\s*=\\s*(\\S+)" $text -> value($key)
+        regexp -line "^$key\\s*=\\s*(\\S+)" $text -> reading
+        dict set logged $key $reading
     }
     set ut [expr {8.617333e-5 * (273.15 + 85)}]
-    set hand [expr {(($value(k0b_drain) - $value(k0b_source)) - ($value(k0a_drain) - $value(k0a_source))) / 10.0 / (1 - exp(-0.01 / $ut))}]
+    set area_a [expr {[dict get $logged k0b_drain] - [dict get $logged k0b_source]}]
+    set area_b [expr {[dict get $logged k0a_drain] - [dict get $logged k0a_source]}]
+    set hand [expr {($area_a - $area_b) / 10.0 / (1 - exp(-0.01 / $ut))}]
     set hot [::retina::devices::load [file join $::root build devices hot.tcl]]
     set model [lindex $::retina::characterise::always 0]
     expr {abs([dict get $hot devices $model saturation_per_um2] - $hand) <= 1e-3 * abs($hand)}
