@@ -33,4 +33,4 @@ Built files (device data, the design database, plans, netlists, GDS, LEF, sign-o
 
 ## Status
 
-The ota, the low-pass filter and the rectifier are drawn by the dense tiler: one well and one tap strip for each device type in a leaf, series devices on shared diffusion, the ota's input units in ABBA order with a dummy at each end, and every leaf and pin on a 0.46 um pitch (doc/area.md). Each carries a metal-3 light shield on VSS over every junction (doc/shield.md). All three are clean in DRC, LVS, RC extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists. The ota's cut_spacing fault is caught by drc and its shield_removed fault by `make check-shield`, the filter's mim_halved fault by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (doc/lpf.md). The pixel's doubled pair is built as a cell of its own (doubled_pair) and passes DRC, LVS and extraction in the ota's configuration. The ota (629.5 um2) and the standalone filter (1460 um2) are over the 300 and 1250 um2 lines of the plan's area table, because the ota could not halve its gate area without failing its offset row, and the motion unit as drawn today would not fit its line either (doc/area.md). The mismatch rows are predicted from the kit's own mismatch, measured at every drawn size, and the gm and tau rows from the ota's junctions as drawn, which bring gm_error at hot and 5 pA from 13.6% to 1.5% (doc/sizing.md). Every transient bench holds its nodes with at most 1 mF and states its largest step, so CI takes about 15 minutes on 2 cores with the photoreceptor (868 s for `make all` and `make test` on 2026-12-21). The photoreceptor is drawn from a photodiode leaf, a core and two MiM arrays (853 um2), is clean in DRC, LVS, extraction and LEF, passes the shield and capm.10 checks, and meets every row of its specification at every corner on the extracted netlist with the pixel's gate load on its outputs (doc/photoreceptor.md). At 85 C its adaptation time constant, 4.0 ms against the 3 ms row, is set mostly by the one junction on VFB. The block is extracted with its capacitances only, because the resistor mesh on its MiM plates throws the solver off by millivolts on VFB (doc/photoreceptor.md). The pixel pair is not built yet, and signoff/pending names every part that is still open.
+The ota, the low-pass filter and the rectifier are drawn by the dense tiler: one well and one tap strip for each device type in a leaf, series devices on shared diffusion, the ota's input units in ABBA order with a dummy at each end, and every leaf and pin on a 0.46 um pitch (doc/area.md). Each carries a metal-3 light shield on VSS over every junction (doc/shield.md). All three are clean in DRC, LVS, RC extraction and LEF, and meet every row of their specifications at every corner on the extracted netlists as their benches run them. For the ota, the offset row is held at the nominal setting only and the dc_gain row with the input at 0.7 V only. At 85 C with the 5 pA setting its offset fails the 2 mV row and its gain fails the 40 dB row with the input at 1.0 V, and at the fast and hot crossing with 1.62 V its offset fails at 5 pA (doc/ota.md). The ota's cut_spacing fault is caught by drc and its shield_removed fault by `make check-shield`, the filter's mim_halved fault by its tau_error row, and the rectifier's rectifier_mirror fault by its symmetry row. The 180 ms stretch of the filter is printed as unmet (doc/lpf.md). The pixel's doubled pair is built as a cell of its own (doubled_pair) and passes DRC, LVS and extraction in the ota's configuration. The ota (629.5 um2) and the standalone filter (1460 um2) are over the 300 and 1250 um2 lines of the plan's area table, because the ota could not halve its gate area without failing its offset row, and the motion unit as drawn today would not fit its line either (doc/area.md). The mismatch rows are predicted from the kit's own mismatch, measured at every drawn size, and the gm and tau rows from the ota's junctions as drawn, which bring gm_error at hot and 5 pA from 13.6% to 1.5% (doc/sizing.md). Every transient bench holds its nodes with at most 1 mF and states its largest step, so CI takes about 15 minutes on 2 cores with the photoreceptor (868 s for `make all` and `make test` on 2026-12-21). The photoreceptor is drawn from a photodiode leaf, a core and two MiM arrays (853 um2), is clean in DRC, LVS, extraction and LEF, passes the shield and capm.10 checks, and meets every row of its specification at every corner on the extracted netlist with the pixel's gate load on its outputs (doc/photoreceptor.md). At 85 C its adaptation time constant, 4.0 ms against the 3 ms row, is set mostly by the one junction on VFB. The block is extracted with its capacitances only, because the resistor mesh on its MiM plates throws the solver off by millivolts on VFB (doc/photoreceptor.md). The pixel pair is not built yet, and signoff/pending names every part that is still open.

@@ -86,6 +86,8 @@ The worst tau_error at hot was 12.1% on the ringed layout, 5.2% on the dense lay
 
 Every other measured tau lies 5 to 9% above its prediction. Most of it is wiring capacitance on OUT that the prediction leaves out, mainly the top plate's metal 4 over the shared metal-3 plate between the units, and since the shield the output's metal 2 under the array's first row (signoff gives the block 215 fF of wiring, 181 fF before the shield). Before the shield the worst tau_error was 7.2%.
 
+The prediction takes C from the MiM array alone and counts the ota's junctions only in gm, and the tau bench puts nothing on OUT but the array. In a pixel inside a row, OUT also carries the gates of two doubled pairs (doc/photoreceptor.md), and with them tau fails the 25% row against this prediction. The pixel pair is not built, so no bench of the project runs the filter with that load.
+
 The mim_halved fault (tests/faults/mim_halved.patch, 14 units in the plan) is caught by tau_error in the same run, at 44 to 48% at every corner and setting.
 
 ## The 180 ms stretch

@@ -2,7 +2,7 @@
 
 The ota is the transconductance amplifier of the pixel's low-pass filter, where it runs as a unity follower driving the MiM array. It is a five-transistor amplifier in topology: a low-threshold p-type input pair, an n-type mirror load, and a p-type tail fed by a diode-connected master from the bias-current pin. Every device of the five is drawn split-length, and a tied-off dummy sits on the master's drain, so the cell holds fifteen transistors.
 
-In a plain five-transistor follower the mirror's diode drain sits one Vgs above ground while the output sits at the input common mode, so the two branches see drain voltages up to 0.9 V apart and the offset reaches several millivolts. We split each input device into a chain of two long devices with a short, wide device on top (gates joined), and each mirror device into two long segments below a short one. The short devices take up the difference in drain voltage, and the long devices that set the currents see nearly equal drains. The offset then stays below 0.6 mV from 0.4 to 1.0 V at every corner. The long input chain also raises the pair's source-gate voltage, which keeps the output-side input device saturated at 85 C, where the 4 pA setting would otherwise leave it with about 4 UT.
+In a plain five-transistor follower the mirror's diode drain sits one Vgs above ground while the output sits at the input common mode, so the two branches see drain voltages up to 0.9 V apart and the offset reaches several millivolts. We split each input device into a chain of two long devices with a short, wide device on top (gates joined), and each mirror device into two long segments below a short one. The short devices take up the difference in drain voltage, and the long devices that set the currents see nearly equal drains. The split devices keep the offset within the 2 mV row from 0.4 to 1.0 V at the nominal setting at every corner. The long input chain also raises the pair's source-gate voltage, which keeps the output-side input device saturated at 85 C, where the 4 pA setting would otherwise leave it with about 4 UT.
 
 ## Ports
 
@@ -52,7 +52,9 @@ gm is the short-circuit transconductance, read as the current into 1 F on OUT. T
 
 ## Results
 
-From `signoff run signoff/ota.toml` on the RC-extracted netlist of the dense layout, run on 2026-12-21 (verdict SIGNOFF PASS). Settings are 5, 77 and 130 pA.
+From `signoff run signoff/ota.toml` on the RC-extracted netlist of the dense layout, run on 2026-12-21 (verdict SIGNOFF PASS). The dc_gain and gm_error rows are run at the settings 5, 77 and 130 pA with the input at 0.7 V. The offset row is held at the nominal setting (77 pA) only, with the input at 0.4, 0.7 and 1.0 V.
+
+No bench runs the offset at 5 pA or the gain with the input above 0.7 V, and there the two rows do not hold. At 85 C with the 5 pA setting the offset fails the 2 mV row from 0.4 to 1.0 V, and the gain fails the 40 dB row with the input at 1.0 V. At the fast and hot crossing with a 1.62 V supply, which no locked corner covers, the offset fails at 5 pA as well.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|

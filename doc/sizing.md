@@ -171,7 +171,7 @@ The pair half's source comes from the half's own 7.75/3.85 data and lies within 
 | figure | model |
 |---|---|
 | ota gm | gm/ID of the input chain (summed squares, 1/12.25) at its IC and body bias, times half the tail current that remains after node leakage; below the table's lowest IC gm/ID keeps its weak-inversion value |
-| tau | C / gm at the photoreceptor level, with and without leakage |
+| tau | C / gm at the photoreceptor level, with and without leakage, with nothing on OUT but the array |
 | tail current after leakage | (pin current less the junctions of the master's drain and its dummy) times the mirror ratio, plus the junctions on the tail node |
 | photoreceptor gain | (15 C_unit + the pair halves' weak-inversion gates on Vfb) over (C_unit + the part the pairs' tails couple to Vprout), times UT / kappa of the feedback device at its source level, times the light's share against the photodiode's dark current |
 | tau_a | C_couple UT over the element's current, the expansive device's and the saturation current of the p+ junction on Vfb, at 100 pA and 1 nA; the element's current is IBADAPT less the junctions on the masters' and the replica's nodes, over 16 |
